@@ -1,0 +1,48 @@
+# Kash build and checks
+SHELL := /bin/bash
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+export TMPDIR := /tmp
+
+# sequencer counts, in tester clocks
+BIAS_WAIT ?= 64
+SETTLE ?= 32
+STROBE ?= 4
+
+.PHONY: all sequencer system unit test signoff pending isolation-field buffer-sweep clean
+
+all: sequencer system
+
+sequencer: build/kash_sequencer.spice
+
+build/kash_sequencer.spice: rtl/kash_sequencer.sv rtl/synth.tcl rtl/cells_to_spice.py
+	@mkdir -p build
+	yosys -q -c rtl/synth.tcl
+	$(PYTHON) rtl/cells_to_spice.py build/kash_sequencer.json $@
+
+system: sequencer
+	$(SIGNOFF) sim signoff/kash.toml system --corner tt
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: sequencer
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+
+pending:
+	@echo "Open items (signoff/pending):"; cat signoff/pending
+
+test: sequencer unit signoff pending
+
+# Recorded runs, outside CI; results are kept under runs/, misses too
+isolation-field: sequencer
+	@mkdir -p runs
+	$(SIGNOFF) sim signoff/kash.toml isolation --corner ff_hot --at vout_v=0.6 --at vmid_v=0.3 | tee runs/isolation_field.txt
+
+buffer-sweep: sequencer
+	@mkdir -p runs
+	for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim signoff/kash.toml buffer_dc --corner $$corner --samples 0 --at vlo=0.04 --at vhi=0.45; done | tee runs/buffer_dc_wide.txt
+
+clean:
+	rm -rf build

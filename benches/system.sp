@@ -1,0 +1,67 @@
+Kash system testbench, the whole IP at the tester's pins
+
+.include ../design/kash_top.spice
+
+.param amplitude=0.2
+.param frequency=100k
+.param tclk=10u
+.param trail=20u
+.param tstart=95u
+
+* link, antiphase, 1 kOhm a side
+vlinkp link_p 0 sin(0 {amplitude} {frequency})
+vlinkn link_n 0 sin(0 {-amplitude} {frequency})
+rsourcep link_p rf_p 1k
+rsourcen link_n rf_n 1k
+
+* test rail ramp
+vrail vdd_test 0 pwl(0 0 {trail} {vdd})
+
+* tester clock and controls, 50 Ohm with 5 ns edges
+* Reset is released with the rail, so the flops power up unreset before the
+* tester pulses it low. The mux decode must keep sel_out and sel_mid apart then.
+vclk clk_source 0 pulse(0 {vdd} {trail} 5n 5n {tclk/2-5n} {tclk})
+rclk clk_source test_clk 50
+vreset reset_source 0 pwl(0 0 {trail} {vdd} 40u {vdd} 40.005u 0 60u 0 60.005u {vdd})
+rreset reset_source test_rst_n 50
+vstart start_source 0 pwl(0 0 {tstart} 0 {tstart+5n} {vdd} {tstart+2*tclk} {vdd} {tstart+2*tclk+5n} 0)
+rstart start_source test_start 50
+
+xtop rf_p rf_n vout 0 vdd_test test_clk test_rst_n test_start test_out test_strobe test_done kash_top
+
+* loads outside the IP
+cload vout 0 40p
+ctester test_out 0 100p
+rtester test_out 0 1meg
+
+.tran 0.1u 2.45m 0 0.1u
+
+.control
+set num_threads=1
+save vdd_test test_out vout xtop.vmid test_strobe test_done xtop.sel_out xtop.sel_mid
++ xtop.sel_075 xtop.sel_150 xtop.sel_300 xtop.xbank.tap_075 xtop.xbank.tap_150 xtop.xbank.tap_300 i(vrail)
+run
+
+let rail = v(vdd_test)
+let pin = v(test_out)
+let vout = v(vout)
+let vmid = v(xtop.vmid)
+let strobe = v(test_strobe)
+let done = v(test_done)
+let sel_out = v(xtop.sel_out)
+let sel_mid = v(xtop.sel_mid)
+let sel_075 = v(xtop.sel_075)
+let sel_150 = v(xtop.sel_150)
+let sel_300 = v(xtop.sel_300)
+let tap_075 = v(xtop.xbank.tap_075)
+let tap_150 = v(xtop.xbank.tap_150)
+let tap_300 = v(xtop.xbank.tap_300)
+let i_rail = i(vrail)
+
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata system_trace.txt rail pin vout vmid strobe done sel_out sel_mid sel_075 sel_150 sel_300 tap_075 tap_150 tap_300 i_rail
+.endc
+
+.end

@@ -1,0 +1,99 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each case below was worked by hand, the plan was changed, and no limit was eased. A second reading of the plan added R16 and R17. The last column names the test or run that covers each case. Where that part is not built yet, the key it has in ``signoff/pending`` is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The drain-current check scored reverse points against the forward maximum, so every blocking point fell under the floor and a reverse expression ten times off read 0%.
+     - Serious
+     - Forward and blocking points are scored apart, each against 1% of its own region's largest current with a 10 pA floor. Only abs(Vds) under 2 Ut is left out, and a region with fewer than 20 points fails. The grid holds the cell's blocking biases, and the top of the forward range takes an EKV-type form.
+     - Not built yet: ``drain_model``.
+   * - R2
+     - With the rail at 0 V a leak out of vout reads negative, ngspice gives a delivering rail a negative current, and two strobes share the 1.5 MOhm code. A max row could then pass any leakage, and the vmid strobe could be taken for the vout reading.
+     - Serious
+     - Every current figure is positive in the direction that harms. ``vpin_150_mv`` is the strobe with sel_out and sel_150 high, and vmid has its own figure.
+     - ``tests/test_system_post.py`` (a 1 uA rail load reads +1 uA, a four-strobe rippled trace gives each strobe's known mean, readings keyed by their selects). The isolation and discharge decks take their sign from the source that holds the node.
+   * - R3
+     - In the field at ff_hot with vout near 0.6 V, a transmission gate whose PMOS gate sits at 0 V conducts from vout to vmid, and an n-well on the rail makes the vout p+ a forward-biased diode.
+     - Serious
+     - A series nfet_01v8 faces vout and vmid, with the select itself as its gate. The transmission gate sits behind it, and its PMOS n-wells sit on the inner nodes.
+     - The isolation bench (row ``test_leakage`` and the project row ``mid_leakage``), and the recorded run ``make isolation-field`` at vout 0.6 V and vmid 0.3 V at ff_hot (``runs/isolation_field.txt``).
+   * - R4
+     - The system rows had only a minimum, so a load switch that never closes, swapped sel_150 and sel_300, or the buffer tie landing on inp all passed.
+     - Serious
+     - Project rows on the same run: each pin reading within 5 mV of its node, each selected tap under 2 mV, readings rising with the load, vmid between 0.35 and 0.65 of the 1.5 MOhm reading.
+     - Rows ``pin_error``, ``tap_voltage``, ``load_step`` and ``mid_ratio`` on the system bench. Recorded runs of planted copies are not made yet: ``system_planted_runs``.
+   * - R5
+     - A start-up device that never releases, a resistor ten times low, and a reference with its bias cut all gave a start-up figure that passed.
+     - Serious
+     - The startup bench measures the reference's own branch with the buffer enabled and also prints the start-up branch current and the ratio of iref to n·Ut·ln K/R.
+     - Rows ``reference_startup``, ``startup_branch`` and ``reference_ratio``. Recorded runs of planted copies are not made yet: ``startup_planted_runs``.
+   * - R6
+     - At ff_hot the bank's 1.5 MOhm code is 1.275 MOhm, which costs about 13 mV of the system reading.
+     - Minor
+     - rectifier_dc loads an exact 1.5 MOhm, and the system target at ff_hot allows for the bank.
+     - The system bench at ff_hot (row ``system``).
+   * - R7
+     - Flops that come up at random before reset could select vout and vmid together and short cell 2.
+     - Minor
+     - One mux enable and one select, decoded, with reset asserted asynchronously.
+     - The system bench ramps the rail with reset released and times any overlap of sel_out and sel_mid (row ``sel_overlap``). The sequencer testbench's reset test is not built yet: ``sequencer_tb``.
+   * - R8
+     - vout carries about 19 mV peak to peak of 200 kHz ripple, and a point sample at a fixed phase reads off. The first code stepped vout by about 450 mV.
+     - Minor
+     - Every reading is a mean over whole link periods, and the first code goes on during the bias wait.
+     - ``tests/test_system_post.py`` (a window of whole periods cancels the ripple, a partial one does not).
+   * - R9
+     - The 3.0 MOhm reading at tt and the vmid reading at ff_hot lie outside the buffer's 50 to 300 mV range.
+     - Minor
+     - buffer_dc also runs a recorded sweep from 40 to 450 mV.
+     - ``make buffer-sweep`` (``runs/buffer_dc_wide.txt``).
+   * - R10
+     - Buffer benches fed from an ideal 100 nA miss the reference's spread and break the rule against ideal sources between blocks.
+     - Minor
+     - buffer_dc and buffer_loop include bias_reference.
+     - The two benches as built.
+   * - R11
+     - A rail current averaged over the whole sequence is diluted by idle time.
+     - Minor
+     - ``rail_ua`` is the largest mean over any strobe, over whole clock cycles.
+     - ``tests/test_system_post.py`` (unequal strobe currents in both orders).
+   * - R12
+     - The efficiency target did not match the output target.
+     - Minor
+     - 30% is paired with about 240 mV.
+     - ``pce_pct`` of rectifier_dc, integrated over whole link periods.
+   * - R13
+     - A sign slip in the loop probe reports 180 degrees minus the margin.
+     - Minor
+     - buffer_loop also prints the DC loop gain and the low-frequency loop phase.
+     - Rows ``loop_gain`` and ``loop_phase`` beside ``buffer_phase_margin``.
+   * - R14
+     - The model was compared over less than a decade of load and at one amplitude.
+     - Minor
+     - Junction terms in the model's reverse path, and a recorded comparison at 10 kOhm and 40 MOhm and at 150 and 250 mV.
+     - Not built yet: ``model`` and ``model_fit``.
+   * - R15
+     - Smaller arithmetic in the plan (droop, rail split, system run time).
+     - Minor
+     - Corrected in the plan.
+     - The CI run's own timing.
+   * - R16
+     - The strobe length was undefined. A DC meter integrating for 1 to 20 ms over a strobe of a few clocks averages the reading with the next codes.
+     - Serious
+     - The tester stops test_clk while test_strobe is high, for as long as its meter needs, and every select holds meanwhile. The sequencer is fully synchronous, so a stopped clock holds every output.
+     - The test procedure in the README. A stopped-clock check in the sequencer testbench is not built yet: ``sequencer_tb``.
+   * - R17
+     - Start-up was shown only for 1 us and 100 us ramps, so a capacitor-coupled kick passed. A bench supply ramping in 10 ms leaves such a reference at zero current.
+     - Serious
+     - The start-up path works at DC, without the rail's slope.
+     - Project rows ``reference_startup_slow`` (10 ms ramp at ss_cold) and ``reference_restart`` (rail cycled off and on).

@@ -1,0 +1,42 @@
+# Synthesis of kash_sequencer to sky130_fd_sc_hd cells
+
+yosys -import
+
+set liberty /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+# counts from the environment
+set overrides {}
+foreach {name variable} {BIAS_WAIT KASH_BIAS_WAIT SETTLE KASH_SETTLE STROBE KASH_STROBE} {
+    if {[info exists ::env($variable)]} {
+        lappend overrides -G $name=$::env($variable)
+    }
+}
+
+# Low-power cells carry extra power pins, and clock gates and scan flops have no
+# use here, so the mappers never see them.
+set dont_use {-dont_use *lpflow* -dont_use *probe* -dont_use *dlclkp* -dont_use *sdf* -dont_use *sdl* -dont_use *sedf*}
+
+read_liberty -lib $liberty
+read_slang {*}$overrides rtl/kash_sequencer.sv --top kash_sequencer
+synth -top kash_sequencer -flatten
+
+dfflibmap -liberty $liberty {*}$dont_use
+abc -liberty $liberty {*}$dont_use
+opt_clean -purge
+
+# The tester's clock has 5 ns edges, beyond the cells' characterized input
+# transition, so one clock buffer sharpens it before it reaches the flops.
+setattr -set clkbuf_sink 1 =sky130_fd_sc_hd__df*/w:CLK
+clkbufmap -buf sky130_fd_sc_hd__clkbuf_4 X:A
+
+# tie cells for constants, buffers where one net drives two ports
+hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
+insbuf -buf sky130_fd_sc_hd__buf_2 A X
+setundef -zero
+opt_clean -purge
+check -assert
+
+hierarchy -top kash_sequencer -purge_lib
+stat -liberty $liberty
+write_json build/kash_sequencer.json
+write_verilog -noattr build/kash_sequencer.v

@@ -1,0 +1,177 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import system_post  # noqa: E402
+
+PERIOD = 10e-6
+RAIL = 1.8
+
+
+def synthetic(readings, ripple=0.01, phase=0.3, rail_idle=-0.5e-6, overlap=None, step=0.05e-6):
+    """Four strobes of four periods each, each reading with its own levels.
+
+    readings: list of (mux, load, pin, node, tap, rail current) in strobe order.
+    The nodes carry a 200 kHz ripple, so only a mean over whole periods is exact.
+    """
+    slot = 10 * PERIOD
+    time = np.arange(0.0, slot * (len(readings) + 1), step)
+    columns = {name: np.zeros_like(time) for name in system_post.COLUMNS}
+    columns["time"] = time
+    columns["rail"][:] = RAIL
+    columns["i_rail"][:] = rail_idle
+    for index, (mux, load, pin, node, tap, rail) in enumerate(readings):
+        start = slot * index + 3.3e-6
+        selected = (time >= start) & (time < start + 9.5 * PERIOD)
+        strobe = (time >= start + 5 * PERIOD) & (time < start + 9 * PERIOD)
+        ripple_wave = ripple * np.sin(2 * np.pi * 2 / PERIOD * time + phase)
+        node_name = "vout" if mux == "out" else "vmid"
+        columns[node_name][selected] = node + ripple_wave[selected]
+        columns["pin"][selected] = pin + 0.5 * ripple_wave[selected]
+        columns["tap_" + load][selected] = tap
+        columns["i_rail"][strobe] = rail
+        columns["sel_" + mux][selected] = RAIL
+        columns["sel_" + load][selected] = RAIL
+        columns["strobe"][strobe] = RAIL
+    columns["done"][time > slot * len(readings)] = RAIL
+    if overlap is not None:
+        first, last = overlap
+        both = (time >= first) & (time < last)
+        columns["sel_out"][both] = RAIL
+        columns["sel_mid"][both] = RAIL
+    return columns
+
+
+NOMINAL = [
+    ("out", "075", 0.2010, 0.2000, 0.0012, -8e-6),
+    ("out", "150", 0.2480, 0.2500, 0.0008, -9e-6),
+    ("out", "300", 0.3020, 0.3000, 0.0005, -7e-6),
+    ("mid", "150", 0.1200, 0.1230, 0.0008, -6e-6),
+]
+
+
+def test_known_means():
+    figures = system_post.measure(synthetic(NOMINAL))
+    assert figures["vpin_075_mv"] == pytest.approx(201.0, abs=0.02)
+    assert figures["vpin_150_mv"] == pytest.approx(248.0, abs=0.02)
+    assert figures["vpin_300_mv"] == pytest.approx(302.0, abs=0.02)
+    assert figures["vpin_mid_mv"] == pytest.approx(120.0, abs=0.02)
+    assert figures["vnode_150_mv"] == pytest.approx(250.0, abs=0.02)
+    assert figures["vnode_mid_mv"] == pytest.approx(123.0, abs=0.02)
+    assert figures["strobes"] == 4
+    assert figures["done_ok"] == 1
+    assert figures["sel_overlap_us"] == pytest.approx(0.0)
+
+
+def test_ripple_cancels_only_over_whole_periods():
+    trace = synthetic(NOMINAL, ripple=0.02, phase=1.1)
+    time = trace["time"]
+    rise, fall = system_post.high_intervals(time, trace["strobe"], 0.9)[0]
+    exact = system_post.window_mean(time, trace["vout"], rise, rise + 4 * PERIOD)
+    partial = system_post.window_mean(time, trace["vout"], rise, rise + 3.25 * PERIOD)
+    assert exact == pytest.approx(0.2000, abs=2e-5)
+    assert abs(partial - 0.2000) > 5e-4
+
+
+def test_worst_pin_error_in_both_orders():
+    figures = system_post.measure(synthetic(NOMINAL))
+    assert figures["pin_error_mv"] == pytest.approx(3.0, abs=0.02)
+    swapped = [NOMINAL[3], NOMINAL[1], NOMINAL[2], NOMINAL[0]]
+    swapped[3] = ("out", "075", 0.2000, 0.2040, 0.0012, -8e-6)
+    figures = system_post.measure(synthetic(swapped))
+    assert figures["pin_error_mv"] == pytest.approx(4.0, abs=0.02)
+
+
+def test_rail_current_is_positive_when_delivered():
+    one = [(mux, load, pin, node, tap, -1e-6) for mux, load, pin, node, tap, _ in NOMINAL]
+    figures = system_post.measure(synthetic(one, rail_idle=0.0))
+    assert figures["rail_ua"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_rail_current_takes_the_largest_strobe_in_both_orders():
+    figures = system_post.measure(synthetic(NOMINAL, rail_idle=-1e-6))
+    assert figures["rail_ua"] == pytest.approx(9.0, abs=0.01)
+    reordered = [NOMINAL[1], NOMINAL[0], NOMINAL[3], NOMINAL[2]]
+    reordered[3] = ("out", "300", 0.3020, 0.3000, 0.0005, -12e-6)
+    figures = system_post.measure(synthetic(reordered, rail_idle=-1e-6))
+    assert figures["rail_ua"] == pytest.approx(12.0, abs=0.01)
+
+
+def test_largest_tap_and_ratios():
+    figures = system_post.measure(synthetic(NOMINAL))
+    assert figures["tap_mv"] == pytest.approx(1.2, abs=1e-3)
+    assert figures["load_step_mv"] == pytest.approx(47.0, abs=0.02)
+    assert figures["mid_ratio"] == pytest.approx(120.0 / 248.0, abs=1e-4)
+
+
+def test_swapped_loads_give_a_falling_step():
+    swapped = [NOMINAL[0],
+               ("out", "150", 0.3020, 0.3000, 0.0005, -7e-6),
+               ("out", "300", 0.2480, 0.2500, 0.0008, -9e-6),
+               NOMINAL[3]]
+    figures = system_post.measure(synthetic(swapped))
+    assert figures["load_step_mv"] < -40
+
+
+def test_overlap_of_the_mux_selects_is_timed():
+    figures = system_post.measure(synthetic(NOMINAL, overlap=(1e-6, 3e-6)))
+    assert figures["sel_overlap_us"] == pytest.approx(2.0, abs=0.1)
+
+
+def test_missing_reading_fails():
+    with pytest.raises(system_post.TraceError, match="no strobe for the readings mid"):
+        system_post.measure(synthetic(NOMINAL[:3]))
+
+
+def test_strobe_with_two_loads_fails():
+    trace = synthetic(NOMINAL)
+    trace["sel_300"][:] = RAIL
+    with pytest.raises(system_post.TraceError, match="not one of each"):
+        system_post.measure(trace)
+
+
+def write_trace(path, trace):
+    names = system_post.COLUMNS
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*(trace[name] for name in names)):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def test_trace_file_round_trip(tmp_path):
+    path = tmp_path / "trace.txt"
+    write_trace(path, synthetic(NOMINAL, step=0.2e-6))
+    figures = system_post.measure(system_post.read_trace(str(path)))
+    assert figures["vpin_150_mv"] == pytest.approx(248.0, abs=0.05)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(system_post.TraceError, match="no trace"):
+        system_post.read_trace(str(tmp_path / "absent.txt"))
+
+
+def test_garbled_line_fails(tmp_path):
+    path = tmp_path / "trace.txt"
+    write_trace(path, synthetic(NOMINAL, step=0.5e-6))
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(system_post.TraceError, match="line 6 is not numeric"):
+        system_post.read_trace(str(path))
+
+
+def test_missing_column_fails(tmp_path):
+    path = tmp_path / "trace.txt"
+    path.write_text("time pin vout\n0 0 0\n1e-6 0 0\n")
+    with pytest.raises(system_post.TraceError, match="lacks the columns"):
+        system_post.read_trace(str(path))
+
+
+def test_main_reports_a_clear_error(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(sys, "argv", ["system_post.py"])
+    assert system_post.main() == 1
+    assert "no trace" in capsys.readouterr().err
