@@ -5,12 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR := /tmp
 
-# sequencer counts, in tester clocks
-BIAS_WAIT ?= 64
-SETTLE ?= 32
-STROBE ?= 4
-
-.PHONY: all sequencer system unit test signoff pending isolation-field buffer-sweep clean
+.PHONY: all sequencer system unit test signoff rectifier-corners pending isolation-field buffer-sweep clean
 
 all: sequencer system
 
@@ -18,7 +13,7 @@ sequencer: build/kash_sequencer.spice
 
 build/kash_sequencer.spice: rtl/kash_sequencer.sv rtl/synth.tcl rtl/cells_to_spice.py
 	@mkdir -p build
-	yosys -q -c rtl/synth.tcl
+	yosys -q -l build/kash_sequencer.synth.log -c rtl/synth.tcl
 	$(PYTHON) rtl/cells_to_spice.py build/kash_sequencer.json $@
 
 system: sequencer
@@ -33,7 +28,12 @@ signoff: sequencer
 pending:
 	@echo "Open items (signoff/pending):"; cat signoff/pending
 
-test: sequencer unit signoff pending
+# signoff refuses rectifier_dc over corners with different rails, because the
+# rectifier has no supply to take {vdd}; each corner runs on its own instead
+rectifier-corners:
+	@status=0; for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim signoff/kash.toml rectifier_dc --corner $$corner || status=1; done; exit $$status
+
+test: sequencer unit rectifier-corners signoff pending
 
 # Recorded runs, outside CI; results are kept under runs/, misses too
 isolation-field: sequencer
@@ -42,7 +42,7 @@ isolation-field: sequencer
 
 buffer-sweep: sequencer
 	@mkdir -p runs
-	for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim signoff/kash.toml buffer_dc --corner $$corner --samples 0 --at vlo=0.04 --at vhi=0.45; done | tee runs/buffer_dc_wide.txt
+	for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim signoff/kash.toml buffer_dc --corner $$corner --samples 0 --at vlo=0.04 --at vhi=0.72; done | tee runs/buffer_dc_wide.txt
 
 clean:
 	rm -rf build

@@ -4,9 +4,13 @@ Kash system testbench, the whole IP at the tester's pins
 
 .param amplitude=0.2
 .param frequency=100k
-.param tclk=10u
+.param tclk=40u
 .param trail=20u
-.param tstart=95u
+
+* The flops of the kit's cells carry too little charge for ngspice's default
+* charge tolerance, and at looser settings they capture on the wrong side of
+* a clock edge. These two settings were the loosest that held the sequence.
+.option reltol=1e-4 chgtol=1e-17
 
 * link, antiphase, 1 kOhm a side
 vlinkp link_p 0 sin(0 {amplitude} {frequency})
@@ -18,13 +22,15 @@ rsourcen link_n rf_n 1k
 vrail vdd_test 0 pwl(0 0 {trail} {vdd})
 
 * tester clock and controls, 50 Ohm with 5 ns edges
-* Reset is released with the rail, so the flops power up unreset before the
-* tester pulses it low. The mux decode must keep sel_out and sel_mid apart then.
-vclk clk_source 0 pulse(0 {vdd} {trail} 5n 5n {tclk/2-5n} {tclk})
+* Clock rises at 40 us and every 40 us after. Reset is released with the
+* rail, so the flops power up unreset before the tester pulses it low, and
+* the mux decode must keep sel_out and sel_mid apart meanwhile. Reset and
+* start change half a clock away from any edge.
+vclk clk_source 0 pulse(0 {vdd} {tclk} 5n 5n {tclk/2-5n} {tclk})
 rclk clk_source test_clk 50
-vreset reset_source 0 pwl(0 0 {trail} {vdd} 40u {vdd} 40.005u 0 60u 0 60.005u {vdd})
+vreset reset_source 0 pwl(0 0 {trail} {vdd} 50u {vdd} 50.005u 0 130u 0 130.005u {vdd})
 rreset reset_source test_rst_n 50
-vstart start_source 0 pwl(0 0 {tstart} 0 {tstart+5n} {vdd} {tstart+2*tclk} {vdd} {tstart+2*tclk+5n} 0)
+vstart start_source 0 pwl(0 0 210u 0 210.005u {vdd})
 rstart start_source test_start 50
 
 xtop rf_p rf_n vout 0 vdd_test test_clk test_rst_n test_start test_out test_strobe test_done kash_top
@@ -34,7 +40,7 @@ cload vout 0 40p
 ctester test_out 0 100p
 rtester test_out 0 1meg
 
-.tran 0.1u 2.45m 0 0.1u
+.tran 0.1u 4.3m 0 0.2u
 
 .control
 set num_threads=1

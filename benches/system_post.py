@@ -118,8 +118,12 @@ def measure(trace, period=LINK_PERIOD):
         if key in readings:
             raise TraceError(f"reading {key} is strobed twice")
         node = "vout" if mux[0] == "out" else "vmid"
+        before = start - (stop - start)
+        if before < time[0] or not logic_level(trace, "sel_" + loads[0], before, threshold):
+            raise TraceError(f"strobe at {rise * 1e6:.2f} us follows a code change too closely to judge its settling")
         readings[key] = {
             "pin": window_mean(time, trace["pin"], start, stop),
+            "drift": window_mean(time, trace["pin"], start, stop) - window_mean(time, trace["pin"], before, start),
             "node": window_mean(time, trace[node], start, stop),
             "tap": window_mean(time, trace["tap_" + loads[0]], start, stop),
             # ngspice gives a delivering source a negative current
@@ -135,6 +139,7 @@ def measure(trace, period=LINK_PERIOD):
         figures[f"vnode_{key}_mv"] = reading["node"] * 1e3
     errors = [reading["pin"] - reading["node"] for reading in readings.values()]
     figures["pin_error_mv"] = max(abs(error) for error in errors) * 1e3
+    figures["settle_drift_mv"] = max(abs(reading["drift"]) for reading in readings.values()) * 1e3
     figures["tap_mv"] = max(reading["tap"] for reading in readings.values()) * 1e3
     figures["load_step_mv"] = min(readings["150"]["pin"] - readings["075"]["pin"],
                                   readings["300"]["pin"] - readings["150"]["pin"]) * 1e3

@@ -10,7 +10,10 @@ Stage 2 gave nothing with a small NMOS pair
    With the clamp pair at W/L 5 and its body on vss, vout was 49.5 mV with vmid at 87 mV (tt). The stage-2 pair sits at vmid above a grounded body, so the body effect cuts its weak-inversion current about tenfold and the pair can no longer hold the cell-2 inputs at vmid. Widening the pair to W/L 50 brought vout to 298 mV, but cell 2 then added only 33 mV above vmid (265 mV). See the next entry for the fix.
 
 Cell 2 added little above vmid
-   With bodies on vss, the vmid reading sat at 0.89 of the vout reading, far from the 0.35 to 0.65 that two cells sharing the output give. A run with the NMOS bodies tied to each cell's lo gave vout 425 mV and vmid 221 mV at tt. Each cell's NMOS pair was therefore moved into an isolated p-well tied to lo, inside a deep n-well tied to hi.
+   With bodies on vss, vmid sat at 0.89 of vout in rectifier_dc, far from the 0.35 to 0.65 that two cells sharing the output give. Each cell's NMOS pair was moved into an isolated p-well tied to lo, inside a deep n-well tied to hi. At the same W/L of 50 that gave vout 420 mV, vmid 219 mV and 62% efficiency at tt, with 7.0 nA of discharge at ff_hot. The pair was then narrowed to W/L 30, which gives 376, 321 and 368 mV at tt, ss_cold and ff_hot into 1.5 MOhm, and 4.3 nA of discharge at ff_hot.
+
+The kit's pw2dn diode between two live nodes
+   The p-well to deep n-well junction of cell 2 sits between vmid and vout. The kit's pw2dn model carries a tiny series resistance, and between two nodes that are both off ground ngspice either fails its operating point or settles on a point that breaks Kirchhoff's current law (a bare diode fed through 1 MOhm from 0.15 V and 0.3 V read 0.52 V and 0.41 V). The junction is held as its zero-bias capacitance in rectifier_wells, and its few pA of leakage are left out. The junctions with their anode on vss use the kit's models as they are.
 
 NMOS width against discharge
    With the link off, the cell inputs float up to the node above them, so the idle NMOS see a Vgs equal to their Vds of about 80 mV and leak in proportion to W. At L = 1 um, W = 100 um gave 8.3 nA at ff_hot against the 10 nA limit. L = 2 um at the same W gives 5.6 nA for 20 mV less output.
@@ -30,6 +33,24 @@ Start-up node left charged after the rail drops
 Second-stage current below its sizing
    The 84/2 output PMOS against the 4/2 bias diode mirrors about 15 times rather than 21, so the second stage carries 3.1 uA instead of 4.2 uA. Phase margin and error still meet their rows with room, so the sizes stay.
 
+Sequencer
+---------
+
+Flops captured on the wrong side of a clock edge in ngspice
+   The kit's cell netlists have no junction areas, and the internal nodes of their flops hold less charge than ngspice's default charge tolerance (1e-14 C), so the timestep control ignores them. With the defaults, flop outputs changed on the falling clock edge, or a counter skipped states at a rising one, while the same netlist in Icarus gave the RTL's sequence every clock. A 500 us run of the synthesized sequencer was compared against the RTL's events for a dozen option sets. Only reltol=1e-4 with chgtol=1e-17 held the whole sequence; chgtol=1e-16 skipped two counts near the end, and reltol=1e-3, gear integration, voltage-based truncation and added junction areas all failed earlier. The system testbench sets the two options in its own deck, where they cost about 9 s of simulation for each clock cycle.
+
+The first system run stuck in the bias wait
+   The sequencer entered the bias wait and never left it. That netlist had its state machine recoded one-hot by Yosys, with one state bit in a flop with an asynchronous set, and the run used the default charge tolerance. Which of the two stopped it was not isolated. The state machine is now synthesized with -nofsm, so every flop is a reset flop, and the deck sets the tolerances above.
+
+Tester edges slower than the cells' characterized input slope
+   The tester's 5 ns clock edge fed the flops directly. A clkbuf_4 now drives every clock pin. The flops' clock pins had to be marked as clock-buffer sinks first, because ``read_liberty -lib`` does not mark them.
+
+Reset released on a clock edge
+   The first system bench released test_rst_n 5 ns after a rising clock edge, which put the first synchronizer flop into a recovery race. Reset and start now change half a clock away from any edge, as a tester would drive them.
+
+Settle count at 100 kHz
+   At ss_cold the output takes 66 link periods to come within 1 mV of its value after a step from 1.5 to 3.0 MOhm, and 46 periods from 0.75 to 1.5 MOhm. At a 100 kHz tester clock the settle count would be 72 clocks, and with 9 s of simulation a clock the system testbench would take about 50 minutes a corner. The nominal tester clock is 25 kHz, with a settle count of 18 clocks (720 us), a bias wait of 4 and a strobe of 1.
+
 Simulator
 ---------
 
@@ -38,6 +59,9 @@ A subcircuit parameter named ``ln``
 
 Vectors made after ``op``
    They are gone once a later ``tran`` starts a new plot, and a reference to them voids the run. The discharge deck prints its operating-point figures before the transient.
+
+Tie cell outputs and Liberty directions
+   Yosys reported every output as undriven until the Liberty was read with ``read_liberty -lib``. The tie cell's unused output then failed the SPICE converter, which now accepts an unconnected pin only where the Liberty marks it as an output.
 
 ``.param`` values in a control section
    A control section cannot read them. Simulation times and the reference resistor's value are passed with ``.csparam``.

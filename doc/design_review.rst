@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each case below was worked by hand, the plan was changed, and no limit was eased. A second reading of the plan added R16 and R17. The last column names the test or run that covers each case. Where that part is not built yet, the key it has in ``signoff/pending`` is given.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each case below was worked by hand, the plan was changed, and no limit was eased. A second reading of the plan added R16 and R17. Moving each cell's NMOS pair into an isolated p-well changed the plan, and that change was reviewed in the same way, which added R18 to R23. Slowing the nominal tester clock from 100 kHz to 25 kHz was reviewed too, which added R24 to R28. The last column names the test or run that covers each case. Where that part is not built yet, the key it has in ``signoff/pending`` is given.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - With the rail at 0 V a leak out of vout reads negative, ngspice gives a delivering rail a negative current, and two strobes share the 1.5 MOhm code. A max row could then pass any leakage, and the vmid strobe could be taken for the vout reading.
      - Serious
      - Every current figure is positive in the direction that harms. ``vpin_150_mv`` is the strobe with sel_out and sel_150 high, and vmid has its own figure.
-     - ``tests/test_system_post.py`` (a 1 uA rail load reads +1 uA, a four-strobe rippled trace gives each strobe's known mean, readings keyed by their selects). The isolation and discharge decks take their sign from the source that holds the node.
+     - ``tests/test_system_post.py`` (a 1 uA rail load reads +1 uA, a four-strobe rippled trace gives each strobe's known mean, readings keyed by their selects). ``tests/test_current_signs.py`` runs copies of the isolation and discharge decks with a resistor in place of the test path or the core: 600 MOhm at 300 mV reads +0.5 nA, and the same resistor feeding vout from 0.6 V reads -0.5 nA.
    * - R3
      - In the field at ff_hot with vout near 0.6 V, a transmission gate whose PMOS gate sits at 0 V conducts from vout to vmid, and an n-well on the rail makes the vout p+ a forward-biased diode.
      - Serious
@@ -97,3 +97,58 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Serious
      - The start-up path works at DC, without the rail's slope.
      - Project rows ``reference_startup_slow`` (10 ms ramp at ss_cold) and ``reference_restart`` (rail cycled off and on).
+   * - R18
+     - The kit's pw2dn diode between vmid and vout makes ngspice fail its operating point or settle on a point that breaks Kirchhoff's current law, so rectifier_dc read a vmid above the one-cell bound and discharge read 38 to 56 nA where 7 nA is right.
+     - Serious
+     - Cell 2's p-well junction is held as its zero-bias capacitance. The junctions with their anode on vss keep the kit's models.
+     - ``design/rectifier_wells.spice``. A bare-diode case is recorded in the design notes. No automated test yet: ``wells_diode_test``.
+   * - R19
+     - Magic extracts neither deep n-well junction, so the drawn core would fail LVS with the diodes in its schematic or lose them after extraction.
+     - Serious
+     - The junctions live in rectifier_wells, beside the core, in every bench that holds the core and in kash_top, so they stay with the extracted netlist too.
+     - The benches rectifier_dc, discharge and system. The drawn core is not built yet: ``rectifier_core_layout``.
+   * - R20
+     - The vmid reading could still fall outside 0.35 to 0.65 of the 1.5 MOhm reading, because the vmid ripple sets the split as much as the cells do.
+     - Serious
+     - None needed at the sizes chosen: rectifier_dc gives vmid at 0.53 of vout at tt, 0.51 at ss_cold and 0.57 at ff_hot.
+     - Row ``mid_ratio`` on the system bench.
+   * - R21
+     - With its body on vmid the idle cell-2 NMOS loses its reverse body bias, so the discharge grows about 15% at equal size.
+     - Minor
+     - The pair was narrowed from W/L 50 to 30 at L = 2 um, which gives 4.3 nA at ff_hot.
+     - Row ``discharge``.
+   * - R22
+     - The drain-current grid still held the cell-2 NMOS with its source at vmid over a grounded body, a bias that no longer occurs, and missed conduction with the drain below the body by up to 0.35 V.
+     - Minor
+     - The grid takes drain-to-lo voltages down to -0.35 V with the body on lo.
+     - Not built yet: ``drain_model``.
+   * - R23
+     - At start-up vmid rises before vout, so cell 2's p-well junction is forward biased by up to 78 mV, and each cell-2 NMOS drain forms a vertical npn with its collector on vout.
+     - Minor
+     - Both currents are under 0.1 nA by estimate. The datasheet names the npn beside the PNP of the PMOS junctions.
+     - Not built yet: ``datasheet``.
+   * - R24
+     - The simulation time saved by the slower clock was assumed, not measured. The sequence is still about 3.5 ms of simulated time, so only the cost of the clock edges goes down.
+     - Serious
+     - The CPU time of the system testbench at 25 kHz is measured and recorded at each corner.
+     - The system bench's own run time, given with the results.
+   * - R25
+     - No row checks the goal that each reading lies within 1 mV of its settled value. A settle count half as long reads the 3.0 MOhm code about 5 mV low at ss_cold, and every system row still passes.
+     - Minor
+     - A project row on the drift of each pin reading against the clock before its strobe, at most 0.3 mV, which leaves about 1 mV of settling with the output's time constant.
+     - Row ``settle_drift`` on the system bench, and ``tests/test_system_post.py`` (a known slope in both orders).
+   * - R26
+     - Nothing exercises the clock stopped during a strobe, so the claim that every select holds is untested.
+     - Minor
+     - A sequencer testbench case stops the clock high and low for 1 ms at each strobe.
+     - Not built yet: ``sequencer_tb``.
+   * - R27
+     - With the clock stopped, the reading is the mean over the meter's aperture rather than over whole link periods. A 2 us sampling meter can read up to 9.5 mV off.
+     - Minor
+     - The test procedure asks for an aperture of at least 150 us or a whole number of 10 us periods.
+     - The test procedure in the README.
+   * - R28
+     - A start pulse shorter than a 40 us clock can fall between edges, and one that comes before the reset synchronizer releases is lost. The recorded buffer sweep to 450 mV also missed the 3.0 MOhm reading of about 520 mV and the 553 mV that vout reaches in the open gap before it.
+     - Minor
+     - test_start is held high from at least three clocks after reset until test_done. The recorded buffer sweep runs from 40 to 720 mV, the open-circuit output.
+     - The test procedure in the README, the system bench's start, and ``make buffer-sweep``.

@@ -6,9 +6,9 @@
 // output comes from a flop or from a decode of flops, so all outputs hold while the tester stops clk.
 
 module kash_sequencer #(
-    parameter int BIAS_WAIT = 64,
-    parameter int SETTLE = 32,
-    parameter int STROBE = 4
+    parameter int BIAS_WAIT = 4,
+    parameter int SETTLE = 18,
+    parameter int STROBE = 1
 ) (
     input  logic clk,
     input  logic rst_n,

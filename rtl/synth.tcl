@@ -2,7 +2,7 @@
 
 yosys -import
 
-set liberty /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
 # counts from the environment
 set overrides {}
@@ -18,7 +18,7 @@ set dont_use {-dont_use *lpflow* -dont_use *probe* -dont_use *dlclkp* -dont_use 
 
 read_liberty -lib $liberty
 read_slang {*}$overrides rtl/kash_sequencer.sv --top kash_sequencer
-synth -top kash_sequencer -flatten
+synth -top kash_sequencer -flatten -nofsm
 
 dfflibmap -liberty $liberty {*}$dont_use
 abc -liberty $liberty {*}$dont_use
@@ -30,9 +30,9 @@ setattr -set clkbuf_sink 1 =sky130_fd_sc_hd__df*/w:CLK
 clkbufmap -buf sky130_fd_sc_hd__clkbuf_4 X:A
 
 # tie cells for constants, buffers where one net drives two ports
+setundef -zero
 hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 insbuf -buf sky130_fd_sc_hd__buf_2 A X
-setundef -zero
 opt_clean -purge
 check -assert
 

@@ -11,7 +11,7 @@ PERIOD = 10e-6
 RAIL = 1.8
 
 
-def synthetic(readings, ripple=0.01, phase=0.3, rail_idle=-0.5e-6, overlap=None, step=0.05e-6):
+def synthetic(readings, ripple=0.01, phase=0.3, rail_idle=-0.5e-6, overlap=None, step=0.05e-6, slopes=None):
     """Four strobes of four periods each, each reading with its own levels.
 
     readings: list of (mux, load, pin, node, tap, rail current) in strobe order.
@@ -31,6 +31,8 @@ def synthetic(readings, ripple=0.01, phase=0.3, rail_idle=-0.5e-6, overlap=None,
         node_name = "vout" if mux == "out" else "vmid"
         columns[node_name][selected] = node + ripple_wave[selected]
         columns["pin"][selected] = pin + 0.5 * ripple_wave[selected]
+        if slopes is not None:
+            columns["pin"][selected] += slopes[index] * (time[selected] - (start + 7 * PERIOD))
         columns["tap_" + load][selected] = tap
         columns["i_rail"][strobe] = rail
         columns["sel_" + mux][selected] = RAIL
@@ -175,3 +177,16 @@ def test_main_reports_a_clear_error(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(sys, "argv", ["system_post.py"])
     assert system_post.main() == 1
     assert "no trace" in capsys.readouterr().err
+
+
+def test_settling_drift_in_both_orders():
+    figures = system_post.measure(synthetic(NOMINAL, slopes=[0.0, 10.0, -25.0, 0.0]))
+    # a slope of 25 V/s moves the mean by 1 mV between two windows 40 us apart
+    assert figures["settle_drift_mv"] == pytest.approx(1.0, abs=0.01)
+    figures = system_post.measure(synthetic(NOMINAL, slopes=[-25.0, 10.0, 0.0, 50.0]))
+    assert figures["settle_drift_mv"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_settled_readings_show_no_drift():
+    figures = system_post.measure(synthetic(NOMINAL))
+    assert figures["settle_drift_mv"] == pytest.approx(0.0, abs=0.01)
