@@ -2,6 +2,7 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
+JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR := /tmp
 
@@ -23,7 +24,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff: sequencer
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run -j $(JOBS) $$config || status=1; done; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"; cat signoff/pending
@@ -38,11 +39,15 @@ test: sequencer unit rectifier-corners signoff pending
 # Recorded runs, outside CI; results are kept under runs/, misses too
 isolation-field: sequencer
 	@mkdir -p runs
-	$(SIGNOFF) sim signoff/kash.toml isolation --corner ff_hot --at vout_v=0.6 --at vmid_v=0.3 | tee runs/isolation_field.txt
+	{ echo "# make isolation-field: isolation at ff_hot with vout at 0.6 V and vmid at 0.3 V, schematic"; \
+	  $(SIGNOFF) sim signoff/kash.toml isolation --corner ff_hot --at vout_v=0.6 --at vmid_v=0.3; } | tee runs/isolation_field.txt
 
 buffer-sweep: sequencer
 	@mkdir -p runs
-	for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim signoff/kash.toml buffer_dc --corner $$corner --samples 0 --at vlo=0.04 --at vhi=0.72; done | tee runs/buffer_dc_wide.txt
+	{ echo "# make buffer-sweep: buffer error from 40 to 720 mV without mismatch, schematic"; \
+	  for corner in tt ss_cold ff_hot; do \
+	    $(SIGNOFF) sim signoff/kash.toml buffer_dc --corner $$corner --samples 0 --at vlo=0.04 --at vhi=0.72; \
+	  done; } | tee runs/buffer_dc_wide.txt
 
 clean:
 	rm -rf build
