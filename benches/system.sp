@@ -9,7 +9,7 @@ Kash system testbench, the whole IP at the tester's pins
 
 * The flops of the kit's cells carry too little charge for ngspice's default
 * charge tolerance, and at looser settings they capture on the wrong side of
-* a clock edge. These two settings were the loosest that held the sequence.
+* a clock edge. Of the settings tried, only these two held the sequence.
 .option reltol=1e-4 chgtol=1e-17
 
 * link, antiphase, 1 kOhm a side

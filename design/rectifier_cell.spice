@@ -12,8 +12,8 @@ XMN1 rf_p rf_n lo lo sky130_fd_pr__nfet_01v8_lvt w=60 l=2 nf=6 ad=8.7 pd=61.74 a
 XMN2 rf_n rf_p lo lo sky130_fd_pr__nfet_01v8_lvt w=60 l=2 nf=6 ad=8.7 pd=61.74 as=11.6 ps=82.32
 
 * Pass pair, each in its own n-well on its gate, hi on the shared middle strip
-* Vout at ss_cold is flat from 10 to 14 um and falls on either side, so we
-* take the smaller width.
+* Into 1.5 MOhm at ss_cold vout is 313, 321, 324 and 321 mV at W = 5, 10, 14
+* and 20 um, while tt falls from 392 to 348 mV, so we take 10 um.
 XMP1 hi rf_n rf_p rf_n sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 pd=10.58 as=2.9 ps=21.16
 XMP2 hi rf_p rf_n rf_p sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 pd=10.58 as=2.9 ps=21.16
 

@@ -13,7 +13,7 @@ Cell 2 added little above vmid
    With bodies on vss, vmid sat at 0.89 of vout in rectifier_dc, far from the 0.35 to 0.65 that two cells sharing the output give. Each cell's NMOS pair was moved into an isolated p-well tied to lo, inside a deep n-well tied to hi. At the same W/L of 50 that gave vout 420 mV, vmid 219 mV and 62% efficiency at tt, with 7.0 nA of discharge at ff_hot. The pair was then narrowed to W/L 30, which gives 376, 321 and 368 mV at tt, ss_cold and ff_hot into 1.5 MOhm, and 4.3 nA of discharge at ff_hot.
 
 The kit's pw2dn diode between two live nodes
-   The p-well to deep n-well junction of cell 2 sits between vmid and vout. The kit's pw2dn model carries a tiny series resistance, and between two nodes that are both off ground ngspice either fails its operating point or settles on a point that breaks Kirchhoff's current law (a bare diode fed through 1 MOhm from 0.15 V and 0.3 V read 0.52 V and 0.41 V). The junction is held as its zero-bias capacitance in rectifier_wells, and its few pA of leakage are left out. The junctions with their anode on vss use the kit's models as they are.
+   The p-well to deep n-well junction of cell 2 sits between vmid and vout. Between two nodes that are both off ground, the kit's pw2dn model makes ngspice either fail its operating point or settle on a point that breaks Kirchhoff's current law. In the review of this change a bare diode fed through 1 MOhm from 0.15 V and 0.3 V read 0.52 V and 0.41 V, and the same case with the kit's ps2dn failed its operating point here. The junction is held as its zero-bias capacitance in rectifier_wells, and its leakage (some tens of pA at ff_hot by estimate) is left out. The junctions with their anode on vss use the kit's models as they are.
 
 NMOS width against discharge
    With the link off, the cell inputs float up to the node above them, so the idle NMOS see a Vgs equal to their Vds of about 80 mV and leak in proportion to W. At L = 1 um, W = 100 um gave 8.3 nA at ff_hot against the 10 nA limit. L = 2 um at the same W gives 5.6 nA for 20 mV less output.
@@ -37,7 +37,7 @@ Sequencer
 ---------
 
 Flops captured on the wrong side of a clock edge in ngspice
-   The kit's cell netlists have no junction areas, and the internal nodes of their flops hold less charge than ngspice's default charge tolerance (1e-14 C), so the timestep control ignores them. With the defaults, flop outputs changed on the falling clock edge, or a counter skipped states at a rising one, while the same netlist in Icarus gave the RTL's sequence every clock. A 500 us run of the synthesized sequencer was compared against the RTL's events for a dozen option sets. Only reltol=1e-4 with chgtol=1e-17 held the whole sequence; chgtol=1e-16 skipped two counts near the end, and reltol=1e-3, gear integration, voltage-based truncation and added junction areas all failed earlier. The system testbench sets the two options in its own deck, where they cost about 9 s of simulation for each clock cycle.
+   The kit's cell netlists have no junction areas, and the internal nodes of their flops hold less charge than ngspice's default charge tolerance (1e-14 C), so the timestep control ignores them. With the defaults, flop outputs changed on the falling clock edge, or a counter skipped states at a rising one, while the same netlist in Icarus gave the RTL's sequence every clock. A 500 us run of the synthesized sequencer was compared against the RTL's events for about twenty option sets. Only reltol=1e-4 with chgtol=1e-17 held the whole sequence; chgtol=1e-16 skipped two counts near the end, and reltol=1e-3, gear integration, voltage-based truncation and added junction areas all failed earlier. The system testbench sets the two options in its own deck, where they cost about 9 s of simulation for each clock cycle.
 
 The first system run stuck in the bias wait
    The sequencer entered the bias wait and never left it. That netlist had its state machine recoded one-hot by Yosys, with one state bit in a flop with an asynchronous set, and the run used the default charge tolerance. Which of the two stopped it was not isolated. The state machine is now synthesized with -nofsm, so every flop is a reset flop, and the deck sets the tolerances above.
