@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR := /tmp
 
-.PHONY: all sequencer system unit test signoff rectifier-corners pending isolation-field buffer-sweep clean
+.PHONY: all sequencer system unit test signoff pending isolation-field buffer-sweep clean
 
 all: sequencer system
 
@@ -23,18 +23,24 @@ system: sequencer
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# Configurations run side by side, because the system testbench alone takes
+# most of the run; each report is printed whole once all have finished.
 signoff: sequencer
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run -j $(JOBS) $$config || status=1; done; exit $$status
+	@mkdir -p build/logs; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  { $(SIGNOFF) run -j $(JOBS) $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; } & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || { echo "signoff run $$config failed"; status=1; }; \
+	done; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"; cat signoff/pending
 
-# signoff refuses rectifier_dc over corners with different rails, because the
-# rectifier has no supply to take {vdd}; each corner runs on its own instead
-rectifier-corners:
-	@status=0; for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim signoff/kash.toml rectifier_dc --corner $$corner || status=1; done; exit $$status
-
-test: sequencer unit rectifier-corners signoff pending
+test: sequencer unit signoff pending
 
 # Recorded runs, outside CI; results are kept under runs/, misses too
 isolation-field: sequencer
@@ -48,6 +54,65 @@ buffer-sweep: sequencer
 	  for corner in tt ss_cold ff_hot; do \
 	    $(SIGNOFF) sim signoff/kash.toml buffer_dc --corner $$corner --samples 0 --at vlo=0.04 --at vhi=0.72; \
 	  done; } | tee runs/buffer_dc_wide.txt
+
+# Crossings and planted copies, outside CI; results are kept under runs/, misses too
+.PHONY: crossings system-planted startup-planted
+PLANTED_ROOT ?= /tmp/kash-planted
+CROSSINGS_ROOT ?= /tmp/kash-crossings
+CROSSINGS := ss_hot ff_cold ff_hot_low_rail ss_cold_low_passives ff_hot_high_passives
+CROSSING_BENCHES := rectifier_dc discharge "startup --at ramp_us=1,100" restart \
+	"buffer_loop --at vin=0.05,0.3,0.52,0.72" buffer_dc isolation
+STARTUP_PLANTS := startup_never_released reference_resistor_tenth core_diode_open
+
+crossings: sequencer layout
+	@mkdir -p runs
+	{ echo "# make crossings: each block's shortest bench at the crossings of benches/crossings.toml"; \
+	  echo "# The rectifier core is its extracted layout (\"Configured netlists\"), every other block its schematic."; \
+	  echo "# The sequencer's only transistor bench is the system testbench (about 35 minutes a run), so it is left out."; \
+	  echo "# buffer_dc runs without mismatch, which leaves out its only row (buffer_error, 5 mV over every sample), so error_mv is printed unjudged."; \
+	  run=0; for crossing in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	    run=$$((run + 1)); echo "## $$crossing: $$bench"; \
+	    $(SIGNOFF) sim -j 1 benches/crossings.toml $$bench --corner $$crossing --samples 0 \
+	      --out $(CROSSINGS_ROOT)/run$$run 2>&1 || echo "## exit status $$?"; \
+	  done; done; } | tee runs/crossings.txt
+
+system-planted: sequencer
+	@mkdir -p runs $(PLANTED_ROOT)
+	tests/planted/run_copy.sh tests/planted/system_selects_swapped.patch "system --corner tt" \
+	  > $(PLANTED_ROOT)/system_selects_swapped.txt 2>&1 & \
+	tests/planted/run_copy.sh tests/planted/system_tie_on_inp.patch "system --corner tt" \
+	  > $(PLANTED_ROOT)/system_tie_on_inp.txt 2>&1 & \
+	wait
+	{ echo "# make system-planted: system bench at tt on planted copies, schematic"; echo; \
+	  cat $(PLANTED_ROOT)/system_selects_swapped.txt $(PLANTED_ROOT)/system_tie_on_inp.txt; } \
+	  | tee runs/system_planted_runs.txt
+
+startup-planted:
+	@mkdir -p runs
+	{ echo "# make startup-planted: startup bench at ramp_us 1 and 100 on planted copies, schematic"; echo; \
+	  for plant in $(STARTUP_PLANTS); do \
+	    tests/planted/run_copy.sh tests/planted/$$plant.patch \
+	      "startup -j 1 --corner tt,ss_cold,ff_hot --samples 0 --at ramp_us=1,100" 2>&1; \
+	  done; } | tee runs/startup_planted_runs.txt
+
+# Drawn rectifier core
+.PHONY: layout layout-plot
+MAGIC_RC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+layout: build/layout/rectifier_core.gds
+signoff: layout
+
+build/layout/rectifier_core.gds: layout/rectifier_core.tcl
+	@mkdir -p build/layout; rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/rectifier_core.tcl > build/rectifier_core.magic.log 2>&1 \
+	  || { cat build/rectifier_core.magic.log; exit 1; }
+	@test -s $@ || { cat build/rectifier_core.magic.log; echo "no GDS written"; exit 1; }
+
+layout-plot: doc/rectifier_core_layout.png
+
+doc/rectifier_core_layout.png: build/layout/rectifier_core.gds layout/plot_layout.py
+	$(KLAYOUT_PYTHON) layout/plot_layout.py $< $@
 
 clean:
 	rm -rf build

@@ -67,24 +67,8 @@ XCM4 vmid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCM5 vmid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCM6 vmid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* Bottom plates to substrate
-* Each unit's metal3 plate is about 30.3 um square: 917 um2 at 12.4 aF/um2
-* plus 121 um of edge at 41 aF/um gives 16 fF, so 11 units and the feed
-* from the pin come to about 0.2 pF a side for each coupling capacitor.
-Cplate1p rf_p vss 0.2p
-Cplate1n rf_n vss 0.2p
-Cplate2p rf_p vss 0.2p
-Cplate2n rf_n vss 0.2p
-
 * Wire loads
-* Cell inputs carry the metal4 straps over their capacitor array, the run
-* to the cell and the PMOS n-well (about 30 um2 at 120 aF/um2): 35 fF.
-* vmid and vout are short metal runs between the cells and to the pin.
-Cwire1p cell1_p vss 35f
-Cwire1n cell1_n vss 35f
-Cwire2p cell2_p vss 35f
-Cwire2n cell2_n vss 35f
-Cwiremid vmid vss 30f
-Cwireout vout vss 20f
+* The core is drawn, so its wiring and plate parasitics come from the
+* extracted layout and none are estimated here.
 
 .ends rectifier_core

@@ -42,6 +42,9 @@ Flops captured on the wrong side of a clock edge in ngspice
 The first system run stuck in the bias wait
    The sequencer entered the bias wait and never left it. That netlist had its state machine recoded one-hot by Yosys, with one state bit in a flop with an asynchronous set, and the run used the default charge tolerance. Which of the two stopped it was not isolated. The state machine is now synthesized with -nofsm, so every flop is a reset flop, and the deck sets the tolerances above.
 
+System testbench too slow for the CI budget
+   Each corner of the system testbench took 31 to 37 minutes, so CI needed about 38 minutes on 8 cores and well over an hour on 2. The time goes to device evaluation, about 14 ms a timepoint, rather than to the matrix. KLU alone saved 14%, a larger maximum step saved nothing, and KLU with device bypass saved 30% at tt, 39% at ss_cold and 17% at ff_hot. On the same decks every reading moved by 0.07 mV or less and the sequence was unchanged (``runs/system_solver_options.txt``), so the deck now sets both.
+
 Tester edges slower than the cells' characterized input slope
    The tester's 5 ns clock edge fed the flops directly. A clkbuf_4 now drives every clock pin. The flops' clock pins had to be marked as clock-buffer sinks first, because ``read_liberty -lib`` does not mark them.
 
@@ -50,6 +53,21 @@ Reset released on a clock edge
 
 Settle count at 100 kHz
    At ss_cold the output takes 66 link periods to come within 1 mV of its value after a step from 1.5 to 3.0 MOhm, and 46 periods from 0.75 to 1.5 MOhm. At a 100 kHz tester clock the settle count would be 72 clocks, and with 9 s of simulation a clock the system testbench would take about 50 minutes a corner. The nominal tester clock is 25 kHz, with a settle count of 18 clocks (720 us), a bias wait of 4 and a strobe of 1.
+
+Drain-current expressions
+-------------------------
+
+Device sweeps outside the sign-off read about 20% off
+   A PMOS bias read -7.12e-11 A in a plain ngspice run and -9.09e-11 A in the sign-off's run of the same deck. The plain run lacked the kit's ``.spiceinit``, whose ``ngbehavior=hsa`` changes how ngspice reads nf. Every bias range and figure of the drain_model bench was taken again from runs with that setting.
+
+A constant slope factor missed the PMOS's deep blocking points
+   With one slope factor the expression missed the points where the well sits well above the source by 55 to 85%, even when fitted to the whole grid as a trial. The kit's model gives a slope that grows from 1.13 to 1.25 over the range, so the PMOS slope factor grows logarithmically with the bias.
+
+No PMOS parameters at ff_hot
+   A slope factor that grew quadratically bent too far at ff_hot, and the extraction from the named points found no solution there. The logarithmic form, with every parameter refined together on the same named points, gives 9.8% at ff_hot.
+
+A plain exponential at the top of the NMOS range
+   The same extraction with a pure weak-inversion exponential scored 261% in the NMOS forward region, where the clamp reaches moderate inversion. The EKV interpolation brings it to 8.7% at tt.
 
 Simulator
 ---------

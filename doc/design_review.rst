@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each case below was worked by hand, the plan was changed, and no limit was eased. A second reading of the plan added R16 and R17. Moving each cell's NMOS pair into an isolated p-well changed the plan, and that change was reviewed in the same way, which added R18 to R23. Slowing the nominal tester clock from 100 kHz to 25 kHz was reviewed too, which added R24 to R28. The last column names the test or run that covers each case. Where that part is not built yet, the key it has in ``signoff/pending`` is given.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each case below was worked by hand, the plan was changed, and no limit was eased. A second reading of the plan added R16 and R17. Moving each cell's NMOS pair into an isolated p-well changed the plan, and that change was reviewed in the same way, which added R18 to R23. Slowing the nominal tester clock from 100 kHz to 25 kHz was reviewed too, which added R24 to R28. A reading of the first landed circuit, its benches and its CI run added R29 to R34. The last column names the test or run that covers each case. Where that part is not built yet, the key it has in ``signoff/pending`` is given.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The drain-current check scored reverse points against the forward maximum, so every blocking point fell under the floor and a reverse expression ten times off read 0%.
      - Serious
      - Forward and blocking points are scored apart, each against 1% of its own region's largest current with a 10 pA floor. Only abs(Vds) under 2 Ut is left out, and a region with fewer than 20 points fails. The grid holds the cell's blocking biases, and the top of the forward range takes an EKV-type form.
-     - Not built yet: ``drain_model``.
+     - The drain_model bench (error_fwd_pct and error_rev_pct, four regions scored apart, row ``drain_current_model``), and ``tests/test_drain_model.py`` (an exact expression scores 0%, the reverse alone scaled by 1.5 fails, the forward alone scaled by 0.5 fails, a grid short of blocking points fails, a garbled sweep fails).
    * - R2
      - With the rail at 0 V a leak out of vout reads negative, ngspice gives a delivering rail a negative current, and two strobes share the 1.5 MOhm code. A max row could then pass any leakage, and the vmid strobe could be taken for the vout reading.
      - Serious
@@ -31,17 +31,17 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The system rows had only a minimum, so a load switch that never closes, swapped sel_150 and sel_300, or the buffer tie landing on inp all passed.
      - Serious
      - Project rows on the same run: each pin reading within 5 mV of its node, each selected tap under 2 mV, readings rising with the load, vmid between 0.35 and 0.65 of the 1.5 MOhm reading.
-     - Rows ``pin_error``, ``tap_voltage``, ``load_step`` and ``mid_ratio`` on the system bench. Recorded runs of planted copies are not made yet: ``system_planted_runs``.
+     - Rows ``pin_error``, ``tap_voltage``, ``load_step`` and ``mid_ratio`` on the system bench. ``make system-planted`` records two planted copies at tt in ``runs/system_planted_runs.txt``. With the buffer tie on inp the pin reads 0.4 mV, and system_typ, system, pin_error, load_step and mid_ratio all miss. With sel_150 and sel_300 swapped no row's figure caught it: the system bench's measure refused the trace because a strobe selected no defined reading, so every system row read not measured.
    * - R5
      - A start-up device that never releases, a resistor ten times low, and a reference with its bias cut all gave a start-up figure that passed.
      - Serious
      - The startup bench measures the reference's own branch with the buffer enabled and also prints the start-up branch current and the ratio of iref to n·Ut·ln K/R.
-     - Rows ``reference_startup``, ``startup_branch`` and ``reference_ratio``. Recorded runs of planted copies are not made yet: ``startup_planted_runs``.
+     - Rows ``reference_startup``, ``startup_branch`` and ``reference_ratio``. ``make startup-planted`` records three planted copies at every corner in ``runs/startup_planted_runs.txt``. A start-up never released misses startup_branch (4.9 to 13.9 uA) and reference_ratio. The resistor at a tenth and the core diode open miss reference_ratio (10 to 15), while their iref passes its row.
    * - R6
      - At ff_hot the bank's 1.5 MOhm code is 1.275 MOhm, which costs about 13 mV of the system reading.
      - Minor
      - rectifier_dc loads an exact 1.5 MOhm, and the system target at ff_hot allows for the bank.
-     - The system bench at ff_hot (row ``system``).
+     - The system bench at ff_hot (row ``system``), and ``make crossings`` (``runs/crossings.txt``), which runs rectifier_dc with the passives against the transistors at ss_cold_low_passives and ff_hot_high_passives.
    * - R7
      - Flops that come up at random before reset could select vout and vmid together and short cell 2.
      - Minor
@@ -101,12 +101,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The kit's pw2dn diode between vmid and vout makes ngspice fail its operating point or settle on a point that breaks Kirchhoff's current law, so rectifier_dc read a vmid above the one-cell bound and discharge read 38 to 56 nA where 7 nA is right.
      - Serious
      - Cell 2's p-well junction is held as its zero-bias capacitance. The junctions with their anode on vss keep the kit's models.
-     - ``design/rectifier_wells.spice``. A bare-diode case is recorded in the design notes. No automated test yet: ``wells_diode_test``.
+     - ``design/rectifier_wells.spice``, and ``tests/test_wells.py``, which feeds vmid and vout through 1 MOhm and requires each node within 0.5 mV of its source and the currents to sum under 1 pA. With the kit's pw2dn put back for cell 2 it fails, with vmid at 1.5 mV for 150 mV.
    * - R19
      - Magic extracts neither deep n-well junction, so the drawn core would fail LVS with the diodes in its schematic or lose them after extraction.
      - Serious
      - The junctions live in rectifier_wells, beside the core, in every bench that holds the core and in kash_top, so they stay with the extracted netlist too.
-     - The benches rectifier_dc, discharge and system. The drawn core is not built yet: ``rectifier_core_layout``.
+     - The benches rectifier_dc, discharge and system, which hold rectifier_wells beside the extracted core.
    * - R20
      - The vmid reading could still fall outside 0.35 to 0.65 of the 1.5 MOhm reading, because the vmid ripple sets the split as much as the cells do.
      - Serious
@@ -121,7 +121,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The drain-current grid still held the cell-2 NMOS with its source at vmid over a grounded body, a bias that no longer occurs, and missed conduction with the drain below the body by up to 0.35 V.
      - Minor
      - The grid takes drain-to-lo voltages down to -0.35 V with the body on lo.
-     - Not built yet: ``drain_model``.
+     - The NMOS lattice of the drain_model bench, which runs from -0.35 to 0.40 V about lo.
    * - R23
      - At start-up vmid rises before vout, so cell 2's p-well junction is forward biased by up to 78 mV, and each cell-2 NMOS drain forms a vertical npn with its collector on vout.
      - Minor
@@ -152,3 +152,33 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Minor
      - test_start is held high from at least three clocks after reset until test_done. The recorded buffer sweep runs from 40 to 720 mV, the open-circuit output.
      - The test procedure in the README, the system bench's start, and ``make buffer-sweep``.
+   * - R29
+     - The every-corner output row was refused by the sign-off, because the rectifier's deck has no rail and the row gave no reason.
+     - Serious
+     - The row now gives its reason, and the corner-by-corner stand-in is gone.
+     - Row ``dc_out`` judged at the three corners by ``signoff run``.
+   * - R30
+     - The README's port table gave test_clk a 100 kHz nominal clock and its test procedure 25 kHz, so a tester set up from the pin table reads every code about four times too early.
+     - Minor
+     - One nominal clock, 25 kHz, in both places.
+     - The README's port table and test procedure.
+   * - R31
+     - The field bench tied every select to ground instead of holding the unpowered sequencer, so an output that floats up with the rail at 0 V, or a leak from vout through a select's gate, went unseen.
+     - Serious
+     - The isolation bench wires the test path as kash_top does, with the sequencer as transistors on a 0 V rail, and takes its figures from the end of a transient that confirms the operating point.
+     - Rows ``test_leakage`` and ``mid_leakage`` on that bench, and ``make isolation-field``.
+   * - R32
+     - The buffer's loop was shown only at 50 and 300 mV, while it reads about 517 mV at the 3.0 MOhm code and sees about 640 mV in the open gap, where the input pair's tail has the least headroom.
+     - Minor
+     - A project row on the phase margin at 0.52 and 0.72 V. At ss_cold and 0.72 V the crossover falls from 25 to 6 kHz as the tail runs out of headroom, and the margin is 80 degrees.
+     - Row ``buffer_phase_margin_high``.
+   * - R33
+     - Mismatch ran only on the buffer, while the reference's K = 8 ratio, its start-up release and each cell's cross-coupled pairs depend on matching too. A start-up that fails to release on one sample in thirty passed.
+     - Serious
+     - Project rows with 30 fixed-seed samples on the reference current and start-up branch current after a 1 us ramp at every corner, and on the rectifier's output at tt and ss_cold.
+     - Rows ``reference_startup_mismatch``, ``startup_branch_mismatch`` and ``dc_out_mismatch``.
+   * - R34
+     - The system testbench takes 30 to 37 minutes a corner, so CI took 31 to 38 minutes on 8 cores and would take about an hour on 2, before the extraction and the planted faults were added.
+     - Minor
+     - Every other bench and both configurations run beside the three system corners, and each CI run's wall time and CPU minutes are recorded.
+     - The CI run's own timing, given with the results.

@@ -38,21 +38,30 @@ def require_ngspice():
         pytest.fail("ngspice is not installed")
 
 
-ISOLATION_DUT = r"^\s*x(bank|mux|buffer|reference)\b"
+ISOLATION_DUT = r"^\s*(x(bank|mux|buffer|reference|sequencer)\b|\.include\b)"
+
+# nodes of the test path that nothing else holds once it is removed
+ISOLATION_NODES = "".join(
+    f"r{node} {node} 0 1meg\n" for node in ("sel_075", "sel_150", "sel_300", "sel_out", "sel_mid", "buf_en", "bufin", "ibias")
+)
 
 
 def test_isolation_reads_a_drain_from_vout_as_positive(tmp_path):
-    fixture = "rdrain vout 0 600meg\nrmid vmid 0 300meg\n"
+    fixture = ISOLATION_NODES + "rdrain vout 0 600meg\nrmid vmid 0 300meg\n"
     figures = run_copy(tmp_path, "isolation.sp", fixture, ISOLATION_DUT)
     assert figures["i_na"] == pytest.approx(0.5, rel=1e-3)
     assert figures["i_mid_na"] == pytest.approx(0.5, rel=1e-3)
+    assert figures["op_na"] == pytest.approx(0.5, rel=1e-3)
+    assert figures["op_gap_na"] < 1e-3
 
 
 def test_isolation_reads_a_feed_into_vout_as_negative(tmp_path):
-    fixture = "vhigh high 0 0.6\nrfeed high vout 600meg\nrmid vmid 0 300meg\n"
+    fixture = ISOLATION_NODES + "vhigh high 0 0.6\nrfeed high vout 600meg\nrmid vmid 0 300meg\n"
     figures = run_copy(tmp_path, "isolation.sp", fixture, ISOLATION_DUT)
     assert figures["i_na"] == pytest.approx(-0.5, rel=1e-3)
     assert figures["i_mid_na"] == pytest.approx(0.5, rel=1e-3)
+    assert figures["op_na"] == pytest.approx(-0.5, rel=1e-3)
+    assert figures["op_gap_na"] < 1e-3
 
 
 def test_discharge_reads_a_drain_from_vout_as_positive(tmp_path):

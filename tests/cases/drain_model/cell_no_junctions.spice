@@ -1,0 +1,7 @@
+* Rectifier cell with no junction areas on its clamp devices
+.subckt rectifier_cell rf_p rf_n lo hi vss
+XMN1 rf_p rf_n lo lo sky130_fd_pr__nfet_01v8_lvt w=60 l=2 nf=6
+XMN2 rf_n rf_p lo lo sky130_fd_pr__nfet_01v8_lvt w=60 l=2 nf=6
+XMP1 hi rf_n rf_p rf_n sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 pd=10.58 as=2.9 ps=21.16
+XMP2 hi rf_p rf_n rf_p sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 pd=10.58 as=2.9 ps=21.16
+.ends rectifier_cell

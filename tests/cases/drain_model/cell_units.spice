@@ -1,0 +1,5 @@
+* Rectifier cell with its sizes in metres
+.subckt rectifier_cell rf_p rf_n lo hi vss
+XMN1 rf_p rf_n lo lo sky130_fd_pr__nfet_01v8_lvt w=60u l=2u nf=6 ad=8.7p pd=61.74u as=11.6p ps=82.32u
+XMP1 hi rf_n rf_p rf_n sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 pd=10.58 as=2.9 ps=21.16
+.ends rectifier_cell

@@ -82,7 +82,7 @@ The system testbench runs kash_top with the sequencer as transistors through one
 | Block | File | What it holds |
 |---|---|---|
 | rectifier_cell | design/rectifier_cell.spice | Cross-coupled nfet_01v8_lvt clamp pair (W/L 60/2) in a p-well on lo, cross-coupled pfet_01v8_lvt pass pair (W/L 10/0.35), each PMOS in an n-well on its gate |
-| rectifier_core | design/rectifier_core.spice | Two cells, four 20 pF coupling capacitors with their bottom plates toward the link, an 11 pF reservoir on vmid. This is the block to be drawn |
+| rectifier_core | design/rectifier_core.spice, layout/rectifier_core.tcl | Two cells, four 20 pF coupling capacitors with their bottom plates toward the link, an 11 pF reservoir on vmid. This is the drawn core, simulated as its extraction |
 | rectifier_wells | design/rectifier_wells.spice | The deep n-well junctions of both cells, which extraction does not produce, kept beside the core |
 | bias_reference | design/bias_reference.spice | Weak-inversion beta multiplier (K = 8) with a res_xhigh_po resistor and a start-up that works at DC and releases to pA. About 100 nA into ibias |
 | test_buffer | design/test_buffer.spice | Two-stage Miller op-amp with a PMOS input pair, biased from ibias, parked low when disabled |
@@ -97,7 +97,7 @@ The system testbench runs kash_top with the sequencer as transistors through one
 | vout | out | Rectified output |
 | vss | supply | Ground |
 | vdd_test | supply | Test rail, 1.62 to 1.98 V in test and 0 V in the field |
-| test_clk, test_rst_n, test_start | in | Tester clock (100 kHz nominal), reset (active low, asynchronous), start |
+| test_clk, test_rst_n, test_start | in | Tester clock (25 kHz nominal), reset (active low, asynchronous), start |
 | test_out | out | Buffered reading, for a load of 100 pF and 1 MOhm |
 | test_strobe, test_done | out | A reading is valid, the sequence is done |
 
@@ -116,15 +116,20 @@ The tester stops test_clk while test_strobe is high, for as long as its DC meter
 
 ## Building and checking
 
-The project needs the SKY130 PDK (sky130A) under `PDK_ROOT`, ngspice, Yosys with read_slang, Python 3 with NumPy and pytest, and the sign-off command `signoff`. `signoff` judges every figure against the specification's limits. The last line of its report is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs the SKY130 PDK (sky130A) under `PDK_ROOT`, ngspice, Yosys with read_slang, Magic, Netgen, KLayout (with its Python module in `PYTHON_EXE` for the layout plot), Python 3 with NumPy and pytest, and the sign-off command `signoff`. `signoff` judges every figure against the specification's limits. The last line of its report is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make` | Synthesizes the sequencer to `build/kash_sequencer.spice` and runs the system testbench at tt, printing its readings |
 | `make test` | The test command: builds, runs the short tests, runs `signoff run` on every configuration in `signoff/` and prints the open items |
 | `make unit` | The short tests alone |
+| `make layout` | Draws the core with Magic's sky130 device generators into `build/layout/rectifier_core.gds` |
+| `make layout-plot` | Redraws `doc/rectifier_core_layout.png` from the built layout |
 | `make isolation-field` | Recorded run: isolation at ff_hot with vout at 0.6 V and vmid at 0.3 V, into `runs/isolation_field.txt` |
 | `make buffer-sweep` | Recorded run: buffer error from 40 to 720 mV at every corner, into `runs/buffer_dc_wide.txt` |
+| `make crossings` | Recorded run: each block's shortest bench at five crossings of process, rail, temperature and passives (`benches/crossings.toml`), into `runs/crossings.txt`, about 3 minutes |
+| `make startup-planted` | Recorded run: the startup bench on three planted copies, into `runs/startup_planted_runs.txt`, about 1 minute |
+| `make system-planted` | Recorded run: the system bench at tt on two planted copies, into `runs/system_planted_runs.txt`, about 32 minutes on 2 cores |
 
 While designing, one bench runs at one corner with `signoff sim signoff/kash.toml BENCH --corner tt`.
 
@@ -134,8 +139,9 @@ While designing, one bench runs at one corner with `signoff sim signoff/kash.tom
 |---|---|
 | design/ | One hand-written SPICE subcircuit a block |
 | rtl/ | The sequencer, its synthesis script and the script that writes its cell netlist as SPICE |
-| benches/ | ngspice decks and the system testbench's measurement script |
-| signoff/ | kash.toml, the locked limits it includes, and pending |
-| tests/ | Short tests, with the inputs we write in tests/cases/ |
+| layout/ | The script that draws the core, and the one that plots it |
+| benches/ | ngspice decks, the drain-current bench and the system testbench's measurement script |
+| signoff/ | kash.toml, the locked limits it includes, rectifier_core.toml for the drawn core, and pending |
+| tests/ | Short tests, with the inputs we write in tests/cases/, planted faults in tests/faults/ and the patches of the recorded planted runs in tests/planted/ |
 | runs/ | Recorded results of runs too long for CI |
-| doc/ | Design review table and design notes |
+| doc/ | Drain-current expressions, design review table, design notes and the layout plot |
