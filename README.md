@@ -101,6 +101,14 @@ The system testbench runs kash_top with the sequencer as transistors through one
 | test_out | out | Buffered reading, for a load of 100 pF and 1 MOhm |
 | test_strobe, test_done | out | A reading is valid, the sequence is done |
 
+## Drawn core
+
+The rectifier core is drawn by `layout/rectifier_core.tcl` with Magic's sky130 device generators, and `make layout` writes `build/layout/rectifier_core.gds`. Each cell is mirror-symmetric about its own axis, with MN1 against MN2 and MP1 against MP2, and the two cells mirror each other about the middle row. The four 11-unit coupling arrays mirror each other across the core, and the 6-unit reservoir sits in the middle row with its metal3 bottom plate on vss. Each PMOS has its own n-well tapped to its gate. Each NMOS pair sits in a p-well tapped to lo, inside a deep n-well ringed by n-well and tapped to hi. One substrate ring carries vss.
+
+The core measures 367 by 174 um (63,722 um², from `signoff run signoff/rectifier_core.toml`), almost all of it MIM capacitors. `signoff/rectifier_core.toml` holds the core alone: DRC in the kit's KLayout deck and in Magic, LVS with Netgen, and its DC output on the extracted netlist at the three corners. In `signoff/kash.toml` the core is its extraction (capacitance only) in every bench that holds it. The deep n-well junctions, which Magic does not extract, stay beside it in `design/rectifier_wells.spice` with the drawn areas.
+
+![Rectifier core layout](doc/rectifier_core_layout.png)
+
 ## Test procedure
 
 The tester drives the link, raises the test rail and pulses test_rst_n low. Three clocks or more after reset is released, it raises test_start and holds it high until test_done. The nominal tester clock is 25 kHz, four link periods a clock. The sequencer enables the buffer and applies the 0.75 MOhm code for a bias wait of 4 clocks. It then takes four readings: vout at 0.75, 1.5 and 3.0 MOhm, and vmid at 1.5 MOhm. Before each reading every switch that leaves the code opens for a clock before the new one closes, and the new code settles for 18 clocks (720 us). test_strobe is then high for one clock. After the fourth reading every switch opens and test_done goes high.
