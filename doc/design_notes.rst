@@ -43,7 +43,10 @@ The first system run stuck in the bias wait
    The sequencer entered the bias wait and never left it. That netlist had its state machine recoded one-hot by Yosys, with one state bit in a flop with an asynchronous set, and the run used the default charge tolerance. Which of the two stopped it was not isolated. The state machine is now synthesized with -nofsm, so every flop is a reset flop, and the deck sets the tolerances above.
 
 System testbench too slow for the CI budget
-   Each corner of the system testbench took 31 to 37 minutes, so CI needed about 38 minutes on 8 cores and well over an hour on 2. The time goes to device evaluation, about 14 ms a timepoint, rather than to the matrix. KLU alone saved 14%, a larger maximum step saved nothing, and KLU with device bypass saved 30% at tt, 39% at ss_cold and 17% at ff_hot. On the same decks every reading moved by 0.07 mV or less and the sequence was unchanged (``runs/system_solver_options.txt``), so the deck now sets both.
+   Each corner of the system testbench took 31 to 37 minutes, so CI needed about 38 minutes on 8 cores and well over an hour on 2. The time goes to device evaluation, about 14 ms a timepoint, rather than to the matrix. On the first 0.4 ms at tt, KLU alone saved 14%, a larger maximum step saved nothing, and KLU with device bypass saved 39%. Over whole runs without the sign-off's ``ngbehavior=hsa`` setting, KLU with bypass saved 30% at tt, 39% at ss_cold and 17% at ff_hot, and moved every reading by 0.07 mV or less. The deck now sets both (``runs/system_solver_options.txt``).
+
+The sequence lost at ff_hot with the extracted core
+   With the sign-off's own settings and the extracted core, the ff_hot run with only reltol and chgtol strobed the 0.75 MOhm reading twice, so its readings could not be taken. The same deck with KLU and device bypass held the sequence and took 1831 s against 2492 s. The flops' behaviour in ngspice still depends on solver settings, which the transistor-level sequencer has shown before. A check of the logic apart from the simulator waits for the sequencer testbench in Icarus (``sequencer_tb`` in ``signoff/pending``).
 
 Tester edges slower than the cells' characterized input slope
    The tester's 5 ns clock edge fed the flops directly. A clkbuf_4 now drives every clock pin. The flops' clock pins had to be marked as clock-buffer sinks first, because ``read_liberty -lib`` does not mark them.
