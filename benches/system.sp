@@ -10,7 +10,7 @@ Kash system testbench, the whole IP at the tester's pins
 * The flops of the kit's cells carry too little charge for ngspice's default
 * charge tolerance, and at looser settings they capture on the wrong side of
 * a clock edge. Of the settings tried, only these two held the sequence.
-* KLU and device bypass cut the run time by a quarter or more. Without them
+* KLU and device bypass cut the run time by 17 to 39%. Without them
 * the ff_hot run with the extracted core strobed its first reading twice
 * (runs/system_solver_options.txt).
 .option reltol=1e-4 chgtol=1e-17 klu bypass=1

@@ -180,5 +180,5 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R34
      - The system testbench takes 30 to 37 minutes a corner, so CI took 31 to 38 minutes on 8 cores and would take about an hour on 2, before the extraction and the planted faults were added.
      - Minor
-     - Every other bench and both configurations run beside the three system corners, and each CI run's wall time and CPU minutes are recorded.
+     - The system deck sets KLU and device bypass, which cut its run time by 17 to 39% in the recorded runs, and the two configurations run side by side. Each CI run's wall time and CPU minutes are recorded.
      - The CI run's own timing, given with the results.

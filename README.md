@@ -18,23 +18,23 @@ A production test path on a separate 1.8 V test rail lets a tester with a 100 kH
 
 ## Results
 
-Every figure below is from the schematic, with junction areas and estimated wire loads; the core is not drawn yet, so no figure is extracted. The table is `spec/table.md` of the whole `signoff run signoff/kash.toml` in the CI run of commit ada6521 (`bash .ci/run` on a fresh clone, 8 cores, 38 minutes). The verdict was SIGNOFF OPEN: every item that failed is listed in `signoff/pending`.
+The table is `spec/table.md` of the whole `signoff run signoff/kash.toml` in the CI run of commit 11a6c43 (`bash .ci/run` on a fresh clone with an empty HOME, 8 cores, 27 minutes of wall time and 87 CPU minutes). The verdict was SIGNOFF OPEN, and every item that failed is listed in `signoff/pending`. A status of "met" means the run simulated the extracted core (rectifier_dc, discharge, drain_model). "met on the schematic" means every block of that bench was its schematic, with junction areas and estimated wire loads; the system bench holds the extracted core, but signoff names it by its schematic blocks. The same run gave SIGNOFF PASS for `signoff/rectifier_core.toml`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| DC output into 1.5 MOhm and 40 pF, typical, extracted | at least 160 | 375.53 | mV | tt | 375.53 | 375.53 | met on the schematic |
-| DC output into 1.5 MOhm and 40 pF, every corner, extracted | at least 100 |  | mV |  |  |  | not measured |
-| DC output into 1.5 MOhm and 40 pF, typical, extracted (stretch) | at least 200 | 375.53 | mV | tt | 375.53 | 375.53 | met on the schematic (stretch) |
-| Power-conversion efficiency at 1.5 MOhm, typical, extracted (stretch) | at least 30 | 53.667 | % | tt | 53.667 | 53.667 | met on the schematic (stretch) |
-| Rectifier discharge from VOUT at 160 mV, load removed, sources at 0 V | at most 10 | 4.2873 | nA | ff_hot | 4.2873 | 4.2873 | met on the schematic |
-| Forward and reverse drain-current expressions against ngspice over the operating range | at most 25 |  | % |  |  |  | not measured |
-| Test-path leakage into VOUT at test rail 0 V and VOUT 300 mV | at most 0.5 | 0.0078785 | nA | ff_hot | 0.0078785 | 0.0078785 | met on the schematic |
+| DC output into 1.5 MOhm and 40 pF, typical, extracted | at least 160 | 380.7 | mV | tt | 380.7 | 380.7 | met |
+| DC output into 1.5 MOhm and 40 pF, every corner, extracted | at least 100 | 321.61 | mV | ss_cold | 321.61 | 380.7 | met |
+| DC output into 1.5 MOhm and 40 pF, typical, extracted (stretch) | at least 200 | 380.7 | mV | tt | 380.7 | 380.7 | met (stretch) |
+| Power-conversion efficiency at 1.5 MOhm, typical, extracted (stretch) | at least 30 | 54.164 | % | tt | 54.164 | 54.164 | met (stretch) |
+| Rectifier discharge from VOUT at 160 mV, load removed, sources at 0 V | at most 10 | 4.2961 | nA | ff_hot | 4.2961 | 4.2961 | met |
+| Forward and reverse drain-current expressions against ngspice over the operating range | at most 25 | 8.699 | % | tt | 8.699 | 8.699 | met |
+| Test-path leakage into VOUT at test rail 0 V and VOUT 300 mV | at most 0.5 | 0.0078784 | nA | ff_hot | 0.0078784 | 0.0078784 | met on the schematic |
 | Untrimmed buffer error from VOUT over 50 to 300 mV, every corner and mismatch sample | at most 5 | 2.1059 | mV | ss_cold sample 15 | 0.037026 | 2.1059 | met on the schematic |
 | Buffer phase margin into 100 pF and 1 MOhm | at least 55 | 67.07 | deg | ff_hot vin=0.3 | 67.07 | 77.932 | met on the schematic |
 | Reference current after a test-rail ramp from 0 V | at least 10 | 77.473 | nA | ss_cold ramp_us=1 | 77.473 | 137.06 | met on the schematic |
-| Test-rail current, the largest mean over any reading of the test sequence, typical | at most 15 | 3.8381 | uA | tt | 3.8381 | 3.8381 | met on the schematic |
-| Test pin reading of VOUT at the 1.5 MOhm code, whole circuit, typical | at least 160 | 376.21 | mV | tt | 376.21 | 376.21 | met on the schematic |
-| Test pin reading of VOUT at the 1.5 MOhm code, whole circuit, every corner | at least 100 | 339.13 | mV | ff_hot | 339.13 | 376.21 | met on the schematic |
+| Test-rail current, the largest mean over any reading of the test sequence, typical | at most 15 | 3.838 | uA | tt | 3.838 | 3.838 | met on the schematic |
+| Test pin reading of VOUT at the 1.5 MOhm code, whole circuit, typical | at least 160 | 381.34 | mV | tt | 381.34 | 381.34 | met on the schematic |
+| Test pin reading of VOUT at the 1.5 MOhm code, whole circuit, every corner | at least 100 | 347.21 | mV | ff_hot | 347.21 | 381.34 | met on the schematic |
 | Model against extracted rectifier, DC output at the three load codes | at most 10 |  | % |  |  |  | not measured |
 | Sequencer testbench failures around the model | at most 0 |  |  |  |  |  | not measured |
 | Checks made by the sequencer testbench | at least 20 |  |  |  |  |  | not measured |
@@ -44,11 +44,11 @@ Every figure below is from the schematic, with junction areas and estimated wire
 | Hold slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Setup slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Hold slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Each pin reading against its own node, the largest magnitude | at most 5 | 0.2272 | mV | ff_hot | 0.02778 | 0.2272 | met on the schematic |
-| Each pin reading against the mean over the clock before its strobe, the largest magnitude; 0.3 mV of drift leaves about 1 mV of settling | at most 0.3 | 0.068114 | mV | ss_cold | 0.0027536 | 0.068114 | met on the schematic |
-| Voltage on the selected tap of the load bank, the largest over the readings | at most 2 | 0.72998 | mV | ff_hot | 0.59653 | 0.72998 | met on the schematic |
-| Readings rise with the load, the smaller of the two steps | at least 1 | 100.66 | mV | ff_hot | 100.66 | 137.75 | met on the schematic |
-| vmid reading over the 1.5 MOhm reading | at least 0.35, at most 0.65 | 0.58317 |  | ff_hot | 0.50826 | 0.58317 | met on the schematic |
+| Each pin reading against its own node, the largest magnitude | at most 5 | 0.23108 | mV | ff_hot | 0.024449 | 0.23108 | met on the schematic |
+| Each pin reading against the mean over the clock before its strobe, the largest magnitude; 0.3 mV of drift leaves about 1 mV of settling | at most 0.3 | 0.077794 | mV | ss_cold | 0.0077353 | 0.077794 | met on the schematic |
+| Voltage on the selected tap of the load bank, the largest over the readings | at most 2 | 0.75352 | mV | ff_hot | 0.59822 | 0.75352 | met on the schematic |
+| Readings rise with the load, the smaller of the two steps | at least 1 | 97.853 | mV | ff_hot | 97.853 | 138.31 | met on the schematic |
+| vmid reading over the 1.5 MOhm reading | at least 0.35, at most 0.65 | 0.57586 |  | ff_hot | 0.50823 | 0.57586 | met on the schematic |
 | Time with vout and vmid selected together, from an unreset power-up on | at most 0 | 0 | us | tt | 0 | 0 | met on the schematic |
 | Strobes in one test sequence | at least 4, at most 4 | 4 |  | tt | 4 | 4 | met on the schematic |
 | test_done high with every switch open at the end of the sequence | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
@@ -60,22 +60,26 @@ Every figure below is from the schematic, with junction areas and estimated wire
 | Reference current after a 10 ms rail ramp | at least 10 | 77.472 | nA | ss_cold ramp_us=10000 | 77.472 | 77.472 | met on the schematic |
 | Reference current after the rail drops to 0 V for 1 ms and returns | at least 10 | 77.473 | nA | ss_cold | 77.473 | 137.06 | met on the schematic |
 | Start-up branch current after the restart | at most 1 | 0.024857 | nA | ff_hot | 0.0016221 | 0.024857 | met on the schematic |
+| Buffer phase margin into 100 pF and 1 MOhm with the input at the 3.0 MOhm reading and in the open gap | at least 55 | 65.104 | deg | ff_hot vin=0.72 | 65.104 | 79.895 | met on the schematic |
+| Reference current after a test-rail ramp from 0 V, every mismatch sample | at least 10 | 73.874 | nA | ss_cold ramp_us=1 sample 19 | 73.874 | 141.83 | met on the schematic |
+| Start-up branch current 200 us after the rail ramp, every mismatch sample | at most 1 | 0.082287 | nA | ff_hot ramp_us=1 sample 1 | 0.0016204 | 0.082287 | met on the schematic |
+| DC output into 1.5 MOhm and 40 pF, every mismatch sample | at least 100 | 316.94 | mV | ss_cold sample 25 | 316.94 | 386.19 | met |
 
-signoff does not run rectifier_dc over corners with different rails, because the rectifier has no supply to take {vdd}, so the every-corner output row reads "not measured" above. The same CI run judged it corner by corner with `make rectifier-corners`:
+The DC output into 1.5 MOhm and 40 pF at each corner, from rectifier_dc. The schematic columns are `signoff sim --schematic` runs of the same commit, and the earlier schematic with estimated wire loads is from the CI run of commit ada6521.
 
-| Corner | vout_mv | vmid_mv | pce_pct |
-|---|---|---|---|
-| tt | 375.5 | 199.2 | 53.7 |
-| ss_cold | 321.1 | 163.5 | 44.5 |
-| ff_hot | 367.9 | 208.1 | 36.9 |
+| Corner | Extracted vout_mv | Extracted vmid_mv | Extracted pce_pct | Schematic vout_mv | Schematic with wire loads vout_mv |
+|---|---|---|---|---|---|
+| tt | 380.7 | 201.1 | 54.2 | 377.7 | 375.5 |
+| ss_cold | 321.6 | 163.7 | 44.5 | 323.2 | 321.1 |
+| ff_hot | 375.5 | 210.1 | 37.3 | 369.5 | 367.9 |
 
-The system testbench runs kash_top with the sequencer as transistors through one whole test sequence. Its four readings in the same run:
+The system testbench runs kash_top with the sequencer as transistors and the extracted core through one whole test sequence. Its four readings in the same CI run:
 
 | Corner | vpin_075_mv | vpin_150_mv | vpin_300_mv | vpin_mid_mv | rail_ua | Run time |
 |---|---|---|---|---|---|---|
-| tt | 238.5 | 376.2 | 516.7 | 199.1 | 3.84 | 37 min |
-| ss_cold | 215.8 | 352.3 | 510.6 | 179.1 | 2.85 | 38 min |
-| ff_hot | 213.9 | 339.1 | 439.8 | 197.8 | 5.48 | 36 min |
+| tt | 243.0 | 381.3 | 520.4 | 201.1 | 3.84 | 23 min |
+| ss_cold | 216.4 | 352.7 | 510.3 | 179.2 | 2.85 | 20 min |
+| ff_hot | 220.8 | 347.2 | 445.1 | 199.9 | 5.48 | 27 min |
 
 ## Blocks
 
