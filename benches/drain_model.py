@@ -227,6 +227,28 @@ def dibl_fit(lengths, logs, thermal):
     return sigma, voltage
 
 
+def anchor_to_knee(params, name, bracket, device, kind, anchor, knee, sweep, thermal):
+    """Specific current held to the anchor's channel current, and the parameter name set so the
+    device current meets the simulated one at the knee."""
+    current, channel_current = device
+    anchor_current, anchor_offset = anchor
+
+    def scaled(value):
+        trial = dict(params, specific_current=1.0, **{name: value})
+        unit = abs(float(current(*anchor_current, trial, thermal) + anchor_offset(trial)))
+        trial["specific_current"] = channel_current / unit
+        return trial
+
+    if sweep.current_at(*knee) <= 0:
+        raise BenchError(f"the {kind} knee point carries no forward current")
+
+    def knee_error(value):
+        trial = scaled(value)
+        return math.log(float(current(*knee, trial, thermal)) / sweep.current_at(*knee))
+
+    return scaled(nearest_root(knee_error, *bracket))
+
+
 def extract_pmos(sweep, hi_share, thermal):
     # Both junctions at equal bias carry no channel current, and hi holds its share by area
     reverse = PMOS_JUNCTION_POINTS["junction_reverse"]
@@ -270,20 +292,8 @@ def extract_pmos(sweep, hi_share, thermal):
     anchor = PMOS_POINTS["weak_mid"]
     knee = PMOS_POINTS["knee"]
 
-    def scaled(onset_voltage):
-        trial = dict(params, specific_current=1.0, onset_voltage=onset_voltage)
-        unit = abs(float(pmos_current(*anchor, trial, thermal) + junction(anchor[1], trial, thermal)))
-        trial["specific_current"] = channel_at("weak_mid") / unit
-        return trial
-
-    if sweep.current_at(*knee) <= 0:
-        raise BenchError("the PMOS knee point carries no forward current")
-
-    def knee_error(onset_voltage):
-        trial = scaled(onset_voltage)
-        return math.log(float(pmos_current(*knee, trial, thermal)) / sweep.current_at(*knee))
-
-    params = scaled(nearest_root(knee_error, -0.5, 1.0))
+    params = anchor_to_knee(params, "onset_voltage", (-0.5, 1.0), (pmos_current, channel_at("weak_mid")), "PMOS",
+                            (anchor, lambda trial: float(junction(anchor[1], trial, thermal))), knee, sweep, thermal)
 
     # Refine all six on the six points together
     points = [PMOS_POINTS[name] for name in PMOS_POINTS]
@@ -340,20 +350,8 @@ def extract_nmos(sweep, thermal):
     anchor = NMOS_POINTS["weak_high"]
     knee = NMOS_POINTS["knee"]
 
-    def scaled(threshold):
-        trial = dict(params, specific_current=1.0, threshold=threshold)
-        unit = abs(float(nmos_current(*anchor, trial, thermal) - junction(-anchor[1], trial, thermal)))
-        trial["specific_current"] = channel_at("weak_high") / unit
-        return trial
-
-    if sweep.current_at(*knee) <= 0:
-        raise BenchError("the NMOS knee point carries no forward current")
-
-    def knee_error(threshold):
-        trial = scaled(threshold)
-        return math.log(float(nmos_current(*knee, trial, thermal)) / sweep.current_at(*knee))
-
-    params = scaled(nearest_root(knee_error, -0.5, 1.5))
+    params = anchor_to_knee(params, "threshold", (-0.5, 1.5), (nmos_current, channel_at("weak_high")), "NMOS",
+                            (anchor, lambda trial: -float(junction(-anchor[1], trial, thermal))), knee, sweep, thermal)
 
     # Refine the four on the five points together
     points = [NMOS_POINTS[name] for name in NMOS_POINTS]
