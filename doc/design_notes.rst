@@ -72,6 +72,15 @@ No PMOS parameters at ff_hot
 A plain exponential at the top of the NMOS range
    The same extraction with a pure weak-inversion exponential scored 261% in the NMOS forward region, where the clamp reaches moderate inversion. The EKV interpolation brings it to 8.7% at tt.
 
+Layout
+------
+
+DRC misses while drawing the core
+   The PMOS generator's gate pads were each under the metal1 minimum area (met1.6), so the pads of each device are strapped together. Metal1 did not enclose the contacts on the p-tap rings far enough (met1.4), so it was widened. The via1 from lo to the substrate ring lacked metal2 enclosure (met2.5), so the metal2 was extended. After the capacitor pitch was tightened from 33 to 32.4 um, which took the core from 66,855 to 63,722 um², the reservoir's metal3 stopped short of its via2 (met3.2 and met3.4) through a sign error in its offset, which was corrected.
+
+A layout helper shadowed a Magic command
+   A script procedure named ``port`` hid Magic's own command of that name, which the script needs to mark its ports. The procedure is now ``pin``.
+
 Simulator
 ---------
 

@@ -109,7 +109,7 @@ The system testbench runs kash_top with the sequencer as transistors and the ext
 
 The rectifier core is drawn by `layout/rectifier_core.tcl` with Magic's sky130 device generators, and `make layout` writes `build/layout/rectifier_core.gds`. Each cell is mirror-symmetric about its own axis, with MN1 against MN2 and MP1 against MP2, and the two cells mirror each other about the middle row. The four 11-unit coupling arrays mirror each other across the core, and the 6-unit reservoir sits in the middle row with its metal3 bottom plate on vss. Each PMOS has its own n-well tapped to its gate. Each NMOS pair sits in a p-well tapped to lo, inside a deep n-well ringed by n-well and tapped to hi. One substrate ring carries vss.
 
-The core measures 367 by 174 um (63,722 um², from `signoff run signoff/rectifier_core.toml`), almost all of it MIM capacitors. `signoff/rectifier_core.toml` holds the core alone: DRC in the kit's KLayout deck and in Magic, LVS with Netgen, and its DC output on the extracted netlist at the three corners. In `signoff/kash.toml` the core is its extraction (capacitance only) in every bench that holds it. The deep n-well junctions, which Magic does not extract, stay beside it in `design/rectifier_wells.spice` with the drawn areas.
+The core measures 367 by 174 um (63,722 um², from `signoff run signoff/rectifier_core.toml` in the CI run of commit 11a6c43), almost all of it MIM capacitors. `signoff/rectifier_core.toml` holds the core alone: DRC in the kit's KLayout deck and in Magic, LVS with Netgen, and its DC output on the extracted netlist at the three corners. In `signoff/kash.toml` the core is its extraction (capacitance only) in every bench that holds it. The deep n-well junctions, which Magic does not extract, stay beside it in `design/rectifier_wells.spice` with the drawn areas.
 
 ![Rectifier core layout](doc/rectifier_core_layout.png)
 
