@@ -114,5 +114,10 @@ layout-plot: doc/rectifier_core_layout.png
 doc/rectifier_core_layout.png: build/layout/rectifier_core.gds layout/plot_layout.py
 	$(KLAYOUT_PYTHON) layout/plot_layout.py $< $@
 
+# Sequencer through the stock OpenROAD flow on sky130hd, in build/flow
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run_flow.py
+
 clean:
 	rm -rf build
