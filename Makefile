@@ -114,6 +114,41 @@ layout-plot: doc/rectifier_core_layout.png
 doc/rectifier_core_layout.png: build/layout/rectifier_core.gds layout/plot_layout.py
 	$(KLAYOUT_PYTHON) layout/plot_layout.py $< $@
 
+# Rectifier model, outside CI; results are kept under runs/, misses too
+.PHONY: model-params model-record model-sweep
+MODEL_ROOT ?= /tmp/kash-model
+MODEL_LOADS := 1e4 1e5 3e5 7.5e5 1.5e6 3e6 1e7 4e7
+
+model-params: layout
+	$(SIGNOFF) sim -j 1 signoff/kash.toml model_fit --corner tt --samples 0 --out $(MODEL_ROOT)/params
+	cp $(MODEL_ROOT)/params/spec/model_fit/tt/kash_params.txt model/kash_params_tt.txt
+
+model-record: layout
+	@mkdir -p runs
+	{ echo "# make model-record: model_fit at tt, the model (Icarus, parameters fitted at tt) against the extracted core (ngspice), 40 pF, 1 kOhm a side, 2 ms"; \
+	  echo "# model_output judges the model at 1.5 MOhm and each run's own amplitude, so the 150 mV run reads a miss that the row, at 200 mV, never sees."; \
+	  for load in $(MODEL_LOADS); do \
+	    echo "## load $$load Ohm, 200 mV"; \
+	    $(SIGNOFF) sim -j 1 signoff/kash.toml model_fit --corner tt --samples 0 --at load=$$load --at tstop=2e-3 \
+	      --out $(MODEL_ROOT)/load_$$load 2>&1 || echo "## exit status $$?"; \
+	  done; \
+	  for amplitude in 0.15 0.25; do \
+	    echo "## load 1.5 MOhm, $$amplitude V"; \
+	    $(SIGNOFF) sim -j 1 signoff/kash.toml model_fit --corner tt --samples 0 --at load=1.5e6 --at amplitude=$$amplitude \
+	      --at tstop=2e-3 --out $(MODEL_ROOT)/amplitude_$$amplitude 2>&1 || echo "## exit status $$?"; \
+	  done; } | tee runs/model_record.txt
+
+model-sweep:
+	@mkdir -p runs $(MODEL_ROOT)
+	iverilog -g2012 -o $(MODEL_ROOT)/kash_sweep.vvp model/kash_sweep_tb.sv model/kash_rectifier.sv
+	set -o pipefail; { echo "# make model-sweep: the model alone (Icarus) with model/kash_params_tt.txt (tt), output against load and link amplitude"; \
+	  vvp -n $(MODEL_ROOT)/kash_sweep.vvp +kash_params=model/kash_params_tt.txt; } | tee runs/model_sweep.txt
+
+# Datasheet curves from the recorded model runs (needs matplotlib)
+.PHONY: datasheet-plots
+datasheet-plots:
+	$(PYTHON) doc/plot_datasheet.py
+
 # Sequencer through the stock OpenROAD flow on sky130hd, in build/flow
 .PHONY: flow
 flow:
