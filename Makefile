@@ -149,6 +149,11 @@ model-sweep:
 datasheet-plots:
 	$(PYTHON) doc/plot_datasheet.py
 
+# Sequencer testbench and reset test in Icarus, on the RTL and the cell netlist
+.PHONY: sequencer-tb
+sequencer-tb: sequencer
+	$(PYTHON) benches/sequencer_tb.py
+
 # Sequencer through the stock OpenROAD flow on sky130hd, in build/flow
 .PHONY: flow
 flow:

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a design failure met while building Kash, with its cause and the fix. Figures are from the schematic at the corner named.
+Each entry is a design failure met while building Kash, with its cause and the fix. Figures are from the schematic at the corner named, unless the note names the extracted core or another source.
 
 Rectifier
 ---------
@@ -46,7 +46,7 @@ System testbench too slow for the CI budget
    Each corner of the system testbench took 31 to 37 minutes, so CI needed about 38 minutes on 8 cores and well over an hour on 2. The time goes to device evaluation, about 14 ms a timepoint, rather than to the matrix. On the first 0.4 ms at tt, KLU alone saved 14%, a larger maximum step saved nothing, and KLU with device bypass saved 39%. Over whole runs without the sign-off's ``ngbehavior=hsa`` setting, KLU with bypass saved 30% at tt, 39% at ss_cold and 17% at ff_hot, and moved every reading by 0.07 mV or less. The deck now sets both (``runs/system_solver_options.txt``).
 
 The sequence lost at ff_hot with the extracted core
-   With the sign-off's own settings and the extracted core, the ff_hot run with only reltol and chgtol strobed the 0.75 MOhm reading twice, so its readings could not be taken. The same deck with KLU and device bypass held the sequence and took 1831 s against 2492 s. The flops' behaviour in ngspice still depends on solver settings, which the transistor-level sequencer has shown before. A check of the logic apart from the simulator waits for the sequencer testbench in Icarus (``sequencer_tb`` in ``signoff/pending``).
+   With the sign-off's own settings and the extracted core, the ff_hot run with only reltol and chgtol strobed the 0.75 MOhm reading twice, so its readings could not be taken. The same deck with KLU and device bypass held the sequence and took 1831 s against 2492 s. The flops' behaviour in ngspice still depends on solver settings, which the transistor-level sequencer has shown before. The logic itself is now checked apart from the simulator by the sequencer testbench in Icarus, on the RTL and on the cell netlist.
 
 Tester edges slower than the cells' characterized input slope
    The tester's 5 ns clock edge fed the flops directly. A clkbuf_4 now drives every clock pin. The flops' clock pins had to be marked as clock-buffer sinks first, because ``read_liberty -lib`` does not mark them.
@@ -56,6 +56,9 @@ Reset released on a clock edge
 
 Settle count at 100 kHz
    At ss_cold the output takes 66 link periods to come within 1 mV of its value after a step from 1.5 to 3.0 MOhm, and 46 periods from 0.75 to 1.5 MOhm. At a 100 kHz tester clock the settle count would be 72 clocks, and with 9 s of simulation a clock the system testbench would take about 50 minutes a corner. The nominal tester clock is 25 kHz, with a settle count of 18 clocks (720 us), a bias wait of 4 and a strobe of 1.
+
+vout and vmid swapped on one edge from an unreset power-up state
+   The sequencer testbench loads every power-up state of the RTL's state registers (16,384) and as many random states of the netlist's flops. In 128 RTL states and 136 netlist states the sequencer woke in its select step with the mux enabled and the wrong select, and the next edge moved the select, so sel_out fell and sel_mid rose on one edge. The decode never holds both high, but in silicon its two paths differ by a gate delay, which could join vout and vmid for a moment before the first reset. The select now moves only while the mux is disabled, which changes nothing in a normal sequence, and the testbench counts a swap as a failure.
 
 Drain-current expressions
 -------------------------
@@ -72,6 +75,12 @@ No PMOS parameters at ff_hot
 A plain exponential at the top of the NMOS range
    The same extraction with a pure weak-inversion exponential scored 261% in the NMOS forward region, where the clamp reaches moderate inversion. The EKV interpolation brings it to 8.7% at tt.
 
+Model
+-----
+
+The model sits 4 to 5% under the extracted core at the larger bank codes
+   The model holds vmid and vout at DC through each link period, while in the extracted core they carry the ripple of 10.9 pF and 40 pF, which helps the cells. A one-off ngspice run of the model_fit deck at 1.5 MOhm with 500 pF added on vmid and on vout gave 357.2 mV in place of 380.7 mV, against the model's 366.9 mV. So a larger Cmid should not be expected to raise the output. error_pct is 5.08% at tt (row limit 10%). Stepping both cells together with vmid and vout on their own capacitors brought a Python trial within 4.4%, but it costs a period solve for every load and is left for later.
+
 Layout
 ------
 
@@ -80,6 +89,18 @@ DRC misses while drawing the core
 
 A layout helper shadowed a Magic command
    A script procedure named ``port`` hid Magic's own command of that name, which the script needs to mark its ports. The procedure is now ``pin``.
+
+Sequencer flow
+--------------
+
+The flow timed a different state register
+   The flow's Yosys re-encoded the state as one-hot (7 flops in place of 3), so it timed another netlist than the one rtl/synth.tcl gives the transistor bench. The flow now synthesizes with ``-nofsm``.
+
+Reset removal at the fast corner
+   With a hold margin of 0.1 ns, the removal check from the reset synchronizer through a fanout buffer to the strobe flop kept only 84 ps at ff_n40C_1v95 under the 5% derate. With HOLD_SLACK_MARGIN at 0.25 ns the flow added three hold buffers, and the hold slack is 0.25 ns at the fast corner and 0.91 ns at the slow one.
+
+Tester edges outside the cells' tables in the flow
+   The clock root and the two input buffers see the tester's 5 ns edges, beyond sky130_fd_sc_hd's 1.5 ns limit, so their delays are extrapolated and the timing report lists three slew violations that the flow cannot repair. They are not counted as routing or antenna violations. The transistor system testbench runs with the real 5 ns edges.
 
 Simulator
 ---------

@@ -114,10 +114,12 @@ module kash_sequencer #(
                     mux_enable <= mux_enable & (mux_select == next_select);
                 end
 
-                // The select moves only while the mux is disabled or keeps its value.
+                // The select moves only while the mux is disabled. From an unreset
+                // power-up state the mux can arrive here enabled, and moving the select
+                // then would swap vout and vmid on one edge.
                 SELECT: begin
                     state <= CLOSE;
-                    mux_select <= next_select;
+                    if (!mux_enable) mux_select <= next_select;
                 end
 
                 CLOSE: begin

@@ -1,0 +1,5 @@
+module counts;
+    initial begin
+        $display("failures = 0")
+    end
+endmodule

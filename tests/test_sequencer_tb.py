@@ -1,0 +1,101 @@
+import os
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import sequencer_tb  # noqa: E402
+
+CASES = Path(__file__).parent / "cases" / "sequencer_tb"
+NAMES = ["failures", "checks"]
+
+
+def read(name):
+    return (CASES / name).read_text()
+
+
+# flops of the netlist
+
+def test_flops_in_netlist_order_with_their_held_pin():
+    flops = sequencer_tb.netlist_flops(read("flops.v"))
+    assert flops == [("RESET_FLOP", "_011_"), ("PLAIN_FLOP", "_012_"), ("SET_FLOP", "_013_")]
+
+
+def test_flop_include_numbers_each_flop():
+    text = sequencer_tb.flop_include([("RESET_FLOP", "_011_"), ("PLAIN_FLOP", "_012_")])
+    assert text == "`RESET_FLOP(0, _011_)\n`PLAIN_FLOP(1, _012_)\n"
+
+
+def test_netlist_without_flops_gives_empty_list():
+    assert sequencer_tb.netlist_flops("module empty;\nendmodule\n") == []
+
+
+def test_latch_is_refused():
+    with pytest.raises(sequencer_tb.BenchError, match="dlxtp"):
+        sequencer_tb.netlist_flops(read("latch.v"))
+
+
+def test_escaped_instance_is_refused():
+    with pytest.raises(sequencer_tb.BenchError, match="plain identifier"):
+        sequencer_tb.netlist_flops(read("escaped.v"))
+
+
+# counts in a simulator log
+
+def test_counts_of_a_complete_run():
+    assert sequencer_tb.parse_counts(read("complete.log"), NAMES) == {"failures": 1, "checks": 207}
+
+
+def test_run_without_checks_fails():
+    with pytest.raises(sequencer_tb.BenchError, match="no checks"):
+        sequencer_tb.parse_counts(read("truncated.log"), NAMES)
+
+
+def test_empty_log_fails():
+    with pytest.raises(sequencer_tb.BenchError, match="failures, checks"):
+        sequencer_tb.parse_counts("", NAMES)
+
+
+def test_count_printed_twice_fails():
+    with pytest.raises(sequencer_tb.BenchError, match="twice"):
+        sequencer_tb.parse_counts(read("twice.log"), NAMES)
+
+
+@pytest.mark.parametrize("case", ["garbled.log", "fraction.log"])
+def test_count_that_is_not_an_integer_fails(case):
+    with pytest.raises(sequencer_tb.BenchError, match="not a count"):
+        sequencer_tb.parse_counts(read(case), NAMES)
+
+
+def test_negative_count_fails():
+    with pytest.raises(sequencer_tb.BenchError, match="not a count"):
+        sequencer_tb.parse_counts("failures = -1\nchecks = 5\n", NAMES)
+
+
+# whole runs in Icarus
+
+def test_simulation_counts(tmp_path):
+    counts = sequencer_tb.simulate(tmp_path, "counts", "counts", [CASES / "counts.sv"], [], [], NAMES)
+    assert counts == {"failures": 3, "checks": 41}
+
+
+def test_simulation_without_its_counts_fails(tmp_path):
+    with pytest.raises(sequencer_tb.BenchError, match="no checks"):
+        sequencer_tb.simulate(tmp_path, "silent", "counts", [CASES / "silent.sv"], [], [], NAMES)
+
+
+def test_compile_error_fails(tmp_path):
+    with pytest.raises(sequencer_tb.BenchError, match="iverilog for broken"):
+        sequencer_tb.simulate(tmp_path, "broken", "counts", [CASES / "broken.sv"], [], [], NAMES)
+
+
+def test_fatal_end_fails_even_with_counts(tmp_path):
+    with pytest.raises(sequencer_tb.BenchError, match="vvp for fatal"):
+        sequencer_tb.simulate(tmp_path, "fatal", "counts", [CASES / "fatal.sv"], [], [], NAMES)
+
+
+def test_missing_source_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(sequencer_tb, "ROOT", tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "work"))
+    assert sequencer_tb.main() == 1
