@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each case below was worked by hand, the plan was changed, and no limit was eased. A second reading of the plan added R16 and R17. Moving each cell's NMOS pair into an isolated p-well changed the plan, and that change was reviewed in the same way, which added R18 to R23. Slowing the nominal tester clock from 100 kHz to 25 kHz was reviewed too, which added R24 to R28. A reading of the first landed circuit, its benches and its CI run added R29 to R34. The last column names the test or run that covers each case. Where that part is not built yet, the key it has in ``signoff/pending`` is given.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each case below was worked by hand, the plan was changed, and no limit was eased. A second reading of the plan added R16 and R17. Moving each cell's NMOS pair into an isolated p-well changed the plan, and that change was reviewed in the same way, which added R18 to R23. Slowing the nominal tester clock from 100 kHz to 25 kHz was reviewed too, which added R24 to R28. A reading of the first landed circuit, its benches and its CI run added R29 to R34. The last column names the test or run that covers each case.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Flops that come up at random before reset could select vout and vmid together and short cell 2.
      - Minor
      - One mux enable and one select, decoded, with reset asserted asynchronously.
-     - The system bench ramps the rail with reset released and times any overlap of sel_out and sel_mid (row ``sel_overlap``). The sequencer testbench's reset test is not built yet: ``sequencer_tb``.
+     - The system bench ramps the rail with reset released and times any overlap of sel_out and sel_mid (row ``sel_overlap``). The sequencer testbench loads every power-up state of the RTL's state registers and 16,384 random states of the netlist's flops, and counts any overlap or any swap of the two selects on one edge (row ``logic_bench``). Its reset test fails on any unknown output after reset (row ``logic_reset``).
    * - R8
      - vout carries about 19 mV peak to peak of 200 kHz ripple, and a point sample at a fixed phase reads off. The first code stepped vout by about 450 mV.
      - Minor
@@ -81,7 +81,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The model was compared over less than a decade of load and at one amplitude.
      - Minor
      - Junction terms in the model's reverse path, and a recorded comparison at 10 kOhm and 40 MOhm and at 150 and 250 mV.
-     - Not built yet: ``model`` and ``model_fit``.
+     - The model's junction terms come from sweeps of each diode of design/rectifier_wells.spice (doc/model.rst). ``make model-record`` compares model and extracted core from 10 kOhm to 40 MOhm and at 150 and 250 mV (``runs/model_record.txt``: within 2.3% at 10 kOhm and 40 MOhm, 8.8% high at 150 mV, 5.4% low at 250 mV).
    * - R15
      - Smaller arithmetic in the plan (droop, rail split, system run time).
      - Minor
@@ -91,7 +91,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The strobe length was undefined. A DC meter integrating for 1 to 20 ms over a strobe of a few clocks averages the reading with the next codes.
      - Serious
      - The tester stops test_clk while test_strobe is high, for as long as its meter needs, and every select holds meanwhile. The sequencer is fully synchronous, so a stopped clock holds every output.
-     - The test procedure in the README. A stopped-clock check in the sequencer testbench is not built yet: ``sequencer_tb``.
+     - The test procedure in the README and the datasheet, and the sequencer testbench, which stops the clock high and low for 1 ms in each strobe and checks that every output holds (row ``logic_bench``).
    * - R17
      - Start-up was shown only for 1 us and 100 us ramps, so a capacitor-coupled kick passed. A bench supply ramping in 10 ms leaves such a reference at zero current.
      - Serious
@@ -141,7 +141,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Nothing exercises the clock stopped during a strobe, so the claim that every select holds is untested.
      - Minor
      - A sequencer testbench case stops the clock high and low for 1 ms at each strobe.
-     - Not built yet: ``sequencer_tb``.
+     - The sequencer testbench on the RTL and on the cell netlist (row ``logic_bench``).
    * - R27
      - With the clock stopped, the reading is the mean over the meter's aperture rather than over whole link periods. A 2 us sampling meter can read up to 9.5 mV off.
      - Minor

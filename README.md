@@ -16,6 +16,8 @@ A production test path on a separate 1.8 V test rail lets a tester with a 100 kH
  test_clk, test_rst_n, test_start ─ kash_sequencer ─ load and mux selects, buffer enable, test_strobe, test_done
 ```
 
+The datasheet, with the test procedure, every figure at each corner with its source, the area and the caveats, is [doc/datasheet.rst](doc/datasheet.rst). The real-number model is described in [doc/model.rst](doc/model.rst).
+
 ## Results
 
 The table is `spec/table.md` of the whole `signoff run signoff/kash.toml` in the CI run of commit 11a6c43 (`bash .ci/run` on a fresh clone with an empty HOME, 8 cores, 27 minutes of wall time and 87 CPU minutes). The verdict was SIGNOFF OPEN, and every item that failed is listed in `signoff/pending`. A status of "met" means the run simulated the extracted core (rectifier_dc, discharge, drain_model). "met on the schematic" means every block of that bench was its schematic, with junction areas and estimated wire loads; the system bench holds the extracted core, but signoff names it by its schematic blocks. The same run gave SIGNOFF PASS for `signoff/rectifier_core.toml`.
@@ -92,7 +94,8 @@ The system testbench runs kash_top with the sequencer as transistors and the ext
 | test_buffer | design/test_buffer.spice | Two-stage Miller op-amp with a PMOS input pair, biased from ibias, parked low when disabled |
 | test_mux | design/test_mux.spice | A long series nfet_01v8 on vout and on vmid, each followed by a transmission gate whose PMOS well sits on the inner node |
 | load_bank | design/load_bank.spice | Four 0.75 MOhm res_xhigh_po segments with taps switched to vss by nfet_01v8 |
-| kash_sequencer | rtl/kash_sequencer.sv | The test sequence, synthesized to sky130_fd_sc_hd cells and simulated as transistors |
+| kash_sequencer | rtl/kash_sequencer.sv | The test sequence, synthesized to sky130_fd_sc_hd cells and simulated as transistors, checked in Icarus by tb/ and placed and routed by flow/ |
+| kash_rectifier | model/kash_rectifier.sv | Real-number model of the rectifier core, DC output against amplitude and load from 1 kOhm to 40 MOhm (doc/model.rst) |
 | kash_top | design/kash_top.spice | The whole IP |
 
 | kash_top port | Direction | Use |
@@ -128,7 +131,7 @@ The tester stops test_clk while test_strobe is high, for as long as its DC meter
 
 ## Building and checking
 
-The project needs the SKY130 PDK (sky130A) under `PDK_ROOT`, ngspice, Yosys with read_slang, Magic, Netgen, KLayout (with its Python module in `PYTHON_EXE` for the layout plot), Python 3 with NumPy and pytest, and the sign-off command `signoff`. `signoff` judges every figure against the specification's limits. The last line of its report is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs the SKY130 PDK (sky130A) under `PDK_ROOT`, ngspice, Yosys with read_slang, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, Magic, Netgen, KLayout (with its Python module in `PYTHON_EXE` for the layout plot), Python 3 with NumPy and pytest (matplotlib for the datasheet curves), and the sign-off command `signoff`. `signoff` judges every figure against the specification's limits. The last line of its report is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
@@ -137,6 +140,12 @@ The project needs the SKY130 PDK (sky130A) under `PDK_ROOT`, ngspice, Yosys with
 | `make unit` | The short tests alone |
 | `make layout` | Draws the core with Magic's sky130 device generators into `build/layout/rectifier_core.gds` |
 | `make layout-plot` | Redraws `doc/rectifier_core_layout.png` from the built layout |
+| `make sequencer-tb` | The sequencer testbench and reset test in Icarus, on the RTL and the cell netlist |
+| `make flow` | The sequencer through the stock OpenROAD flow on sky130hd, in `build/flow/`, with its violations and slack |
+| `make model-params` | Fits the model's parameters at tt and writes `model/kash_params_tt.txt` |
+| `make model-record` | Recorded run: the model against the extracted core from 10 kOhm to 40 MOhm and at 150 and 250 mV, into `runs/model_record.txt`, about 3 minutes |
+| `make model-sweep` | The model alone over load and amplitude, into `runs/model_sweep.txt` |
+| `make datasheet-plots` | Redraws the datasheet's curves from the two model records |
 | `make isolation-field` | Recorded run: isolation at ff_hot with vout at 0.6 V and vmid at 0.3 V, into `runs/isolation_field.txt` |
 | `make buffer-sweep` | Recorded run: buffer error from 40 to 720 mV at every corner, into `runs/buffer_dc_wide.txt` |
 | `make crossings` | Recorded run: each block's shortest bench at five crossings of process, rail, temperature and passives (`benches/crossings.toml`), into `runs/crossings.txt`, about 3 minutes |
@@ -151,9 +160,12 @@ While designing, one bench runs at one corner with `signoff sim signoff/kash.tom
 |---|---|
 | design/ | One hand-written SPICE subcircuit a block |
 | rtl/ | The sequencer, its synthesis script and the script that writes its cell netlist as SPICE |
+| tb/ | The sequencer's self-checking testbench, its reset test and the real-valued test path around the model |
+| model/ | The real-number model, its parameter fit and its sweep |
+| flow/ | The sequencer's OpenROAD configuration, constraints and flow script |
 | layout/ | The script that draws the core, and the one that plots it |
-| benches/ | ngspice decks, the drain-current bench and the system testbench's measurement script |
+| benches/ | ngspice decks, the command benches (drain_model, model_fit, sequencer_tb) and the system testbench's measurement script |
 | signoff/ | kash.toml, the locked limits it includes, rectifier_core.toml for the drawn core, and pending |
 | tests/ | Short tests, with the inputs we write in tests/cases/, planted faults in tests/faults/ and the patches of the recorded planted runs in tests/planted/ |
 | runs/ | Recorded results of runs too long for CI |
-| doc/ | Drain-current expressions, design review table, design notes and the layout plot |
+| doc/ | Datasheet, model, drain-current expressions, design review table, design notes, and the plots with their script |
