@@ -125,7 +125,7 @@ A part passes when reading 2 is at least 100 mV, reading 1 is below reading 2 an
 Electrical characteristics
 --------------------------
 
-The analog figures come from ``signoff run signoff/kash.toml`` in the CI run of commit 83fe379. The circuits behind them have not changed since. "Extracted" means the rectifier core was its Magic extraction (capacitance only) beside the schematic of its deep n-well junctions. "Schematic" means hand-written netlists with junction areas. The system testbench holds the extracted core and the schematics of every other block, with the sequencer as transistors. Mismatch rows give the worst of 30 fixed-seed samples.
+The analog figures come from ``signoff run signoff/kash.toml`` in the CI run of commit 83fe379. Since then only the sequencer has changed (its mux select now moves only while the mux is off), and ``signoff sim`` runs of the system bench at commit c04227b read within 0.04 mV and 0.01 uA of the figures below at every corner. "Extracted" means the rectifier core was its Magic extraction (capacitance only) beside the schematic of its deep n-well junctions. "Schematic" means hand-written netlists with junction areas. The system testbench holds the extracted core and the schematics of every other block, with the sequencer as transistors. Mismatch rows give the worst of 30 fixed-seed samples.
 
 .. list-table::
    :header-rows: 1
