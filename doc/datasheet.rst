@@ -125,7 +125,7 @@ A part passes when reading 2 is at least 100 mV, reading 1 is below reading 2 an
 Electrical characteristics
 --------------------------
 
-The analog figures come from ``signoff run signoff/kash.toml`` in the CI run of commit 83fe379. Since then only the sequencer has changed (its mux select now moves only while the mux is off), and ``signoff sim`` runs of the system bench at commit c04227b read within 0.04 mV and 0.01 uA of the figures below at every corner. "Extracted" means the rectifier core was its Magic extraction (capacitance only) beside the schematic of its deep n-well junctions. "Schematic" means hand-written netlists with junction areas. The system testbench holds the extracted core and the schematics of every other block, with the sequencer as transistors. Mismatch rows give the worst of 30 fixed-seed samples.
+The figures come from ``signoff run signoff/kash.toml`` in the CI run of commit 4528dd1, except for the efficiency at ss_cold and ff_hot, which rectifier_dc prints in the same run without a row. "Extracted" means the rectifier core was its Magic extraction (capacitance only) beside the schematic of its deep n-well junctions. "Schematic" means hand-written netlists with junction areas. The system testbench holds the extracted core and the schematics of every other block, with the sequencer as transistors. Mismatch rows give the worst of 30 fixed-seed samples.
 
 .. list-table::
    :header-rows: 1
@@ -258,9 +258,9 @@ The analog figures come from ``signoff run signoff/kash.toml`` in the CI run of 
      - schematic, extracted core
    * - Each reading against its own node
      - within 5
-     - 0.024
-     - 0.055
-     - 0.231
+     - 0.026
+     - 0.057
+     - 0.230
      - mV
      - schematic, extracted core
 
@@ -305,12 +305,12 @@ The real-number model (doc/model.rst) takes its parameters from device sweeps, t
      - 631.2
      - -5.4%
 
-The specification holds the model within 10% of the extracted core over the three codes (row model_agreement, 5.1% in these runs). The model leaves out the ripple on vmid and vout, which helps the cells, so it reads low at the middle loads. Its vmid is 9 to 13% low between 0.75 and 3 MOhm.
+The specification holds the model within 10% of the extracted core over the three codes. The model_fit bench read 5.08% in the CI run of commit 4528dd1 (row model_agreement), with its default 1 ms runs. The model leaves out the ripple on vmid and vout, which helps the cells, so it reads low at the middle loads. Its vmid is 9 to 13% low between 0.75 and 3 MOhm.
 
 Logic
 ~~~~~
 
-The sequencer's figures come from ``signoff sim signoff/kash.toml`` at commit c04227b (sequencer_tb and sequencer_flow). The testbench runs in Icarus on the RTL and on the synthesized cell netlist, around the model. The flow is the stock OpenROAD flow on sky130hd at a 10 MHz clock, and the slack is taken from its extracted parasitics with one corner loaded at a time and a 5% derate.
+The sequencer's figures come from the same CI run (sequencer_tb and sequencer_flow). The testbench runs in Icarus on the RTL and on the synthesized cell netlist, around the model. The flow is the stock OpenROAD flow on sky130hd at a 10 MHz clock, and the slack is taken from its extracted parasitics with one corner loaded at a time and a 5% derate.
 
 .. list-table::
    :header-rows: 1
@@ -369,7 +369,7 @@ The curves are drawn by doc/plot_datasheet.py (``make datasheet-plots``) from ru
 Area
 ----
 
-The drawn core measures 367.06 by 173.6 um, which is 63,722 um² (signoff run of signoff/rectifier_core.toml in the CI run of 83fe379). Almost all of it is the 50 MIM units of the coupling and reservoir capacitors. The rest of the IP is not drawn yet. The estimate below adds the area of each device (the drawn MIM size for capacitors, 1.6 um of pitch per um of length for the 0.35 um poly resistors) and allows three times the device area for transistors and their wiring. The sequencer's figure is the die of its own OpenROAD run (``make flow`` at 30% utilization), from ``signoff sim signoff/kash.toml sequencer_flow`` at commit c04227b.
+The drawn core measures 367.06 by 173.6 um, which is 63,722 um² (signoff run of signoff/rectifier_core.toml in the CI run of commit 4528dd1). Almost all of it is the 50 MIM units of the coupling and reservoir capacitors. The rest of the IP is not drawn yet. The estimate below adds the area of each device (the drawn MIM size for capacitors, 1.6 um of pitch per um of length for the 0.35 um poly resistors) and allows three times the device area for transistors and their wiring. The sequencer's figure is the die of its own OpenROAD run (``make flow`` at 30% utilization), from the CI run of commit 4528dd1.
 
 .. list-table::
    :header-rows: 1

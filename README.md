@@ -20,7 +20,7 @@ The datasheet, with the test procedure, every figure at each corner with its sou
 
 ## Results
 
-The table is `spec/table.md` of the whole `signoff run signoff/kash.toml` in the CI run of commit 11a6c43 (`bash .ci/run` on a fresh clone with an empty HOME, 8 cores, 27 minutes of wall time and 87 CPU minutes). The verdict was SIGNOFF OPEN, and every item that failed is listed in `signoff/pending`. A status of "met" means the run simulated the extracted core (rectifier_dc, discharge, drain_model). "met on the schematic" means every block of that bench was its schematic, with junction areas and estimated wire loads; the system bench holds the extracted core, but signoff names it by its schematic blocks. The same run gave SIGNOFF PASS for `signoff/rectifier_core.toml`.
+The table is `spec/table.md` of the whole `signoff run signoff/kash.toml` in the CI run of commit 4528dd1 (`bash .ci/run` on a fresh clone with an empty HOME, 8 cores, 37 minutes of wall time and 112 CPU minutes). The verdict was SIGNOFF PASS: every row is met and `signoff/pending` is empty. A status of "met" means the run simulated the extracted core (rectifier_dc, discharge, drain_model, model_fit) or had no analog netlist (the sequencer's testbench and flow). "met on the schematic" means every block of that bench was its schematic, with junction areas and estimated wire loads; the system bench holds the extracted core, but signoff names it by its schematic blocks. The same run gave SIGNOFF PASS for `signoff/rectifier_core.toml`, and every planted fault of both configurations was caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -34,23 +34,23 @@ The table is `spec/table.md` of the whole `signoff run signoff/kash.toml` in the
 | Untrimmed buffer error from VOUT over 50 to 300 mV, every corner and mismatch sample | at most 5 | 2.1059 | mV | ss_cold sample 15 | 0.037026 | 2.1059 | met on the schematic |
 | Buffer phase margin into 100 pF and 1 MOhm | at least 55 | 67.07 | deg | ff_hot vin=0.3 | 67.07 | 77.932 | met on the schematic |
 | Reference current after a test-rail ramp from 0 V | at least 10 | 77.473 | nA | ss_cold ramp_us=1 | 77.473 | 137.06 | met on the schematic |
-| Test-rail current, the largest mean over any reading of the test sequence, typical | at most 15 | 3.838 | uA | tt | 3.838 | 3.838 | met on the schematic |
+| Test-rail current, the largest mean over any reading of the test sequence, typical | at most 15 | 3.8381 | uA | tt | 3.8381 | 3.8381 | met on the schematic |
 | Test pin reading of VOUT at the 1.5 MOhm code, whole circuit, typical | at least 160 | 381.34 | mV | tt | 381.34 | 381.34 | met on the schematic |
-| Test pin reading of VOUT at the 1.5 MOhm code, whole circuit, every corner | at least 100 | 347.21 | mV | ff_hot | 347.21 | 381.34 | met on the schematic |
-| Model against extracted rectifier, DC output at the three load codes | at most 10 |  | % |  |  |  | not measured |
-| Sequencer testbench failures around the model | at most 0 |  |  |  |  |  | not measured |
-| Checks made by the sequencer testbench | at least 20 |  |  |  |  |  | not measured |
-| Sequencer outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Routing and antenna violations after the OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| Setup slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Hold slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Setup slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Hold slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Each pin reading against its own node, the largest magnitude | at most 5 | 0.23108 | mV | ff_hot | 0.024449 | 0.23108 | met on the schematic |
-| Each pin reading against the mean over the clock before its strobe, the largest magnitude; 0.3 mV of drift leaves about 1 mV of settling | at most 0.3 | 0.077794 | mV | ss_cold | 0.0077353 | 0.077794 | met on the schematic |
-| Voltage on the selected tap of the load bank, the largest over the readings | at most 2 | 0.75352 | mV | ff_hot | 0.59822 | 0.75352 | met on the schematic |
-| Readings rise with the load, the smaller of the two steps | at least 1 | 97.853 | mV | ff_hot | 97.853 | 138.31 | met on the schematic |
-| vmid reading over the 1.5 MOhm reading | at least 0.35, at most 0.65 | 0.57586 |  | ff_hot | 0.50823 | 0.57586 | met on the schematic |
+| Test pin reading of VOUT at the 1.5 MOhm code, whole circuit, every corner | at least 100 | 347.18 | mV | ff_hot | 347.18 | 381.34 | met on the schematic |
+| Model against extracted rectifier, DC output at the three load codes | at most 10 | 5.079 | % | tt | 5.079 | 5.079 | met |
+| Sequencer testbench failures around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Checks made by the sequencer testbench | at least 20 | 208 |  | tt | 208 | 208 | met |
+| Sequencer outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Routing and antenna violations after the OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Setup slack at the slow corner with a 5% derate | at least 0 | 37.893 | ns | tt | 37.893 | 37.893 | met |
+| Hold slack at the slow corner with a 5% derate | at least 0 | 0.9017 | ns | tt | 0.9017 | 0.9017 | met |
+| Setup slack at the fast corner with a 5% derate | at least 0 | 38.382 | ns | tt | 38.382 | 38.382 | met |
+| Hold slack at the fast corner with a 5% derate | at least 0 | 0.2496 | ns | tt | 0.2496 | 0.2496 | met |
+| Each pin reading against its own node, the largest magnitude | at most 5 | 0.22968 | mV | ff_hot | 0.026326 | 0.22968 | met on the schematic |
+| Each pin reading against the mean over the clock before its strobe, the largest magnitude; 0.3 mV of drift leaves about 1 mV of settling | at most 0.3 | 0.074976 | mV | ss_cold | 0.013485 | 0.074976 | met on the schematic |
+| Voltage on the selected tap of the load bank, the largest over the readings | at most 2 | 0.75354 | mV | ff_hot | 0.59821 | 0.75354 | met on the schematic |
+| Readings rise with the load, the smaller of the two steps | at least 1 | 97.901 | mV | ff_hot | 97.901 | 138.3 | met on the schematic |
+| vmid reading over the 1.5 MOhm reading | at least 0.35, at most 0.65 | 0.57591 |  | ff_hot | 0.50823 | 0.57591 | met on the schematic |
 | Time with vout and vmid selected together, from an unreset power-up on | at most 0 | 0 | us | tt | 0 | 0 | met on the schematic |
 | Strobes in one test sequence | at least 4, at most 4 | 4 |  | tt | 4 | 4 | met on the schematic |
 | test_done high with every switch open at the end of the sequence | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
@@ -66,8 +66,9 @@ The table is `spec/table.md` of the whole `signoff run signoff/kash.toml` in the
 | Reference current after a test-rail ramp from 0 V, every mismatch sample | at least 10 | 73.874 | nA | ss_cold ramp_us=1 sample 19 | 73.874 | 141.83 | met on the schematic |
 | Start-up branch current 200 us after the rail ramp, every mismatch sample | at most 1 | 0.082287 | nA | ff_hot ramp_us=1 sample 1 | 0.0016204 | 0.082287 | met on the schematic |
 | DC output into 1.5 MOhm and 40 pF, every mismatch sample | at least 100 | 316.94 | mV | ss_cold sample 25 | 316.94 | 386.19 | met |
+| The model's own DC output into 1.5 MOhm and 40 pF, parameters from the extracted core | at least 160 | 366.85 | mV | tt | 366.85 | 366.85 | met |
 
-The DC output into 1.5 MOhm and 40 pF at each corner, from rectifier_dc. The schematic columns are `signoff sim --schematic` runs of the same commit, and the earlier schematic with estimated wire loads is from the CI run of commit ada6521.
+The DC output into 1.5 MOhm and 40 pF at each corner, from rectifier_dc. The extracted columns are from the same CI run. The schematic columns are `signoff sim --schematic` runs of commit 11a6c43, whose rectifier netlists are unchanged since, and the earlier schematic with estimated wire loads is from the CI run of commit ada6521.
 
 | Corner | Extracted vout_mv | Extracted vmid_mv | Extracted pce_pct | Schematic vout_mv | Schematic with wire loads vout_mv |
 |---|---|---|---|---|---|
@@ -75,13 +76,13 @@ The DC output into 1.5 MOhm and 40 pF at each corner, from rectifier_dc. The sch
 | ss_cold | 321.6 | 163.7 | 44.5 | 323.2 | 321.1 |
 | ff_hot | 375.5 | 210.1 | 37.3 | 369.5 | 367.9 |
 
-The system testbench runs kash_top with the sequencer as transistors and the extracted core through one whole test sequence. Its four readings in the same CI run:
+The system testbench runs kash_top with the sequencer as transistors and the extracted core through one whole test sequence. Its four readings in the same CI run, with the time each corner took:
 
 | Corner | vpin_075_mv | vpin_150_mv | vpin_300_mv | vpin_mid_mv | rail_ua | Run time |
 |---|---|---|---|---|---|---|
-| tt | 243.0 | 381.3 | 520.4 | 201.1 | 3.84 | 23 min |
-| ss_cold | 216.4 | 352.7 | 510.3 | 179.2 | 2.85 | 20 min |
-| ff_hot | 220.8 | 347.2 | 445.1 | 199.9 | 5.48 | 27 min |
+| tt | 243.0 | 381.3 | 520.4 | 201.1 | 3.84 | 29 min |
+| ss_cold | 216.4 | 352.7 | 510.3 | 179.2 | 2.85 | 26 min |
+| ff_hot | 220.8 | 347.2 | 445.1 | 199.9 | 5.48 | 36 min |
 
 ## Blocks
 
@@ -112,7 +113,7 @@ The system testbench runs kash_top with the sequencer as transistors and the ext
 
 The rectifier core is drawn by `layout/rectifier_core.tcl` with Magic's sky130 device generators, and `make layout` writes `build/layout/rectifier_core.gds`. Each cell is mirror-symmetric about its own axis, with MN1 against MN2 and MP1 against MP2, and the two cells mirror each other about the middle row. The four 11-unit coupling arrays mirror each other across the core, and the 6-unit reservoir sits in the middle row with its metal3 bottom plate on vss. Each PMOS has its own n-well tapped to its gate. Each NMOS pair sits in a p-well tapped to lo, inside a deep n-well ringed by n-well and tapped to hi. One substrate ring carries vss.
 
-The core measures 367 by 174 um (63,722 um², from `signoff run signoff/rectifier_core.toml` in the CI run of commit 11a6c43), almost all of it MIM capacitors. `signoff/rectifier_core.toml` holds the core alone: DRC in the kit's KLayout deck and in Magic, LVS with Netgen, and its DC output on the extracted netlist at the three corners. In `signoff/kash.toml` the core is its extraction (capacitance only) in every bench that holds it. The deep n-well junctions, which Magic does not extract, stay beside it in `design/rectifier_wells.spice` with the drawn areas.
+The core measures 367 by 174 um (63,722 um², from `signoff run signoff/rectifier_core.toml` in the CI run of commit 4528dd1), almost all of it MIM capacitors. `signoff/rectifier_core.toml` holds the core alone: DRC in the kit's KLayout deck and in Magic, LVS with Netgen, and its DC output on the extracted netlist at the three corners. In `signoff/kash.toml` the core is its extraction (capacitance only) in every bench that holds it. The deep n-well junctions, which Magic does not extract, stay beside it in `design/rectifier_wells.spice` with the drawn areas.
 
 ![Rectifier core layout](doc/rectifier_core_layout.png)
 
