@@ -120,7 +120,7 @@ The tester stops test_clk while test_strobe is high, either high or low, for as 
 Test limits
 ~~~~~~~~~~~
 
-A part passes when reading 2 is at least 100 mV, reading 1 is below reading 2 and reading 2 below reading 3, and reading 4 lies between 0.35 and 0.65 of reading 2. The bank's res_xhigh_po has no temperature coefficient in simulation, and in silicon it reads about 11% low at 70 C, so the 1.5 MOhm code loads vout harder at a hot test than the figures below show. At ff_hot, where the code is already 15% low, reading 2 is 347 mV in simulation, far above the 100 mV limit.
+A part passes when reading 2 is at least 100 mV, reading 1 is below reading 2 and reading 2 below reading 3, and reading 4 lies between 0.35 and 0.65 of reading 2. The bank's res_xhigh_po has no temperature coefficient in simulation, and in silicon it reads about 11% low at 70 C, so the 1.5 MOhm code loads vout harder at a hot test than the figures below show. At ff_hot, where the code is already 15% low, reading 2 is 347 mV in the system testbench (CI run of commit 4528dd1, schematic blocks with the extracted core), far above the 100 mV limit.
 
 Electrical characteristics
 --------------------------

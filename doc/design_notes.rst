@@ -60,6 +60,9 @@ Settle count at 100 kHz
 vout and vmid swapped on one edge from an unreset power-up state
    The sequencer testbench loads every power-up state of the RTL's state registers (16,384) and as many random states of the netlist's flops. In 128 RTL states and 136 netlist states the sequencer woke in its select step with the mux enabled and the wrong select, and the next edge moved the select, so sel_out fell and sel_mid rose on one edge. The decode never holds both high, but in silicon its two paths differ by a gate delay, which could join vout and vmid for a moment before the first reset. The select now moves only while the mux is disabled, which changes nothing in a normal sequence, and the testbench counts a swap as a failure.
 
+Sequencer testbench too slow with the model following every load
+   Each of the 16,384 power-up states drives the selects to new codes, and each change of load costs the model a solve of a few milliseconds, so with the model following the load the testbench took 7 minutes. The sweep judges only the logic (overlaps, swaps and reset), so the model is given no load while it runs, and the whole bench takes 24 s.
+
 Drain-current expressions
 -------------------------
 
