@@ -6,16 +6,22 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR := /tmp
 
-.PHONY: all sequencer system unit test signoff pending isolation-field buffer-sweep clean
+.PHONY: all output sequencer system unit test signoff pending isolation-field buffer-sweep clean
 
-all: sequencer system
+all: output
+
+# The IP's main figure in under a minute: DC output and efficiency of the
+# extracted core into 1.5 MOhm and 40 pF at the three corners
+output: layout
+	$(SIGNOFF) sim -j 3 signoff/kash.toml rectifier_dc --samples 0 --out build/output
 
 sequencer: build/kash_sequencer.spice
 
-build/kash_sequencer.spice: rtl/kash_sequencer.sv rtl/synth.tcl rtl/cells_to_spice.py
+build/kash_sequencer.spice: rtl/kash_sequencer.sv rtl/synth.tcl rtl/cells_to_spice.py design/kash_top.spice
 	@mkdir -p build
 	yosys -q -l build/kash_sequencer.synth.log -c rtl/synth.tcl
-	$(PYTHON) rtl/cells_to_spice.py build/kash_sequencer.json $@
+	$(PYTHON) rtl/cells_to_spice.py build/kash_sequencer.json $@ --instance design/kash_top.spice \
+	  --ports "vdd vss clk rst_n start sel_075 sel_150 sel_300 sel_out sel_mid buf_en strobe done"
 
 system: sequencer
 	$(SIGNOFF) sim signoff/kash.toml system --corner tt
@@ -95,6 +101,42 @@ startup-planted:
 	      "startup -j 1 --corner tt,ss_cold,ff_hot --samples 0 --at ramp_us=1,100" 2>&1; \
 	  done; } | tee runs/startup_planted_runs.txt
 
+# Buffer error over 100 mismatch samples at the two extreme corners, outside CI
+.PHONY: buffer-mismatch
+RECORDS_ROOT ?= /tmp/kash-records
+buffer-mismatch: sequencer
+	@mkdir -p runs
+	{ echo "# make buffer-mismatch: buffer error with seeds 1 to 100 over both input ranges at ss_cold and ff_hot, schematic"; \
+	  for corner in ss_cold ff_hot; do for range in "vlo=0.05 --at vhi=0.3" "vlo=0.3 --at vhi=0.6"; do \
+	    $(SIGNOFF) sim -j 2 signoff/kash.toml buffer_dc --corner $$corner --samples 100 --at $$range \
+	      --out $(RECORDS_ROOT)/buffer 2>&1 || echo "## exit status $$?"; \
+	  done; done; } | tee runs/buffer_mismatch.txt
+
+# Parasitic bipolars and the bank's temperature coefficient, outside CI;
+# results are kept under runs/
+.PHONY: bipolar-cost bank-tempco
+
+bipolar-cost: layout
+	@mkdir -p runs
+	{ echo "# make bipolar-cost: the extracted core with the kit's pnp_05v5 and npn_05v5 scaled to the drawn p+ and n+ areas, 1.5 MOhm and 40 pF"; \
+	  for corner in tt ff_hot; do \
+	    $(SIGNOFF) sim -j 1 benches/records.toml bipolar_cost --corner $$corner --samples 0 \
+	      --out $(RECORDS_ROOT)/bipolar_$$corner 2>&1 || echo "## exit status $$?"; \
+	    echo "## $$corner, every figure the deck printed"; \
+	    grep -E '^[a-z0-9_]+ += ' $(RECORDS_ROOT)/bipolar_$$corner/spec/bipolar_cost/$$corner/run.log; \
+	  done; } | tee runs/bipolar_cost.txt
+
+bank-tempco: layout
+	@mkdir -p runs
+	{ echo "# make bank-tempco: each bank code through its switch (schematic) with the kit's res_xhigh_po body coefficient applied by hand,"; \
+	  echo "# and the extracted core's reading into the code as simulated and as corrected, 40 pF"; \
+	  for corner in tt ss_cold ff_hot; do \
+	    $(SIGNOFF) sim -j 1 benches/records.toml bank_tempco --corner $$corner --samples 0 \
+	      --out $(RECORDS_ROOT)/bank_$$corner 2>&1 || echo "## exit status $$?"; \
+	    echo "## $$corner, every figure the deck printed"; \
+	    grep -E '^[a-z0-9_]+ += ' $(RECORDS_ROOT)/bank_$$corner/spec/bank_tempco/$$corner/run.log; \
+	  done; } | tee runs/bank_tempco.txt
+
 # Drawn rectifier core
 .PHONY: layout layout-plot
 MAGIC_RC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -117,32 +159,47 @@ doc/rectifier_core_layout.png: build/layout/rectifier_core.gds layout/plot_layou
 # Rectifier model, outside CI; results are kept under runs/, misses too
 .PHONY: model-params model-record model-sweep
 MODEL_ROOT ?= /tmp/kash-model
-MODEL_LOADS := 1e4 1e5 3e5 7.5e5 1.5e6 3e6 1e7 4e7
+MODEL_CORNERS := tt ss_cold ff_hot
+RECORD_LOADS := 1.5e6,47e3,470e3,5e6,20e6
+RECORD_AMPLITUDES := 0.1,0.125,0.15,0.175,0.2,0.225,0.25,0.275,0.3
 
 model-params: layout
-	$(SIGNOFF) sim -j 1 signoff/kash.toml model_fit --corner tt --samples 0 --out $(MODEL_ROOT)/params
-	cp $(MODEL_ROOT)/params/spec/model_fit/tt/kash_params.txt model/kash_params_tt.txt
+	$(SIGNOFF) sim -j 2 signoff/kash.toml model_fit --corner tt,ss_cold,ff_hot --samples 0 \
+	  --out $(MODEL_ROOT)/params
+	for corner in $(MODEL_CORNERS); do \
+	  cp $(MODEL_ROOT)/params/spec/model_fit/$$corner/kash_params.txt model/kash_params_$$corner.txt || exit 1; \
+	done
 
+# Each point runs the fit and one transistor run of its own, two at a time
 model-record: layout
 	@mkdir -p runs
-	{ echo "# make model-record: model_fit at tt, the model (Icarus, parameters fitted at tt) against the extracted core (ngspice), 40 pF, 1 kOhm a side, 2 ms"; \
-	  echo "# model_output judges the model at 1.5 MOhm and each run's own amplitude, so the 150 mV run reads a miss that the row, at 200 mV, never sees."; \
-	  for load in $(MODEL_LOADS); do \
-	    echo "## load $$load Ohm, 200 mV"; \
-	    $(SIGNOFF) sim -j 1 signoff/kash.toml model_fit --corner tt --samples 0 --at load=$$load --at tstop=2e-3 \
-	      --out $(MODEL_ROOT)/load_$$load 2>&1 || echo "## exit status $$?"; \
-	  done; \
-	  for amplitude in 0.15 0.25; do \
-	    echo "## load 1.5 MOhm, $$amplitude V"; \
-	    $(SIGNOFF) sim -j 1 signoff/kash.toml model_fit --corner tt --samples 0 --at load=1.5e6 --at amplitude=$$amplitude \
-	      --at tstop=2e-3 --out $(MODEL_ROOT)/amplitude_$$amplitude 2>&1 || echo "## exit status $$?"; \
-	  done; } | tee runs/model_record.txt
+	{ echo "# make model-record: model_fit, the model (Icarus, parameters fitted at the corner) against the extracted core (ngspice), 40 pF, 1 kOhm a side, 2 ms"; \
+	  echo "# model_output judges the model at 1.5 MOhm and each run's own amplitude, so runs under about 150 mV read misses that the row, at 200 mV, never sees."; \
+	  echo "## tt, loads $(RECORD_LOADS) Ohm, amplitudes $(RECORD_AMPLITUDES) V"; \
+	  $(SIGNOFF) sim -j 2 signoff/kash.toml model_fit --corner tt --samples 0 --at load=$(RECORD_LOADS) \
+	    --at amplitude=$(RECORD_AMPLITUDES) --at tstop=2e-3 --out $(MODEL_ROOT)/record_tt 2>&1 || echo "## exit status $$?"; \
+	  echo "## ss_cold and ff_hot, the three load codes at 200 mV"; \
+	  $(SIGNOFF) sim -j 2 signoff/kash.toml model_fit --corner ss_cold,ff_hot --samples 0 --at tstop=2e-3 \
+	    --out $(MODEL_ROOT)/record_corners 2>&1 || echo "## exit status $$?"; \
+	} | tee runs/model_record.txt
 
 model-sweep:
 	@mkdir -p runs $(MODEL_ROOT)
 	iverilog -g2012 -o $(MODEL_ROOT)/kash_sweep.vvp model/kash_sweep_tb.sv model/kash_rectifier.sv
-	set -o pipefail; { echo "# make model-sweep: the model alone (Icarus) with model/kash_params_tt.txt (tt), output against load and link amplitude"; \
+	set -o pipefail; { echo "# make model-sweep: the model alone (Icarus) with model/kash_params_tt.txt (tt), output against load and link amplitude over the range that make model-record compared"; \
 	  vvp -n $(MODEL_ROOT)/kash_sweep.vvp +kash_params=model/kash_params_tt.txt; } | tee runs/model_sweep.txt
+
+# Drain-current expressions at every corner, outside CI; the row is judged at tt
+.PHONY: drain-corners
+drain-corners: layout
+	@mkdir -p runs
+	{ echo "# make drain-corners: drain_model on the extracted core at each corner, every figure it printed"; \
+	  for corner in tt ss_cold ff_hot; do \
+	    echo "## $$corner"; \
+	    $(SIGNOFF) sim -j 1 signoff/kash.toml drain_model --corner $$corner --samples 0 \
+	      --out $(RECORDS_ROOT)/drain_$$corner >/dev/null 2>&1 || echo "## exit status $$?"; \
+	    cat $(RECORDS_ROOT)/drain_$$corner/spec/drain_model/$$corner/command.log; \
+	  done; } | tee runs/drain_corners.txt
 
 # Datasheet curves from the recorded model runs (needs matplotlib)
 .PHONY: datasheet-plots
@@ -154,9 +211,9 @@ datasheet-plots:
 sequencer-tb: sequencer
 	$(PYTHON) benches/sequencer_tb.py
 
-# Sequencer through the stock OpenROAD flow on sky130hd, in build/flow
+# The synthesized sequencer placed and routed by the stock OpenROAD flow on sky130hd, in build/flow
 .PHONY: flow
-flow:
+flow: sequencer
 	$(PYTHON) flow/run_flow.py
 
 clean:

@@ -1,22 +1,21 @@
 #!/usr/bin/env python3
-"""Drain-current expressions of the rectifier cell's devices against ngspice sweeps."""
+"""Drain-current expressions against ngspice, on a lattice and along the rectifier's own waveforms."""
 
 import math
 import os
-import re
-import subprocess
 import sys
 
-# Only small solves here, so numpy's BLAS is held to one thread beside the other benches
-for variable in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
-    os.environ.setdefault(variable, "1")
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import numpy as np  # noqa: E402
 
-PMOS_MODEL = "sky130_fd_pr__pfet_01v8_lvt"
-NMOS_MODEL = "sky130_fd_pr__nfet_01v8_lvt"
-GEOMETRY = ("w", "l", "nf", "ad", "as", "pd", "ps")
-BOLTZMANN_OVER_Q = 8.617333262e-5
+from drain_current import (BOLTZMANN_OVER_Q, NMOS_COLUMNS, NMOS_GATE, NMOS_INPUT, NMOS_MODEL,  # noqa: E402
+                           NMOS_PARAMETERS, PMOS_COLUMNS, PMOS_HI, PMOS_INPUT, PMOS_MODEL, PMOS_PARAMETERS, STEP,
+                           BenchError, cell_devices, device_geometry, extract_nmos, extract_pmos, lattice_size,
+                           nmos_current, nmos_deck, pmos_current, pmos_deck, read_sweep, simulate)
+
+WELLS = os.path.join(ROOT, "design", "rectifier_wells.spice")
 
 # Scoring rule of the design review
 EXCLUDE_UT = 2.0
@@ -24,351 +23,47 @@ FLOOR_FRACTION = 0.01
 FLOOR_CURRENT = 10e-12
 MIN_POINTS = 20
 
-# Sweep lattices, 25 mV steps, taken from the cell's waveforms in rectifier_dc
-# PMOS voltages are from its n-well (which is its gate), NMOS voltages from lo.
-STEP = 0.025
-PMOS_INPUT = (-0.35, 0.35)
-PMOS_HI = (-0.10, 0.30)
-NMOS_INPUT = (-0.35, 0.40)
-NMOS_GATE = (-0.15, 0.25)
-
-# Region bounds within the lattices, from the same waveforms
-PMOS_BLOCKING_HI = 0.15
-NMOS_GATE_DRIVE = 0.40
-NMOS_BLOCKING_GATE = 0.10
-
-PMOS_PARAMETERS = ("specific_current", "onset_voltage", "slope", "slope_voltage", "sigma", "dibl_voltage",
-                   "junction_current", "junction_n", "junction_conductance")
-NMOS_PARAMETERS = ("specific_current", "threshold", "gate_slope", "sigma", "junction_current", "junction_n",
-                   "junction_conductance")
-PMOS_COLUMNS = ["v(input)", "v(hi)", "i(Vhi)", "i(Vwell)"]
-NMOS_COLUMNS = ["v(gate)", "v(input)", "i(Vinput)", "i(Vbody)"]
-
-# Named extraction points, (input, hi) for the PMOS and (gate, input) for the NMOS
-PMOS_POINTS = {
-    "weak_low": (-0.30, -0.05),
-    "weak_mid": (-0.20, 0.05),
-    "weak_high": (-0.10, 0.15),
-    "short_vds": (-0.05, 0.05),
-    "long_vds": (-0.30, 0.05),
-    "knee": (0.35, 0.20),
-}
-PMOS_JUNCTION_POINTS = {"junction_reverse": -0.10, "junction_low": 0.25, "junction_high": 0.30}
-NMOS_POINTS = {
-    "weak_low": (-0.10, -0.20),
-    "weak_high": (0.05, -0.20),
-    "short_blocking": (0.10, 0.10),
-    "long_blocking": (0.10, 0.40),
-    "knee": (0.20, -0.20),
-}
-NMOS_JUNCTION_POINTS = {"junction_reverse": (-0.15, 0.40), "junction_low": (-0.15, -0.20),
-                        "junction_high": (-0.15, -0.35)}
-
-# The reverse point's own diode current is small, so a few rounds settle the three junction terms
-JUNCTION_ROUNDS = 8
-
-
-class BenchError(Exception):
-    pass
-
-
-# Expressions
-
-def interpolation(x):
-    """EKV interpolation ln^2(1 + e^(x/2)), e^x in weak and x^2/4 in strong inversion."""
-    return np.logaddexp(0.0, np.asarray(x, float) / 2.0) ** 2
-
-
-def pinch(bias, slope, slope_voltage):
-    """Terminal bias over its junction, scaled by a slope factor that grows as m (1 + V / V_K)."""
-    bias = np.asarray(bias, float)
-    if slope_voltage is None:
-        return bias / slope
-    return slope_voltage * np.log1p(bias / slope_voltage) / slope
-
-
-def dibl(vds, params):
-    sigma = params["sigma"]
-    saturation = params.get("dibl_voltage")
-    magnitude = np.abs(vds)
-    if saturation is None:
-        return sigma * magnitude
-    return sigma * saturation * (1.0 - np.exp(-magnitude / saturation))
-
-
-def channel(source_bias, drain_bias, gate_drive, params, thermal):
-    """I_S [F(q_s) - F(q_d)], each terminal given by the forward bias of its junction."""
-    shift = gate_drive + dibl(source_bias - drain_bias, params)
-    slope = params["slope"]
-    growth = params.get("slope_voltage")
-    source_term = (pinch(source_bias, slope, growth) + shift) / thermal
-    drain_term = (pinch(drain_bias, slope, growth) + shift) / thermal
-    return params["specific_current"] * (interpolation(source_term) - interpolation(drain_term))
-
-
-def junction(bias, params, thermal):
-    """Diode current and the simulator's conductance across it, forward positive."""
-    exponent = np.asarray(bias, float) / (params["junction_n"] * thermal)
-    return params["junction_current"] * np.expm1(exponent) + params["junction_conductance"] * bias
-
-
-def pmos_current(v_input, v_hi, params, thermal):
-    """Current delivered into hi, voltages from the n-well, which is also the gate."""
-    v_input = np.asarray(v_input, float)
-    v_hi = np.asarray(v_hi, float)
-    gate_drive = -params["onset_voltage"]
-    return channel(v_input, v_hi, gate_drive, params, thermal) - junction(v_hi, params, thermal)
-
-
-def nmos_current(v_gate, v_input, params, thermal):
-    """Current delivered into the input from lo, voltages from lo (source and body)."""
-    v_gate = np.asarray(v_gate, float)
-    v_input = np.asarray(v_input, float)
-    gate_drive = (v_gate - params["threshold"]) / params["gate_slope"]
-    zero = np.zeros_like(v_input)
-    return channel(-v_input, zero, gate_drive, params, thermal) + junction(-v_input, params, thermal)
-
-
-# Extraction
-
-def refine(residual, start, iterations=100):
-    """Damped Gauss-Newton on the named points, from the step-by-step estimate."""
-    values = np.array(start, float)
-    damping = 1e-3
-    current = residual(values)
-    if not np.all(np.isfinite(current)):
-        raise BenchError("the first estimate of the parameters is not usable")
-    for _ in range(iterations):
-        jacobian = np.zeros((len(current), len(values)))
-        for k in range(len(values)):
-            step = 1e-5 * max(abs(values[k]), 1e-3)
-            upper, lower = values.copy(), values.copy()
-            upper[k] += step
-            lower[k] -= step
-            jacobian[:, k] = (residual(upper) - residual(lower)) / (2.0 * step)
-        normal = jacobian.T @ jacobian
-        gradient = jacobian.T @ current
-        improved = False
-        while damping < 1e12:
-            delta = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), -gradient)
-            trial_residual = residual(values + delta)
-            if np.all(np.isfinite(trial_residual)) and np.sum(trial_residual ** 2) < np.sum(current ** 2):
-                values, current = values + delta, trial_residual
-                damping = max(damping / 4.0, 1e-9)
-                improved = True
-                break
-            damping *= 8.0
-        if not improved or np.max(np.abs(delta)) < 1e-12:
-            break
-    return values, float(np.max(np.abs(current)))
-
-
-def inverse(value):
-    """1 / value, with None standing for an infinite voltage (a term that is linear)."""
-    if value is None or abs(value) < 1e-12:
-        return None
-    return 1.0 / value
-
-
-def nearest_root(function, low, high):
-    """Root by bisection, or where the function comes nearest zero when it never crosses.
-
-    The step-by-step estimate only starts the refinement, so a miss here is mended there.
-    """
-    grid = np.linspace(low, high, 61)
-    values = np.array([function(value) for value in grid])
-    crossings = np.nonzero(values[:-1] * values[1:] <= 0)[0]
-    if len(crossings):
-        return bisect(function, grid[crossings[0]], grid[crossings[0] + 1])
-    return float(grid[int(np.argmin(np.abs(values)))])
-
-
-def bisect(function, low, high, steps=200):
-    f_low = function(low)
-    if f_low * function(high) > 0:
-        raise BenchError("an extraction equation has no root in its range")
-    for _ in range(steps):
-        middle = 0.5 * (low + high)
-        f_middle = function(middle)
-        if f_low * f_middle <= 0:
-            high = middle
-        else:
-            low, f_low = middle, f_middle
-    return 0.5 * (low + high)
-
-
-def junction_fit(bias_low, current_low, bias_high, current_high, thermal):
-    if current_low <= 0 or current_high <= current_low:
-        raise BenchError("junction extraction points carry no forward current")
-
-    def ratio_error(ideality):
-        growth = math.expm1(bias_high / (ideality * thermal)) / math.expm1(bias_low / (ideality * thermal))
-        return math.log(growth) - math.log(current_high / current_low)
-
-    ideality = bisect(ratio_error, 0.5, 5.0)
-    saturation = current_high / math.expm1(bias_high / (ideality * thermal))
-    return {"junction_current": saturation, "junction_n": ideality}
-
-
-def dibl_fit(lengths, logs, thermal):
-    """sigma and V_D from log currents at one source bias and three |Vds|."""
-    (d1, d2, d3), (z1, z2, z3) = lengths, logs
-    first, second = z2 - z1, z3 - z2
-    if first <= 0 or second <= 0:
-        raise BenchError("current does not rise with |Vds| at the DIBL points")
-
-    def ratio(voltage):
-        return (math.exp(-d1 / voltage) - math.exp(-d2 / voltage)) / (math.exp(-d2 / voltage) - math.exp(-d3 / voltage))
-
-    if first / second <= (d2 - d1) / (d3 - d2):
-        return thermal * first / (d2 - d1), None
-    voltage = bisect(lambda v: ratio(v) - first / second, 0.01, 100.0)
-    sigma = thermal * first / (voltage * (math.exp(-d1 / voltage) - math.exp(-d2 / voltage)))
-    return sigma, voltage
-
-
-def anchor_to_knee(params, name, bracket, device, kind, anchor, knee, sweep, thermal):
-    """Specific current held to the anchor's channel current, and the parameter name set so the
-    device current meets the simulated one at the knee."""
-    current, channel_current = device
-    anchor_current, anchor_offset = anchor
-
-    def scaled(value):
-        trial = dict(params, specific_current=1.0, **{name: value})
-        unit = abs(float(current(*anchor_current, trial, thermal) + anchor_offset(trial)))
-        trial["specific_current"] = channel_current / unit
-        return trial
-
-    if sweep.current_at(*knee) <= 0:
-        raise BenchError(f"the {kind} knee point carries no forward current")
-
-    def knee_error(value):
-        trial = scaled(value)
-        return math.log(float(current(*knee, trial, thermal)) / sweep.current_at(*knee))
-
-    return scaled(nearest_root(knee_error, *bracket))
-
-
-def extract_pmos(sweep, hi_share, thermal):
-    # Both junctions at equal bias carry no channel current, and hi holds its share by area
-    reverse = PMOS_JUNCTION_POINTS["junction_reverse"]
-    low = PMOS_JUNCTION_POINTS["junction_low"]
-    high = PMOS_JUNCTION_POINTS["junction_high"]
-    params = {"junction_current": 0.0, "junction_n": 1.0}
-    for _ in range(JUNCTION_ROUNDS):
-        diode = (1.0 / hi_share) * params["junction_current"] * math.expm1(reverse / (params["junction_n"] * thermal))
-        conductance = (sweep.junction_at(reverse, reverse) - diode) / (2.0 * reverse)
-        params = junction_fit(low, hi_share * (sweep.junction_at(low, low) - 2.0 * conductance * low),
-                              high, hi_share * (sweep.junction_at(high, high) - 2.0 * conductance * high), thermal)
-    params["junction_conductance"] = conductance
-
-    def channel_at(name):
-        v_input, v_hi = PMOS_POINTS[name]
-        return abs(sweep.current_at(v_input, v_hi) + float(junction(v_hi, params, thermal)))
-
-    # Slope and its growth from three weak-inversion points at one |Vds|, to second order
-    names = ("weak_low", "weak_mid", "weak_high")
-    biases = [PMOS_POINTS[name][1] for name in names]
-    logs = [thermal * math.log(channel_at(name)) for name in names]
-    matrix = np.array([[biases[1] - biases[0], -(biases[1] ** 2 - biases[0] ** 2)],
-                       [biases[2] - biases[1], -(biases[2] ** 2 - biases[1] ** 2)]])
-    linear, quadratic = np.linalg.solve(matrix, [logs[1] - logs[0], logs[2] - logs[1]])
-    if linear <= 0:
-        raise BenchError("the PMOS weak-inversion points do not rise with their bias")
-    params.update(slope=1.0 / linear, slope_voltage=inverse(2.0 * quadratic / linear))
-
-    # DIBL from three |Vds| at one source bias, less the drain's own term
-    names = ("short_vds", "weak_mid", "long_vds")
-    lengths, logs = [], []
-    for name in names:
-        v_input, v_hi = PMOS_POINTS[name]
-        drain_factor = 1.0 - math.exp(pinch(v_input, params["slope"], params["slope_voltage"]) / thermal
-                                      - pinch(v_hi, params["slope"], params["slope_voltage"]) / thermal)
-        lengths.append(v_hi - v_input)
-        logs.append(math.log(channel_at(name) / drain_factor))
-    params["sigma"], params["dibl_voltage"] = dibl_fit(lengths, logs, thermal)
-
-    # Specific current and onset voltage from a weak point and the knee
-    anchor = PMOS_POINTS["weak_mid"]
-    knee = PMOS_POINTS["knee"]
-
-    params = anchor_to_knee(params, "onset_voltage", (-0.5, 1.0), (pmos_current, channel_at("weak_mid")), "PMOS",
-                            (anchor, lambda trial: float(junction(anchor[1], trial, thermal))), knee, sweep, thermal)
-
-    # Refine all six on the six points together
-    points = [PMOS_POINTS[name] for name in PMOS_POINTS]
-    targets = np.array([sweep.current_at(*point) for point in points])
-
-    def unpack(values):
-        return dict(params, specific_current=math.exp(values[0]), onset_voltage=values[1],
-                    slope=values[2], slope_voltage=inverse(values[3]), sigma=values[4],
-                    dibl_voltage=inverse(values[5]))
-
-    def residual(values):
-        trial = unpack(values)
-        model = np.array([pmos_current(v_input, v_hi, trial, thermal) for v_input, v_hi in points])
-        return np.log(np.abs(model) + 1e-30) - np.log(np.abs(targets))
-
-    start = [math.log(params["specific_current"]), params["onset_voltage"], params["slope"],
-             inverse(params["slope_voltage"]) or 0.0, params["sigma"], inverse(params["dibl_voltage"]) or 0.0]
-    values, worst = refine(residual, start)
-    return unpack(values), worst
-
-
-def extract_nmos(sweep, thermal):
-    gate_reverse, reverse = NMOS_JUNCTION_POINTS["junction_reverse"]
-    gate_low, low = NMOS_JUNCTION_POINTS["junction_low"]
-    gate_high, high = NMOS_JUNCTION_POINTS["junction_high"]
-    params = {"junction_current": 0.0, "junction_n": 1.0}
-    for _ in range(JUNCTION_ROUNDS):
-        diode = params["junction_current"] * math.expm1(-reverse / (params["junction_n"] * thermal))
-        conductance = (sweep.junction_at(gate_reverse, reverse) - diode) / -reverse
-        params = junction_fit(-low, sweep.junction_at(gate_low, low) + conductance * low,
-                              -high, sweep.junction_at(gate_high, high) + conductance * high, thermal)
-    params["junction_conductance"] = conductance
-    params.update(slope=1.0, slope_voltage=None, dibl_voltage=None)
-
-    def channel_at(name):
-        v_gate, v_input = NMOS_POINTS[name]
-        return abs(sweep.current_at(v_gate, v_input) - float(junction(-v_input, params, thermal)))
-
-    # Gate slope from two weak-inversion points at one input bias
-    (gate_low, _), (gate_high, _) = NMOS_POINTS["weak_low"], NMOS_POINTS["weak_high"]
-    rise = math.log(channel_at("weak_high") / channel_at("weak_low"))
-    if rise <= 0:
-        raise BenchError("the NMOS weak-inversion points do not rise with the gate")
-    params["gate_slope"] = (gate_high - gate_low) / (thermal * rise)
-
-    # DIBL from two blocking points at one gate voltage
-    (_, short), (_, long) = NMOS_POINTS["short_blocking"], NMOS_POINTS["long_blocking"]
-    drain_short = 1.0 - math.exp(-short / thermal)
-    drain_long = 1.0 - math.exp(-long / thermal)
-    growth = math.log(channel_at("long_blocking") / drain_long) - math.log(channel_at("short_blocking") / drain_short)
-    params["sigma"] = thermal * growth / (long - short)
-
-    # Specific current and threshold from a weak point and the knee
-    anchor = NMOS_POINTS["weak_high"]
-    knee = NMOS_POINTS["knee"]
-
-    params = anchor_to_knee(params, "threshold", (-0.5, 1.5), (nmos_current, channel_at("weak_high")), "NMOS",
-                            (anchor, lambda trial: -float(junction(-anchor[1], trial, thermal))), knee, sweep, thermal)
-
-    # Refine the four on the five points together
-    points = [NMOS_POINTS[name] for name in NMOS_POINTS]
-    targets = np.array([sweep.current_at(*point) for point in points])
-
-    def unpack(values):
-        return dict(params, specific_current=math.exp(values[0]), threshold=values[1],
-                    gate_slope=values[2], sigma=values[3])
-
-    def residual(values):
-        trial = unpack(values)
-        model = np.array([nmos_current(v_gate, v_input, trial, thermal) for v_gate, v_input in points])
-        return np.log(np.abs(model) + 1e-30) - np.log(np.abs(targets))
-
-    start = [math.log(params["specific_current"]), params["threshold"], params["gate_slope"], params["sigma"]]
-    values, worst = refine(residual, start)
-    return unpack(values), worst
+# Operating points, each into 40 pF with 1 kOhm a side: (name, load in Ohm, link peak in V)
+WAVEFORMS = (
+    ("code_075", 0.75e6, 0.20),
+    ("code_150", 1.5e6, 0.20),
+    ("code_300", 3.0e6, 0.20),
+    ("load_10k", 1e4, 0.20),
+    ("load_40meg", 40e6, 0.20),
+    ("link_150", 1.5e6, 0.15),
+    ("link_250", 1.5e6, 0.25),
+)
+LINK_FREQUENCY = 100e3
+TSTOP = 2e-3
+
+# Ten periods for the settling check, and one more so that they lie inside what is saved
+SAVED_PERIODS = 11
+
+# vout must move less than this from the mean of five periods to the next, or the
+# waveform is not the steady state that the score stands for
+SETTLE_LIMIT = 1e-3
+
+# Bias axes of each kind: PMOS (input, hi) from its n-well, NMOS (gate, input) from lo
+AXES = {"pmos": ("vin", "vhi"), "nmos": ("vgate", "vin")}
+KINDS = {"pmos": PMOS_MODEL, "nmos": NMOS_MODEL}
+
+
+def forward_drop(kind, first, second):
+    """Drop across the device in its forward direction: input over hi for the PMOS, lo over the
+    input for the NMOS. Positive is forward."""
+    first = np.asarray(first, float)
+    second = np.asarray(second, float)
+    if kind == "pmos":
+        return first - second
+    if kind == "nmos":
+        return -second
+    raise BenchError(f"unknown device kind {kind!r}")
+
+
+def device_current(kind, first, second, params, thermal):
+    if kind == "pmos":
+        return pmos_current(first, second, params, thermal)
+    return nmos_current(first, second, params, thermal)
 
 
 # Scoring
@@ -412,91 +107,169 @@ def score(points, thermal, devices=None):
     return result
 
 
-# Simulation
+# Charge per link period
 
-def device_geometry(path, model, outer_terminal):
-    """One instance standing for each device of a model in the cell, fingers summed.
+def region_charges(time, drop, current):
+    """Charge carried while the drop is forward and while it is reversed, by the trapezoid
+    rule, each step split where the drop crosses zero."""
+    time = np.asarray(time, float)
+    drop = np.asarray(drop, float)
+    current = np.asarray(current, float)
+    if not (len(time) == len(drop) == len(current)) or len(time) < 2:
+        raise BenchError("a waveform needs at least two points of time, drop and current")
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(drop)) or not np.all(np.isfinite(current)):
+        raise BenchError("a waveform holds a value that is not a number")
+    if np.any(np.diff(time) <= 0):
+        raise BenchError("waveform time does not increase")
 
-    A schematic gives each device on one line with nf, an extraction one line per finger.
-    Fingers are grouped by gate, channel nets and body. The side on hi or lo goes to
-    outer_terminal ("drain" or "source") of the instance and the input side to the
-    other. Every device of the model must come out the same.
+    forward = reverse = 0.0
+    for k in range(len(time) - 1):
+        t0, t1 = time[k], time[k + 1]
+        d0, d1 = drop[k], drop[k + 1]
+        i0, i1 = current[k], current[k + 1]
+        if (d0 > 0) == (d1 > 0) or d0 == d1:
+            charge = 0.5 * (i0 + i1) * (t1 - t0)
+            if d0 + d1 > 0:
+                forward += charge
+            else:
+                reverse += charge
+            continue
+        fraction = d0 / (d0 - d1)
+        t_cross = t0 + fraction * (t1 - t0)
+        i_cross = i0 + fraction * (i1 - i0)
+        first = 0.5 * (i0 + i_cross) * (t_cross - t0)
+        second = 0.5 * (i_cross + i1) * (t1 - t_cross)
+        if d0 > 0:
+            forward, reverse = forward + first, reverse + second
+        else:
+            forward, reverse = forward + second, reverse + first
+    return forward, reverse
+
+
+def charge_score(rows, period):
+    """Largest error of forward and reverse charge, in percent, over every device and waveform.
+
+    rows: iterable of (kind, region, simulated, modelled, label), charges in coulombs over one
+    period. Each kind and region is floored at 1% of its own largest simulated charge, and at
+    10 pA over the period.
     """
+    regions = {}
+    for kind, region, simulated, modelled, label in rows:
+        if region not in ("fwd", "rev"):
+            raise BenchError(f"unknown region {region!r}")
+        if not (math.isfinite(simulated) and math.isfinite(modelled)):
+            raise BenchError(f"{kind} {region} {label}: a charge is not a number")
+        regions.setdefault((kind, region), []).append((float(simulated), float(modelled), label))
+    if not regions:
+        raise BenchError("no charges to score")
+
+    result = {"fwd": 0.0, "rev": 0.0, "worst": {}, "errors": []}
+    for kind in sorted({kind for kind, _ in regions}):
+        for region in ("fwd", "rev"):
+            kept = regions.get((kind, region))
+            if not kept:
+                raise BenchError(f"{kind} {region}: no charge to score")
+            simulated = np.array([row[0] for row in kept])
+            modelled = np.array([row[1] for row in kept])
+            if np.max(np.abs(simulated)) == 0.0:
+                raise BenchError(f"{kind} {region}: ngspice gives no charge at all")
+            floor = max(FLOOR_FRACTION * np.max(np.abs(simulated)), FLOOR_CURRENT * period)
+            errors = np.abs(modelled - simulated) / np.maximum(np.abs(simulated), floor)
+            worst = int(np.argmax(errors))
+            percent = 100.0 * float(errors[worst])
+            result["worst"][(kind, region)] = (percent, kept[worst][2])
+            result[region] = max(result[region], percent)
+            result["errors"] += [(kind, region, 100.0 * float(error), row[2]) for error, row in zip(errors, kept)]
+    result["error"] = max(result["fwd"], result["rev"])
+    return result
+
+
+# Waveforms of the extracted core
+
+def subcircuit_ports(path, name):
     if not os.path.isfile(path):
         raise BenchError(f"no netlist at {path}")
-    fingers = []
     with open(path) as handle:
         for line in handle:
             fields = line.split()
-            if len(fields) < 6 or not fields[0].upper().startswith("X") or fields[5] != model:
-                continue
-            values = {}
-            for key, text in re.findall(r"(\w+)\s*=\s*(\S+)", line):
-                try:
-                    values[key.lower()] = float(text)
-                except ValueError:
-                    raise BenchError(f"{fields[0]}: {key} = {text} is not a plain number") from None
-            missing = [key for key in GEOMETRY if key not in values and key != "nf"]
-            if missing:
-                raise BenchError(f"{fields[0]} lacks {', '.join(missing)}")
-            drain, gate, source, body = fields[1:5]
-            fingers.append((drain, gate, source, body, values))
-    if not fingers:
-        raise BenchError(f"no {model} in {path}")
-
-    gates = {gate for _, gate, _, _, _ in fingers}
-    devices = {}
-    for drain, gate, source, body, values in fingers:
-        channel_nets = frozenset((drain, source))
-        if len(channel_nets) != 2:
-            raise BenchError(f"a {model} finger has its drain on its source")
-        outer = [net for net in channel_nets if net == body or net not in gates]
-        if len(outer) != 1:
-            raise BenchError(f"can't tell the input of a {model} device on {' '.join(sorted(channel_nets))}")
-        device = devices.setdefault((gate, channel_nets, body), {"outer": outer[0], "fingers": []})
-        device["fingers"].append((drain, source, values))
-
-    sums = []
-    for device in devices.values():
-        total = {key: 0.0 for key in GEOMETRY}
-        lengths = set()
-        for drain, source, values in device["fingers"]:
-            lengths.add(values["l"])
-            total["w"] += values["w"]
-            total["nf"] += values.get("nf", 1.0)
-            for net, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
-                side = ("ad", "pd") if (net == device["outer"]) == (outer_terminal == "drain") else ("as", "ps")
-                total[side[0]] += values[area]
-                total[side[1]] += values[perimeter]
-        if len(lengths) != 1:
-            raise BenchError(f"the fingers of a {model} device differ in length")
-        total["l"] = lengths.pop()
-        sums.append(total)
-
-    first = sums[0]
-    for other in sums[1:]:
-        for key in GEOMETRY:
-            if abs(other[key] - first[key]) > 0.02 * abs(first[key]):
-                raise BenchError(f"the {model} devices of the cell differ in {key}")
-    return {key: sum(total[key] for total in sums) / len(sums) for key in GEOMETRY}
+            if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == name:
+                return fields[2:]
+    raise BenchError(f"no subcircuit {name} in {path}")
 
 
-def instance_line(name, terminals, model, geometry):
-    settings = " ".join(f"{key}={geometry[key]:g}" for key in GEOMETRY)
-    return f"{name} {' '.join(terminals)} {model} {settings}"
+def top_node(net):
+    return "0" if net == "vss" else net
 
 
-def sweep_deck(title, header, device, first, second, columns, output):
+def node_vector(net, ports):
+    """Voltage of a core net in the bench, or None for ground."""
+    if net in ports:
+        node = top_node(net)
+        return None if node == "0" else f"v({node})"
+    return f"v(xcore.{net})"
+
+
+def finger_vectors(kind, instance):
+    device = f"@m.xcore.{instance.lower()}.m{KINDS[kind]}"
+    return [f"{device}[id]", f"{device}[ibd]", f"{device}[ibs]"]
+
+
+def cell_layout(netlist):
+    """Every rectifier device of the core with the nets that bias it.
+
+    A PMOS must have its n-well on its gate, and an NMOS its body on lo, as in the cell.
+    """
+    layout = []
+    for kind, model in KINDS.items():
+        for device in cell_devices(netlist, model):
+            if kind == "pmos" and device["body"] != device["gate"]:
+                raise BenchError(f"a PMOS on {device['input']} has its well off its gate")
+            if kind == "nmos" and device["body"] != device["outer"]:
+                raise BenchError(f"an NMOS on {device['input']} has its body off lo")
+            layout.append(dict(device, kind=kind, name=f"{kind}_{device['input']}"))
+    return sorted(layout, key=lambda device: device["name"])
+
+
+def waveform_columns(layout, ports):
+    nets = set()
+    for device in layout:
+        nets.update((device["gate"], device["outer"], device["input"]))
+    columns = ["v(vout)"] + sorted({node_vector(net, ports) for net in nets} - {None, "v(vout)"})
+    for device in layout:
+        for instance, _, _, _ in device["fingers"]:
+            columns += finger_vectors(device["kind"], instance)
+    return columns
+
+
+def waveform_deck(header, netlist, ports, wells_ports, load, amplitude, columns, output):
+    period = 1.0 / LINK_FREQUENCY
+    core_nodes = " ".join(top_node(port) for port in ports)
+    wells_nodes = " ".join(top_node(port) for port in wells_ports)
     return "\n".join([
-        f"* {title}",
+        f"* Extracted rectifier core into {load:g} Ohm and 40 pF, link {amplitude:g} V peak",
         f".include {header}",
-        *device,
+        f".include {netlist}",
+        f".include {WELLS}",
+        "",
+        f"Vlinkp link_p 0 sin(0 {amplitude:g} {LINK_FREQUENCY:g})",
+        f"Vlinkn link_n 0 sin(0 {-amplitude:g} {LINK_FREQUENCY:g})",
+        "Rsourcep link_p rf_p 1k",
+        "Rsourcen link_n rf_n 1k",
+        f"Xcore {core_nodes} rectifier_core",
+        f"Xwells {wells_nodes} rectifier_wells",
+        f"Rload vout 0 {load:g}",
+        "Cload vout 0 40p",
+        "",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=10",
-        f"dc {first[0]} {first[1]:g} {first[2]:g} {STEP:g} {second[0]} {second[1]:g} {second[2]:g} {STEP:g}",
+        # With the 20 ns step limit the trapezoidal rule stalls at 10 kOhm, where the n-well
+        # junctions to the substrate are forward biased every cycle
+        "option method=gear",
+        f"save {' '.join(columns)}",
+        f"tran 20n {TSTOP:g} {TSTOP - SAVED_PERIODS * period:g} 20n",
         f"wrdata {output} {' '.join(columns)}",
         ".endc",
         ".end",
@@ -504,144 +277,199 @@ def sweep_deck(title, header, device, first, second, columns, output):
     ])
 
 
-def pmos_deck(header, geometry, output):
-    device = [
-        "Vinput input 0 0",
-        "Vhi hi 0 0",
-        "Vgate gate 0 0",
-        "Vwell well 0 0",
-        instance_line("XMP", ["hi", "gate", "input", "well"], PMOS_MODEL, geometry),
-    ]
-    return sweep_deck("Pass device of the rectifier cell, n-well and gate at 0 V", header, device,
-                      ("Vinput",) + PMOS_INPUT, ("Vhi",) + PMOS_HI, PMOS_COLUMNS, output)
-
-
-def nmos_deck(header, geometry, output):
-    device = [
-        "Vinput input 0 0",
-        "Vgate gate 0 0",
-        "Vlo lo 0 0",
-        "Vbody body 0 0",
-        instance_line("XMN", ["input", "gate", "lo", "body"], NMOS_MODEL, geometry),
-    ]
-    return sweep_deck("Clamp device of the rectifier cell, source and body on lo at 0 V", header, device,
-                      ("Vgate",) + NMOS_GATE, ("Vinput",) + NMOS_INPUT, NMOS_COLUMNS, output)
-
-
-class Sweep:
-    """One device sweep: two bias columns, the terminal current and the body current."""
-
-    def __init__(self, first, second, current, junction):
-        self.first = np.asarray(first, float)
-        self.second = np.asarray(second, float)
-        self.current = np.asarray(current, float)
-        self.junction = np.asarray(junction, float)
-
-    def _index(self, first, second):
-        distance = np.abs(self.first - first) + np.abs(self.second - second)
-        index = int(np.argmin(distance))
-        if distance[index] > 1e-6:
-            raise BenchError(f"no sweep point at ({first:g}, {second:g})")
-        return index
-
-    def current_at(self, first, second):
-        return float(self.current[self._index(first, second)])
-
-    def junction_at(self, first, second):
-        """Forward current of the two junctions, taken at the well or body."""
-        return float(self.junction[self._index(first, second)])
-
-
-def lattice_size(span):
-    return int(round((span[1] - span[0]) / STEP)) + 1
-
-
-def read_sweep(path, columns, expected_rows, body_sign):
-    """Reads wrdata output: a header of names, the sweep scale, then the named columns.
-
-    body_sign turns the body source's current into forward junction current: +1 for an
-    n-well, whose junctions push current out of it, and -1 for a p-well.
-    """
+def read_columns(path, columns):
+    """wrdata output: a header of names, then time and the named columns."""
     if not os.path.isfile(path):
         raise BenchError(f"no simulation output at {path}")
     with open(path) as handle:
         lines = [line.split() for line in handle if line.strip()]
-    if len(lines) < 2:
+    if len(lines) < 3:
         raise BenchError(f"{path} holds no data")
     names = [name.lower() for name in lines[0][1:]]
     if names != [name.lower() for name in columns]:
-        raise BenchError(f"{path}: columns {' '.join(lines[0])}, expected {' '.join(columns)}")
+        raise BenchError(f"{path}: the columns are not those saved")
     rows = []
     for fields in lines[1:]:
         if len(fields) != len(columns) + 1:
             raise BenchError(f"{path}: expected {len(columns) + 1} columns, found {len(fields)}")
         try:
-            rows.append([float(field) for field in fields[1:]])
+            rows.append([float(field) for field in fields])
         except ValueError:
             raise BenchError(f"{path}: a value is not a number") from None
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise BenchError(f"{path}: a value is not finite")
-    if len(rows) != expected_rows:
-        raise BenchError(f"{path}: {len(rows)} rows, {expected_rows} expected")
-    return Sweep(data[:, 0], data[:, 1], data[:, 2], body_sign * data[:, 3])
+    return data[:, 0], {name: data[:, k + 1] for k, name in enumerate(names)}
 
 
-def simulate(deck_text, name, work):
-    deck = os.path.join(work, f"{name}.sp")
-    log = os.path.join(work, f"{name}.log")
-    output = os.path.join(work, f"{name}.txt")
-    if os.path.exists(output):
-        os.remove(output)
-    with open(deck, "w") as handle:
-        handle.write(deck_text)
-    with open(log, "w") as handle:
-        try:
-            run = subprocess.run(["ngspice", "-b", deck], stdout=handle, stderr=subprocess.STDOUT, cwd=work)
-        except OSError as error:
-            raise BenchError(f"ngspice did not start: {error}") from None
-    with open(log) as handle:
-        text = handle.read()
-    if run.returncode != 0 or re.search(r"^\s*error|fatal|simulation\(s\) aborted", text, re.I | re.M):
-        raise BenchError(f"ngspice failed on {name}, see {log}")
+def settling(time, vout, period):
+    """Mean vout over the last five periods less the mean over the five before."""
+    end = time[-1]
+
+    def mean(start, stop):
+        grid = np.linspace(start, stop, 2001)
+        return float(np.mean(np.interp(grid, time, vout)))
+
+    if time[0] > end - 10 * period + 1e-12:
+        raise BenchError("the waveform holds less than ten link periods")
+    return mean(end - 5 * period, end) - mean(end - 10 * period, end - 5 * period)
+
+
+def last_period(time, vectors, period):
+    """The last link period, with points added at both ends."""
+    end = time[-1]
+    start = end - period
+    inside = (time > start) & (time < end)
+    grid = np.concatenate(([start], time[inside], [end]))
+    return grid, {name: np.interp(grid, time, values) for name, values in vectors.items()}
+
+
+def device_waveform(device, vectors, ports):
+    """Bias (first, second) and ngspice's own static current out of the measured terminal
+    (hi for the PMOS, the input for the NMOS), summed over the fingers.
+
+    ngspice gives [id] as the channel current's magnitude, so its direction is taken from the
+    channel voltages, high end to low. [ibd] and [ibs] are forward junction currents, out of
+    the body for the NMOS and into it for the PMOS.
+    """
+    def voltage(net):
+        name = node_vector(net, ports)
+        if name is None:
+            return np.zeros_like(next(iter(vectors.values())))
+        if name not in vectors:
+            raise BenchError(f"{name} is missing from the waveform")
+        return vectors[name]
+
+    kind = device["kind"]
+    reference = voltage(device["body"])
+    if kind == "pmos":
+        first = voltage(device["input"]) - reference
+        second = voltage(device["outer"]) - reference
+        terminal = device["outer"]
+        body_sign = -1.0
+    else:
+        first = voltage(device["gate"]) - reference
+        second = voltage(device["input"]) - reference
+        terminal = device["input"]
+        body_sign = 1.0
+
+    current = np.zeros_like(first)
+    for instance, drain, source, _ in device["fingers"]:
+        channel, drain_junction, source_junction = (vectors.get(name.lower()) for name in
+                                                    finger_vectors(kind, instance))
+        if channel is None or drain_junction is None or source_junction is None:
+            raise BenchError(f"the currents of {instance} are missing from the waveform")
+        if np.min(channel) < -1e-12 - 1e-6 * np.max(np.abs(channel)):
+            raise BenchError(f"{instance}: ngspice gives a negative channel current, so its direction is unknown")
+        toward_drain = np.sign(voltage(source) - voltage(drain))
+        if terminal == drain:
+            current += toward_drain * channel + body_sign * drain_junction
+        elif terminal == source:
+            current += -toward_drain * channel + body_sign * source_junction
+        else:
+            raise BenchError(f"{instance} does not reach {terminal}")
+    return first, second, current
+
+
+def simulate_waveforms(header, netlist, layout, work):
+    ports = subcircuit_ports(netlist, "rectifier_core")
+    wells_ports = subcircuit_ports(WELLS, "rectifier_wells")
+    columns = waveform_columns(layout, ports)
+    period = 1.0 / LINK_FREQUENCY
+    waveforms = {}
+    for name, load, amplitude in WAVEFORMS:
+        output = f"waveform_{name}.txt"
+        simulate(waveform_deck(header, netlist, ports, wells_ports, load, amplitude, columns, output),
+                 f"waveform_{name}", work)
+        time, vectors = read_columns(os.path.join(work, output), columns)
+        settle = settling(time, vectors["v(vout)"], period)
+        grid, last = last_period(time, vectors, period)
+        devices = {device["name"]: device_waveform(device, last, ports) for device in layout}
+        waveforms[name] = {"time": grid, "devices": devices, "settle": settle,
+                           "vout": float(np.mean(last["v(vout)"]))}
+    return waveforms
+
+
+# Lattice bounds from the waveforms
+
+def region_bounds(samples):
+    """Bounds of each region's biases, out to the lattice step.
+
+    samples: {kind: [(first, second), ...]} over every device and waveform. The NMOS is also
+    bounded in its gate over its input, because its gate and input swing in antiphase and
+    never reach their extremes together. The PMOS drop is left unbounded, because in steady
+    state it stays under 2 Ut, where the lattice scores nothing and the charge score counts.
+    """
+    bounds = {}
+    for kind, pairs in samples.items():
+        first = np.concatenate([pair[0] for pair in pairs])
+        second = np.concatenate([pair[1] for pair in pairs])
+        drop = forward_drop(kind, first, second)
+        axes = (first, second, first - second) if kind == "nmos" else (first, second)
+        for region, mask in (("fwd", drop > 0), ("rev", drop < 0)):
+            if not np.any(mask):
+                raise BenchError(f"{kind} never runs {region} along the waveforms")
+            bounds[(kind, region)] = tuple(
+                (round(math.floor(np.min(axis[mask]) / STEP + 1e-9) * STEP, 6),
+                 round(math.ceil(np.max(axis[mask]) / STEP - 1e-9) * STEP, 6))
+                for axis in axes)
+    return bounds
+
+
+def within(bounds, first, second):
+    return all(low - 1e-9 <= value <= high + 1e-9
+               for (low, high), value in zip(bounds, (first, second, first - second)))
+
+
+def sweep_spans(bounds, kind, extraction):
+    """Lattice of a kind: both regions' bounds and the extraction points."""
+    spans = []
+    for axis in range(2):
+        low = min([bounds[(kind, region)][axis][0] for region in ("fwd", "rev")] + [extraction[axis][0]])
+        high = max([bounds[(kind, region)][axis][1] for region in ("fwd", "rev")] + [extraction[axis][1]])
+        spans.append((low, high))
+    return spans
 
 
 # Grids
 
-def pmos_points(sweep, params, thermal):
+def lattice_points(kind, sweep, params, thermal, bounds):
     points = []
-    model = pmos_current(sweep.first, sweep.second, params, thermal)
-    for v_input, v_hi, simulated, modelled in zip(sweep.first, sweep.second, sweep.current, model):
-        if v_input > 0 and v_input > v_hi:
-            region = "fwd"
-        elif v_input < 0 and v_input < v_hi <= PMOS_BLOCKING_HI + 1e-9:
-            region = "rev"
-        else:
+    model = device_current(kind, sweep.first, sweep.second, params, thermal)
+    drops = forward_drop(kind, sweep.first, sweep.second)
+    for first, second, drop, simulated, modelled in zip(sweep.first, sweep.second, drops, sweep.current, model):
+        if drop == 0:
             continue
-        points.append(("pmos", region, v_input - v_hi, simulated, modelled, (v_input, v_hi)))
+        region = "fwd" if drop > 0 else "rev"
+        if not within(bounds[(kind, region)], first, second):
+            continue
+        vds = drop if kind == "pmos" else second
+        points.append((kind, region, vds, simulated, modelled, (first, second)))
     return points
 
 
-def nmos_points(sweep, params, thermal):
-    points = []
-    model = nmos_current(sweep.first, sweep.second, params, thermal)
-    for v_gate, v_input, simulated, modelled in zip(sweep.first, sweep.second, sweep.current, model):
-        if v_input < 0 and v_gate - v_input <= NMOS_GATE_DRIVE + 1e-9:
-            region = "fwd"
-        elif v_input > 0 and v_gate <= NMOS_BLOCKING_GATE + 1e-9:
-            region = "rev"
-        else:
-            continue
-        points.append(("nmos", region, v_input, simulated, modelled, (v_gate, v_input)))
-    return points
-
-
-def evaluate(pmos, nmos, hi_share, thermal):
-    """Parameters from the named points, then the score over both grids."""
+def evaluate(pmos, nmos, hi_share, thermal, bounds):
+    """Parameters from the named points, then the score over both grids within the bounds."""
     pmos_params, pmos_residual = extract_pmos(pmos, hi_share, thermal)
     nmos_params, nmos_residual = extract_nmos(nmos, thermal)
-    points = pmos_points(pmos, pmos_params, thermal) + nmos_points(nmos, nmos_params, thermal)
+    points = (lattice_points("pmos", pmos, pmos_params, thermal, bounds)
+              + lattice_points("nmos", nmos, nmos_params, thermal, bounds))
     return pmos_params, nmos_params, (pmos_residual, nmos_residual), score(points, thermal, ("pmos", "nmos"))
+
+
+def charge_rows(waveforms, params, thermal):
+    """Forward and reverse charge of every device over the last period, ngspice and expression."""
+    rows = []
+    for waveform, record in waveforms.items():
+        for name, (first, second, simulated) in record["devices"].items():
+            kind = name.split("_")[0]
+            drop = forward_drop(kind, first, second)
+            modelled = device_current(kind, first, second, params[kind], thermal)
+            sim_fwd, sim_rev = region_charges(record["time"], drop, simulated)
+            model_fwd, model_rev = region_charges(record["time"], drop, modelled)
+            rows.append((kind, "fwd", sim_fwd, model_fwd, (name, waveform)))
+            rows.append((kind, "rev", sim_rev, model_rev, (name, waveform)))
+    return rows
 
 
 def main():
@@ -651,8 +479,10 @@ def main():
     if not header or not netlist or not work:
         raise BenchError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
     header = os.path.abspath(header)
+    netlist = os.path.abspath(netlist)
     temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
     thermal = BOLTZMANN_OVER_Q * (temperature + 273.15)
+    period = 1.0 / LINK_FREQUENCY
 
     pmos_geometry = device_geometry(netlist, PMOS_MODEL, "drain")
     nmos_geometry = device_geometry(netlist, NMOS_MODEL, "source")
@@ -663,29 +493,70 @@ def main():
     if abs(hi_share - perimeter_share) > 0.01 * hi_share:
         raise BenchError("PMOS drain and source junctions are not in proportion, so the well current can't be split")
 
-    simulate(pmos_deck(header, pmos_geometry, "pmos.txt"), "pmos", work)
-    simulate(nmos_deck(header, nmos_geometry, "nmos.txt"), "nmos", work)
-    pmos_rows = lattice_size(PMOS_INPUT) * lattice_size(PMOS_HI)
-    nmos_rows = lattice_size(NMOS_GATE) * lattice_size(NMOS_INPUT)
-    pmos = read_sweep(os.path.join(work, "pmos.txt"), PMOS_COLUMNS, pmos_rows, +1)
-    nmos = read_sweep(os.path.join(work, "nmos.txt"), NMOS_COLUMNS, nmos_rows, -1)
+    # Operating waveforms first, since they bound the lattice
+    layout = cell_layout(netlist)
+    waveforms = simulate_waveforms(header, netlist, layout, work)
+    samples = {"pmos": [], "nmos": []}
+    for record in waveforms.values():
+        for name, (first, second, _) in record["devices"].items():
+            samples[name.split("_")[0]].append((first, second))
+    bounds = region_bounds(samples)
 
-    pmos_params, nmos_params, residuals, result = evaluate(pmos, nmos, hi_share, thermal)
+    pmos_spans = sweep_spans(bounds, "pmos", (PMOS_INPUT, PMOS_HI))
+    nmos_spans = sweep_spans(bounds, "nmos", (NMOS_GATE, NMOS_INPUT))
+    simulate(pmos_deck(header, pmos_geometry, "pmos.txt", *pmos_spans), "pmos", work)
+    simulate(nmos_deck(header, nmos_geometry, "nmos.txt", *nmos_spans), "nmos", work)
+    pmos = read_sweep(os.path.join(work, "pmos.txt"), PMOS_COLUMNS,
+                      lattice_size(pmos_spans[0]) * lattice_size(pmos_spans[1]), +1)
+    nmos = read_sweep(os.path.join(work, "nmos.txt"), NMOS_COLUMNS,
+                      lattice_size(nmos_spans[0]) * lattice_size(nmos_spans[1]), -1)
+
+    pmos_params, nmos_params, residuals, lattice = evaluate(pmos, nmos, hi_share, thermal, bounds)
+    charges = charge_score(charge_rows(waveforms, {"pmos": pmos_params, "nmos": nmos_params}, thermal), period)
+
     print(f"pmos_extraction_residual_pct = {100.0 * residuals[0]:.3g}")
     print(f"nmos_extraction_residual_pct = {100.0 * residuals[1]:.3g}")
-    for device, params, keys in (("pmos", pmos_params, PMOS_PARAMETERS), ("nmos", nmos_params, NMOS_PARAMETERS)):
+    for kind, params, keys in (("pmos", pmos_params, PMOS_PARAMETERS), ("nmos", nmos_params, NMOS_PARAMETERS)):
         for key in keys:
-            print(f"{device}_{key} = {params[key]:.6g}")
+            print(f"{kind}_{key} = {params[key]:.6g}")
 
-    axes = {"pmos": ("vin", "vhi"), "nmos": ("vgate", "vin")}
-    for (device, region), (percent, bias) in sorted(result["worst"].items()):
-        print(f"{device}_{region}_pct = {percent:.4g}")
-        print(f"{device}_{region}_points = {result['count'][(device, region)]}")
-        for axis, value in zip(axes[device], bias):
-            print(f"{device}_{region}_worst_{axis} = {round(value, 4) + 0.0:.4g}")
-    print(f"error_fwd_pct = {result['fwd']:.4g}")
-    print(f"error_rev_pct = {result['rev']:.4g}")
-    print(f"error_pct = {result['error']:.4g}")
+    for name, record in waveforms.items():
+        print(f"{name}_vout_mv = {1e3 * record['vout']:.4g}")
+        print(f"{name}_settle_mv = {1e3 * record['settle']:.3g}")
+    for name, record in waveforms.items():
+        if abs(record["settle"]) > SETTLE_LIMIT:
+            raise BenchError(f"{name}: vout still moves by {1e3 * record['settle']:.3g} mV over five periods")
+
+    for (kind, region), limits in sorted(bounds.items()):
+        first_axis, second_axis = AXES[kind]
+        for axis, (low, high) in zip((first_axis, second_axis, f"{first_axis}_{second_axis}"), limits):
+            print(f"{kind}_{region}_{axis}_low = {low + 0.0:.4g}")
+            print(f"{kind}_{region}_{axis}_high = {high + 0.0:.4g}")
+
+    for (kind, region), (percent, bias) in sorted(lattice["worst"].items()):
+        print(f"lattice_{kind}_{region}_pct = {percent:.4g}")
+        print(f"lattice_{kind}_{region}_points = {lattice['count'][(kind, region)]}")
+        for axis, value in zip(AXES[kind], bias):
+            print(f"lattice_{kind}_{region}_worst_{axis} = {round(value, 4) + 0.0:.4g}")
+    for name in waveforms:
+        for kind in ("pmos", "nmos"):
+            for region in ("fwd", "rev"):
+                percent = max(error for error_kind, error_region, error, (_, waveform) in charges["errors"]
+                              if (error_kind, error_region, waveform) == (kind, region, name))
+                print(f"charge_{name}_{kind}_{region}_pct = {percent:.4g}")
+    for (kind, region), (percent, (device, waveform)) in sorted(charges["worst"].items()):
+        print(f"charge_{kind}_{region}_pct = {percent:.4g}")
+        print(f"charge_{kind}_{region}_worst: {device} along {waveform}", file=sys.stderr)
+
+    print(f"lattice_fwd_pct = {lattice['fwd']:.4g}")
+    print(f"lattice_rev_pct = {lattice['rev']:.4g}")
+    print(f"charge_fwd_pct = {charges['fwd']:.4g}")
+    print(f"charge_rev_pct = {charges['rev']:.4g}")
+    print(f"lattice_pct = {lattice['error']:.4g}")
+    print(f"charge_pct = {charges['error']:.4g}")
+    print(f"error_fwd_pct = {max(lattice['fwd'], charges['fwd']):.4g}")
+    print(f"error_rev_pct = {max(lattice['rev'], charges['rev']):.4g}")
+    print(f"error_pct = {max(lattice['error'], charges['error']):.4g}")
 
 
 if __name__ == "__main__":

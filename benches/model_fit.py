@@ -11,12 +11,11 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
-from drain_model import BenchError  # noqa: E402
-import drain_model  # noqa: E402
+from drain_current import BenchError  # noqa: E402
+import drain_current  # noqa: E402
 import fit_parameters  # noqa: E402
 
 MODEL = os.path.join(ROOT, "model", "kash_rectifier.sv")
-WELLS = os.path.join(ROOT, "design", "rectifier_wells.spice")
 CODES = (0.75e6, 1.5e6, 3.0e6)
 AMPLITUDE = 0.2
 TSTOP = 1e-3
@@ -48,10 +47,11 @@ def points_from_environment(environment):
 # Transistors
 
 def core_deck(header, netlist, load, amplitude, tstop):
+    instances = "\n".join(fit_parameters.core_instances(netlist)[0])
     return f"""* Extracted rectifier core into {load:g} Ohm and 40 pF, link {amplitude:g} V peak
 .include {header}
 .include {netlist}
-.include {WELLS}
+.include {fit_parameters.WELLS}
 .param frequency=100k
 .param tstop={tstop:g}
 .csparam tstop={{tstop}}
@@ -63,8 +63,7 @@ Vlinkn link_n 0 sin(0 {-amplitude:g} {{frequency}})
 Rsourcep link_p rf_p 1k
 Rsourcen link_n rf_n 1k
 
-Xcore rf_p rf_n vmid vout 0 rectifier_core
-Xwells vmid vout 0 rectifier_wells
+{instances}
 Rload vout 0 {load:g}
 Cload vout 0 40p
 
@@ -109,7 +108,7 @@ def read_figures(text, names, source):
 
 def run_transistors(header, netlist, load, amplitude, tstop, work, index):
     name = f"core{index}"
-    drain_model.simulate(core_deck(header, netlist, load, amplitude, tstop), name, work)
+    drain_current.simulate(core_deck(header, netlist, load, amplitude, tstop), name, work)
     with open(os.path.join(work, f"{name}.log")) as handle:
         text = handle.read()
     if re.search(r"measure.*failed|failed.*measure", text, re.I):

@@ -13,8 +13,8 @@ Vlinkn link_n 0 sin(0 {-amplitude} {frequency})
 Rsourcep link_p rf_p 1k
 Rsourcen link_n rf_n 1k
 
-Xcore rf_p rf_n vmid vout 0 rectifier_core
-Xwells vmid vout 0 rectifier_wells
+Xcore rf_p rf_n vmid vout 0 cell1_p cell1_n cell2_p cell2_n rectifier_core
+Xwells vmid vout 0 cell1_p cell1_n cell2_p cell2_n rectifier_wells
 
 * Load
 Rload vout 0 1.5meg

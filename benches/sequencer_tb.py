@@ -29,6 +29,9 @@ FLOP_KINDS = {
 }
 SEQUENTIAL = re.compile(r"^(df|dl|sdf|edf|sedf)")
 INSTANCE = re.compile(r"^\s*sky130_fd_sc_hd__(\w+?)(?:_\d+)?\s+(\S+)\s*\(", re.MULTILINE)
+CELL = re.compile(r"^\s*sky130_fd_sc_hd__(\w+?)(?:_\d+)?\s+(\S+)\s*\((.*?)\);", re.MULTILINE | re.DOTALL)
+CONNECTION = re.compile(r"\.(\w+)\(\s*([^()]*?)\s*\)")
+OUTPUT_PINS = {"X", "Y", "Q", "Q_N", "HI", "LO", "COUT", "SUM"}
 IDENTIFIER = re.compile(r"^[A-Za-z_][A-Za-z0-9_$]*$")
 COUNT = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
@@ -49,6 +52,64 @@ def netlist_flops(text):
             raise BenchError(f"flop instance {instance} is not a plain identifier")
         flops.append((FLOP_KINDS[cell], instance))
     return flops
+
+
+def netlist_cells(text, ports, direction):
+    """The cells of a netlist as (cell, instance, pins), once every port is found."""
+    cells = []
+    for cell, instance, body in CELL.findall(text):
+        pins = {pin: net for pin, net in CONNECTION.findall(body) if net}
+        if not pins:
+            raise BenchError(f"cell {instance} has no connections that can be read")
+        cells.append((cell, instance, pins))
+    if not cells:
+        raise BenchError("the netlist holds no cells")
+    for port in ports:
+        if not re.search(rf"^\s*{direction}\s+{re.escape(port)}\s*;", text, re.MULTILINE):
+            raise BenchError(f"the netlist has no {direction} {port}")
+    return cells
+
+
+def flop_inputs(text, port):
+    """Every flop pin that a port reaches through combinational cells, as (instance, pin)."""
+    cells = netlist_cells(text, [port], "input")
+
+    reached = []
+    nets, seen = [port], {port}
+    while nets:
+        net = nets.pop()
+        for cell, instance, pins in cells:
+            for pin, value in pins.items():
+                if value != net or pin in OUTPUT_PINS:
+                    continue
+                if SEQUENTIAL.match(cell):
+                    reached.append((instance, pin))
+                    continue
+                for output, driven in pins.items():
+                    if output in OUTPUT_PINS and driven not in seen:
+                        seen.add(driven)
+                        nets.append(driven)
+    return sorted(set(reached))
+
+
+def reset_flops(text, ports):
+    """The flops with an asynchronous reset or set in the combinational cone of the output ports."""
+    cells = netlist_cells(text, ports, "output")
+    found, nets, seen = set(), list(ports), set(ports)
+    while nets:
+        net = nets.pop()
+        for cell, instance, pins in cells:
+            if not any(pin in OUTPUT_PINS and value == net for pin, value in pins.items()):
+                continue
+            if SEQUENTIAL.match(cell):
+                if "RESET_B" in pins or "SET_B" in pins:
+                    found.add(instance)
+                continue
+            for pin, value in pins.items():
+                if pin not in OUTPUT_PINS and value not in seen:
+                    seen.add(value)
+                    nets.append(value)
+    return sorted(found)
 
 
 def flop_include(flops):
@@ -128,6 +189,15 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
     figures = {}
     try:
+        # start enters the synchronizer's first flop and nothing else, and a
+        # reset moves one flop of the mux decode only, so neither select can pulse
+        netlist = (ROOT / NETLIST).read_text() if (ROOT / NETLIST).is_file() else None
+        start_inputs = flop_inputs(netlist, "start") if netlist else []
+        select_resets = reset_flops(netlist, ["sel_out", "sel_mid"]) if netlist else []
+        wrong = [f"{instance}.{pin}" for instance, pin in start_inputs if pin != "D"]
+        if wrong:
+            raise BenchError(f"start reaches flop pins other than D: {', '.join(wrong)}")
+
         for target, (design, defines) in targets(work).items():
             counts = simulate(work, f"{target}_sequencer_tb", "kash_sequencer_tb",
                               [ROOT / path for path in TESTBENCH] + design, defines, [],
@@ -150,6 +220,8 @@ def main():
     print(f"failures = {rtl[0] + netlist[0]}")
     print(f"checks = {min(rtl[1], netlist[1])}")
     print(f"unknown_outputs = {rtl[2] + netlist[2]}")
+    print(f"start_flops = {len(start_inputs)}")
+    print(f"select_reset_flops = {len(select_resets)}")
     for target, (failures, checks, unknown) in figures.items():
         print(f"{target}_failures = {failures}")
         print(f"{target}_checks = {checks}")

@@ -47,7 +47,7 @@ rtester test_out 0 1meg
 
 .control
 set num_threads=1
-save vdd_test test_out vout xtop.vmid test_strobe test_done xtop.sel_out xtop.sel_mid
+save vdd_test test_out vout xtop.vmid test_strobe test_done xtop.buf_en xtop.sel_out xtop.sel_mid
 + xtop.sel_075 xtop.sel_150 xtop.sel_300 xtop.xbank.tap_075 xtop.xbank.tap_150 xtop.xbank.tap_300 i(vrail)
 run
 
@@ -57,6 +57,7 @@ let vout = v(vout)
 let vmid = v(xtop.vmid)
 let strobe = v(test_strobe)
 let done = v(test_done)
+let buf_en = v(xtop.buf_en)
 let sel_out = v(xtop.sel_out)
 let sel_mid = v(xtop.sel_mid)
 let sel_075 = v(xtop.sel_075)
@@ -70,7 +71,7 @@ let i_rail = i(vrail)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata system_trace.txt rail pin vout vmid strobe done sel_out sel_mid sel_075 sel_150 sel_300 tap_075 tap_150 tap_300 i_rail
+wrdata system_trace.txt rail pin vout vmid strobe done buf_en sel_out sel_mid sel_075 sel_150 sel_300 tap_075 tap_150 tap_300 i_rail
 .endc
 
 .end

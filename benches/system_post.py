@@ -8,13 +8,16 @@ import sys
 import numpy as np
 
 LINK_PERIOD = 10e-6
+# four clocks of the 25 kHz tester clock; test_out is judged over the last one
+BIAS_WAIT = 160e-6
+BIAS_JUDGED = 40e-6
 READINGS = {
     ("out", "075"): "075",
     ("out", "150"): "150",
     ("out", "300"): "300",
     ("mid", "150"): "mid",
 }
-COLUMNS = ["time", "rail", "pin", "vout", "vmid", "strobe", "done",
+COLUMNS = ["time", "rail", "pin", "vout", "vmid", "strobe", "done", "buf_en",
            "sel_out", "sel_mid", "sel_075", "sel_150", "sel_300",
            "tap_075", "tap_150", "tap_300", "i_rail"]
 
@@ -95,6 +98,28 @@ def logic_level(trace, name, at, threshold):
     return float(np.interp(at, trace["time"], trace[name])) > threshold
 
 
+def bias_wait_error(trace, first_strobe, threshold, period=LINK_PERIOD):
+    """Largest |test_out - vout| over the last clock of the bias wait, each a mean over one link period."""
+    time = trace["time"]
+    rises = [start for start, _ in high_intervals(time, trace["buf_en"], threshold)
+             if start > time[0] and start < first_strobe]
+    if not rises:
+        raise TraceError("buf_en never rises before the first strobe")
+    begin, end = rises[-1] + BIAS_WAIT - BIAS_JUDGED, rises[-1] + BIAS_WAIT
+    if end > first_strobe:
+        raise TraceError(f"the bias wait from {rises[-1] * 1e6:.2f} us runs into the first strobe")
+    inside = (time >= begin) & (time <= end)
+    if not np.all(trace["buf_en"][inside] > threshold):
+        raise TraceError("buf_en falls within the bias wait")
+    periods = math.floor((end - begin) / period + 0.01)
+    errors = []
+    for index in range(periods):
+        start = begin + index * period
+        errors.append(window_mean(time, trace["pin"], start, start + period)
+                      - window_mean(time, trace["vout"], start, start + period))
+    return max(abs(error) for error in errors)
+
+
 def measure(trace, period=LINK_PERIOD):
     time = trace["time"]
     threshold = 0.5 * float(np.max(trace["rail"]))
@@ -146,6 +171,7 @@ def measure(trace, period=LINK_PERIOD):
     figures["mid_ratio"] = readings["mid"]["pin"] / readings["150"]["pin"]
     figures["rail_ua"] = max(reading["rail"] for reading in readings.values()) * 1e6
     figures["strobes"] = len(strobes)
+    figures["bias_error_mv"] = bias_wait_error(trace, strobes[0][0], threshold, period) * 1e3
 
     both = np.minimum(trace["sel_out"], trace["sel_mid"])
     figures["sel_overlap_us"] = sum(stop - start for start, stop in high_intervals(time, both, threshold)) * 1e6

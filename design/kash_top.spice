@@ -11,8 +11,8 @@
 .subckt kash_top rf_p rf_n vout vss vdd_test test_clk test_rst_n test_start test_out test_strobe test_done
 
 * rectifier, supplied by the link alone
-xcore rf_p rf_n vmid vout vss rectifier_core
-xwells vmid vout vss rectifier_wells
+xcore rf_p rf_n vmid vout vss cell1_p cell1_n cell2_p cell2_n rectifier_core
+xwells vmid vout vss cell1_p cell1_n cell2_p cell2_n rectifier_wells
 
 * test path on the test rail
 xbank vout vss sel_075 sel_150 sel_300 load_bank

@@ -2,7 +2,9 @@
 
 .include rectifier_cell.spice
 
-.subckt rectifier_core rf_p rf_n vmid vout vss
+* The cell inputs are ports too, because the PMOS n-wells on them have
+* junctions to the substrate that extraction does not give (rectifier_wells).
+.subckt rectifier_core rf_p rf_n vmid vout vss cell1_p cell1_n cell2_p cell2_n
 
 * Stacked cells
 Xcell1 cell1_p cell1_n vss vmid vss rectifier_cell

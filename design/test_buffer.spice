@@ -15,12 +15,15 @@ xpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.5
 * The pair's n-well sits on the tail to take the body effect out of Vsg, which
 * keeps the tail source saturated with the input at 450 mV at ss_cold.
 xpt tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* 120 um2 a device for about 0.5 mV sigma, in weak inversion at 100 nA
+* 120 um2 a device. At 100 nA each the pair sits in moderate inversion
+* (gm/Id about 17 at tt), so its threshold mismatch reaches the output 1:1.
 xpin mirror inn tail tail sky130_fd_pr__pfet_01v8 w=30 l=4 as=8.7 ad=8.7 ps=60.58 pd=60.58
 xpip first inp tail tail sky130_fd_pr__pfet_01v8 w=30 l=4 as=8.7 ad=8.7 ps=60.58 pd=60.58
-* Long mirror, 120 um2, kept out of weak inversion so its own mismatch adds
-* little. Its gate stays near 0.55 V, below the input plus the PMOS threshold
-* with the input at 40 mV.
+* Long mirror, 120 um2. It still runs near weak inversion (gm/Id about 22 at
+* tt, against the pair's 17), so its threshold mismatch reaches the input
+* 1.3 times larger, and it sets a large part of the offset.
+* Its gate stays near 0.52 V, below the input plus the PMOS threshold with
+* the input at 40 mV.
 xnm1 mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=15 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xnm2 first mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=15 as=2.32 ad=2.32 ps=16.58 pd=16.58
 

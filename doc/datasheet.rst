@@ -94,7 +94,7 @@ Test procedure
 
 The tester drives the link at 200 mV peak per terminal, raises the test rail and pulls test_rst_n low. Reset acts at once, without a clock. At least three clocks after test_rst_n rises, the tester raises test_start and holds it high until test_done. The nominal clock is 25 kHz, which is four link periods a clock.
 
-The sequencer enables the buffer and closes the 0.75 MOhm code for a bias wait of 4 clocks, so vout is near its loaded level before the first reading. It then takes four readings. Before each one, every switch that the new code does not keep opens one clock before the new code closes. The new code settles for 18 clocks (720 us at 25 kHz), and test_strobe is then high for one clock. After the fourth reading every switch opens, the buffer is disabled and test_done goes high until the next reset. A second pulse on test_start during the sequence, or test_start held high after it, starts nothing.
+The sequencer takes test_start through a two-flop synchronizer. On the third rising edge of test_clk after test_start rises, it enables the buffer, closes the 0.75 MOhm code and selects vout on the mux, for a bias wait of 4 clocks, so vout is near its loaded level before the first reading and test_out follows it. A test_start that changes within a few ns of a rising edge may be taken one clock earlier or later. It then takes four readings. Before each one, every switch that the new code does not keep opens one clock before the new code closes. The new code settles for 18 clocks (720 us at 25 kHz), and test_strobe is then high for one clock. After the fourth reading every switch opens, the buffer is disabled and test_done goes high until the next reset. A second pulse on test_start during the sequence, or test_start held high after it, starts nothing.
 
 .. list-table::
    :header-rows: 1
@@ -120,7 +120,27 @@ The tester stops test_clk while test_strobe is high, either high or low, for as 
 Test limits
 ~~~~~~~~~~~
 
-A part passes when reading 2 is at least 100 mV, reading 1 is below reading 2 and reading 2 below reading 3, and reading 4 lies between 0.35 and 0.65 of reading 2. The bank's res_xhigh_po has no temperature coefficient in simulation, and in silicon it reads about 11% low at 70 C, so the 1.5 MOhm code loads vout harder at a hot test than the figures below show. At ff_hot, where the code is already 15% low, reading 2 is 347 mV in the system testbench (CI run of commit 4528dd1, schematic blocks with the extracted core), far above the 100 mV limit.
+A part passes when reading 2 is at least 100 mV, reading 1 is below reading 2 and reading 2 below reading 3, and reading 4 lies between 0.35 and 0.65 of reading 2.
+
+The bank's codes carry the res_xhigh_po sheet spread and its temperature coefficient, which ngspice drops. ``make bank-tempco`` (runs/bank_tempco.txt) measures each code through its switch at the corner and applies the kit's body coefficient by hand, then runs the extracted core into the corrected code and into the exact code. The shift is the reading into the corrected code less the reading into the exact one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code error, 0.75 / 1.5 / 3.0 MOhm
+     - Shift of readings 1, 2, 3 and 4
+   * - tt (27 C)
+     - -0.2 / -0.4 / -0.4%
+     - -0.4, -0.8, -0.7, -0.4 mV
+   * - ss_cold (0 C, high sheet)
+     - +23.1 / +22.9 / +22.8%
+     - +34.3, +44.8, +45.9, +22.1 mV
+   * - ff_hot (70 C, low sheet)
+     - -23.1 / -23.3 / -23.4%
+     - -44.6, -47.4, -24.3, -17.0 mV
+
+Of the ff_hot shift on reading 2, -19.2 mV comes from the coefficient alone and the rest from the low sheet, which the simulated corner already holds. With the shift, reading 2 still sits far above the 100 mV limit at every corner.
 
 Electrical characteristics
 --------------------------
@@ -267,45 +287,33 @@ The figures come from ``signoff run signoff/kash.toml`` in the CI run of commit 
 Model
 ~~~~~
 
-The real-number model (doc/model.rst) takes its parameters from device sweeps, the netlist's capacitors and the well junctions at the corner, never from the outputs it is compared with. The figures below compare it with the extracted core at tt. The three bank codes and the wider points come from ``make model-record`` (runs/model_record.txt, 2 ms runs), and the model's own figures from the same runs.
+The real-number model (doc/model.rst) is fitted at each corner from device sweeps, the netlist's capacitors and the well junctions, never from the outputs it is compared with. The fit writes model/kash_params_tt.txt, model/kash_params_ss_cold.txt and model/kash_params_ff_hot.txt. The table compares the model with the extracted core at the three bank codes and a 200 mV link, from model_fit at each corner (``signoff sim signoff/kash.toml model_fit --corner tt,ss_cold,ff_hot --samples 0``, the runs behind ``make model-params``, 1 ms).
 
 .. list-table::
    :header-rows: 1
 
-   * - Load, link amplitude
-     - Model vout, mV
-     - Extracted vout, mV
-     - Error
-   * - 10 kOhm, 200 mV
-     - 4.67
-     - 4.59
-     - +1.5%
-   * - 0.75 MOhm, 200 mV
-     - 239.9
-     - 242.1
-     - -0.9%
-   * - 1.5 MOhm, 200 mV
-     - 366.9
-     - 380.7
-     - -3.6%
-   * - 3.0 MOhm, 200 mV
-     - 493.9
-     - 520.4
-     - -5.1%
-   * - 40 MOhm, 200 mV
-     - 624.2
-     - 632.6
-     - -1.3%
-   * - 1.5 MOhm, 150 mV
-     - 125.0
-     - 114.8
-     - +8.8%
-   * - 1.5 MOhm, 250 mV
-     - 596.9
-     - 631.2
-     - -5.4%
+   * - Corner
+     - 0.75 MOhm, model / extracted
+     - 1.5 MOhm
+     - 3.0 MOhm
+     - Largest error
+   * - tt
+     - 253.7 / 241.7 mV (+5.0%)
+     - 390.6 / 380.1 mV (+2.8%)
+     - 519.4 / 519.7 mV (-0.1%)
+     - 4.96%
+   * - ss_cold
+     - 205.2 / 192.1 mV (+6.8%)
+     - 335.2 / 320.7 mV (+4.5%)
+     - 482.8 / 476.6 mV (+1.3%)
+     - 6.85%
+   * - ff_hot
+     - 251.8 / 248.0 mV (+1.6%)
+     - 375.3 / 375.2 mV (+0.04%)
+     - 457.2 / 458.6 mV (-0.3%)
+     - 1.56%
 
-The specification holds the model within 10% of the extracted core over the three codes. The model_fit bench read 5.08% in the CI run of commit 4528dd1 (row model_agreement), with its default 1 ms runs. The model leaves out the ripple on vmid and vout, which helps the cells, so it reads low at the middle loads. Its vmid is 9 to 13% low between 0.75 and 3 MOhm.
+The specification holds the model within 10% of the extracted core over the three codes at tt (row model_agreement), and the project holds it there at ss_cold and ff_hot too (row model_agreement_corners). At tt the model was also compared from 100 to 300 mV in 25 mV steps at 47 kOhm, 470 kOhm, 1.5 MOhm, 5 MOhm and 20 MOhm (``make model-record``, runs/model_record.txt, 2 ms runs). 42 of those 45 points are within 10%. The model reads high at heavy loads and low amplitudes, up to +12.9% at 47 kOhm and 150 mV, and within 6.6% from 200 mV up. At ss_cold and ff_hot only the three codes at 200 mV were compared. Outside the compared range (100 to 300 mV, 47 kOhm to 20 MOhm) the model warns, and an open load is given as 1e30 Ohm or more. Its vmid is within 4% at tt and ff_hot and up to 11% high at ss_cold and 0.75 MOhm.
 
 Logic
 ~~~~~
@@ -343,16 +351,16 @@ The sequencer's figures come from the same CI run (sequencer_tb and sequencer_fl
      - at least 0
      - 0.25 ns
 
-The tester's 5 ns edges are beyond the 1.5 ns input slope of the cells' tables, so the delays of the clock root and the two input buffers are extrapolated in the flow. The transistor-level system testbench runs with the real edges.
+The flow places and routes the synthesized netlist that Icarus checks and the system testbench simulates, and it reports any change to it. The tester's 5 ns edges are beyond the 1.5 ns input slope of the cells' tables, so the four pins on test_clk, test_start and test_rst_n are listed in the flow with that reason, and any other design-rule violator fails. The transistor-level system testbench runs with the real edges.
 
 Curves
 ------
 
-The curves are drawn by doc/plot_datasheet.py (``make datasheet-plots``) from runs/model_sweep.txt (``make model-sweep``, the model alone with its tt parameters) and runs/model_record.txt (``make model-record``, the extracted core in ngspice at tt). The efficiency is the output power over the power into the rf_p and rf_n pins, averaged over whole link periods.
+The curves are drawn by doc/plot_datasheet.py (``make datasheet-plots``) from runs/model_sweep.txt (``make model-sweep``, the model alone with its tt parameters) and runs/model_record.txt (``make model-record``, the model and the extracted core in ngspice at tt, with the three codes at ss_cold and ff_hot). The efficiency is the output power over the power into the rf_p and rf_n pins, averaged over whole link periods.
 
 .. figure:: datasheet_output_load.png
 
-   DC output against load at a 200 mV link, tt. Model (line) and extracted core (points).
+   DC output against load at a 200 mV link. Model (line at tt, open markers at ss_cold and ff_hot) and extracted core (filled markers), each drawn only where the two were compared.
 
 .. figure:: datasheet_output_amplitude.png
 
@@ -399,19 +407,18 @@ The drawn core measures 367.06 by 173.6 um, which is 63,722 um² (signoff run of
      - 100
      - estimate
    * - kash_sequencer
-     - 183 sky130_fd_sc_hd cells, 20 of them flops
-     - 4,495
+     - 103 sky130_fd_sc_hd cells, 22 of them flops
+     - 4,122
      - die of the OpenROAD flow
    * - Whole IP
      -
-     - 77,300, before the wiring between blocks
+     - 76,900, before the wiring between blocks
      - estimate
 
 Caveats
 -------
 
-- **PMOS junction PNP.** While the other input is low, a PMOS drain or source is forward biased against its own n-well by up to 0.4 V. BSIM4 returns that current through the well, so the simulated cell gets it back, while in silicon the vertical PNP formed with the substrate sends most of it to vss. The efficiency and output in silicon can be lower than simulated at heavy load and high amplitude.
-- **Cell-2 NPN.** Each cell-2 NMOS drain (n+ in the p-well on vmid, inside the deep n-well on vout) forms a vertical npn with its collector on vout. At start-up vmid rises before vout and forward biases the p-well to deep n-well junction by up to 78 mV, so a little current may be injected into vout until the cells settle. Simulation does not show it.
+- **Parasitic bipolars.** Each PMOS p+ strip forms a vertical PNP with its n-well (on the other input) and the substrate. At tt the input strips are forward biased against their well by up to 344 mV and the hi strips by up to 333 mV on every cycle (0.4 V only at a 250 mV link). Each NMOS drain on a cell input forms a vertical NPN with the p-well on lo as its base and the deep n-well on hi as its collector. Its emitter junction is forward biased on every cycle, by up to 109 mV in cell 1 and 151 mV in cell 2, whose collector draws from vout. ``make bipolar-cost`` (runs/bipolar_cost.txt, extracted core) adds the kit's pnp_05v5 and npn_05v5 scaled to the drawn p+ and n+ areas and keeps only their transport current, because the MOS junctions and rectifier_wells already carry the junction currents and capacitances. The collectors then carry 7 to 10 pA at tt and up to 52 pA at ff_hot (the PNPs, into vss), and the output falls by 0.003 mV at tt and 0.02 mV at ff_hot.
 - **Cell-2 junction held as a capacitance.** The kit's pw2dn diode fails between two live nodes in ngspice, so cell 2's p-well to deep n-well junction is simulated as its zero-bias capacitance. Its leakage, tens of pA at ff_hot by estimate, is left out of every figure.
-- **res_xhigh_po without temperature coefficient.** ngspice drops this resistor's temperature coefficient. The reference current's drift with temperature is optimistic in simulation, and the load bank reads about 11% low at 70 C in silicon. The test limits above allow for it.
-- **Model range.** The real-number model is compared with the extracted core over 10 kOhm to 40 MOhm and 150 to 250 mV only. Beyond that it is an extrapolation.
+- **res_xhigh_po without temperature coefficient.** ngspice drops the body coefficient of this resistor (about -2,500 ppm/K). The reference current's drift with temperature is optimistic in simulation, and the load bank's codes are off by more than the simulated corners show. The test limits above give each code's tolerance with the coefficient applied.
+- **Model range.** The real-number model is compared with the extracted core over 47 kOhm to 20 MOhm and 100 to 300 mV at tt, and at the three codes at ss_cold and ff_hot. Beyond that it is an extrapolation, and it warns. At 100 mV into 10 MOhm and more its period solve can stop at its iteration limit with a warning, and the figure there depends by about 2% on the point solved before.

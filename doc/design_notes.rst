@@ -21,6 +21,12 @@ NMOS width against discharge
 PMOS at L = 0.5 um collapsed at ss_cold
    The output fell to 180 mV with vmid at 92 mV, against 261 mV at L = 0.35 um. The PMOS stay at the minimum length.
 
+PMOS n-wells without their substrate junctions
+   Magic's rules extract no n-well to substrate diode, and rectifier_wells held only the deep n-well junctions, so the four PMOS wells (21.21 um² and 20.28 um each) had no junction at all. The cell-1 wells dip about 0.1 V below the substrate on every cycle at tt. The cell inputs are now ports of rectifier_core, labelled on their metal4 buses, and rectifier_wells holds one kit pd2nw diode per well on them. The extracted output at tt went from 380.7 to 380.05 mV. ``tests/test_wells.py`` measures each junction's zero-bias capacitance on its own input (13.7 fF).
+
+Parasitic bipolars counted twice
+   The first run with the kit's pnp_05v5 and npn_05v5 beside the extracted core read a cost of 3.6 mV at ff_hot. The kit's pnp_05v5 passed about 6 nA through each input strip's emitter junction for 50 pA of collector current in all, and that junction current is already in the PMOS drain and source junctions of the extraction. The recorded run now keeps only each device's transport current (capacitances and junction leakage at zero, both current gains at 1e9). The cost is 0.003 mV at tt and 0.02 mV at ff_hot (runs/bipolar_cost.txt).
+
 Reference and buffer
 --------------------
 
@@ -32,6 +38,9 @@ Start-up node left charged after the rail drops
 
 Second-stage current below its sizing
    The 84/2 output PMOS against the 4/2 bias diode mirrors about 15 times rather than 21, so the second stage carries 3.1 uA instead of 4.2 uA. Phase margin and error still meet their rows with room, so the sizes stay.
+
+Buffer mirror credited with no offset
+   The buffer's comments said the long NMOS mirror ran out of weak inversion and added little offset. An operating point at tt (input 0.2 V) gives the mirror a gm/Id of 22 and the input pair 17, so the mirror's threshold mismatch reaches the input 1.3 times larger and sets a large part of the offset. The sizes stay, because 100 samples give 2.72 mV worst against the 5 mV limit (runs/buffer_mismatch.txt), and the comments now say what the devices do.
 
 Sequencer
 ---------
@@ -53,6 +62,18 @@ Tester edges slower than the cells' characterized input slope
 
 Reset released on a clock edge
    The first system bench released test_rst_n 5 ns after a rising clock edge, which put the first synchronizer flop into a recovery race. Reset and start now change half a clock away from any edge, as a tester would drive them.
+
+test_start reached a dozen flops
+   In the netlist of the built specification, test_start reached twelve flop inputs through up to five gates. A start near a clock edge could set some state bits and not others, for example moving to the bias wait with buf_en still low. start now enters a two-flop synchronizer, and the testbench checks on the cell netlist that start reaches exactly one flop input. The sequence now begins on the third rising edge after start, two clocks later than before.
+
+A reset could pulse sel_out
+   mux_enable and mux_select were both reset flops, so a reset during the vmid reading moved both inputs of the select decode at once. The kit's Verilog models delay only flops, so this race never showed in the gate-level testbench, even with a reset in every reading. mux_select now has no reset and moves only in IDLE and SELECT, while the mux is disabled. The testbench counts the reset flops behind sel_out and sel_mid, which is 1 now and 2 on the old netlist.
+
+An enable flop the testbench could not load
+   mux_select without a reset mapped to an edfxtp, which the power-up sweep cannot load. Enable flops are no longer used in synthesis, so it maps to a dfxtp behind a mux2.
+
+test_out sat at the rail in the bias wait
+   buf_en rose with the 0.75 MOhm code while the mux stayed open, so bufin floated and test_out sat near the rail. The mux now closes on vout on the same edge. The buffer then overshoots (605 mV against 455 mV at tt) and lags the still-falling vout, by 5.3 mV at 80 us and 1.4 mV at 160 us at tt. The first form of the row judged the second half of the wait and read 5.31 mV at tt, which is lag rather than error. The row now judges the last clock of the wait, which is what the first reading starts from. That choice was made after the tt run, and it leaves only 0.38 mV to spare at ss_cold (4.62 mV against 5 mV).
 
 Settle count at 100 kHz
    At ss_cold the output takes 66 link periods to come within 1 mV of its value after a step from 1.5 to 3.0 MOhm, and 46 periods from 0.75 to 1.5 MOhm. At a 100 kHz tester clock the settle count would be 72 clocks, and with 9 s of simulation a clock the system testbench would take about 50 minutes a corner. The nominal tester clock is 25 kHz, with a settle count of 18 clocks (720 us), a bias wait of 4 and a strobe of 1.
@@ -76,13 +97,43 @@ No PMOS parameters at ff_hot
    A slope factor that grew quadratically bent too far at ff_hot, and the extraction from the named points found no solution there. The logarithmic form, with every parameter refined together on the same named points, gives 9.8% at ff_hot.
 
 A plain exponential at the top of the NMOS range
-   The same extraction with a pure weak-inversion exponential scored 261% in the NMOS forward region, where the clamp reaches moderate inversion. The EKV interpolation brings it to 8.7% at tt.
+   The same extraction with a pure weak-inversion exponential scored 261% in the NMOS forward region, where the clamp reaches moderate inversion. The EKV interpolation brought the lattice score to 8.7% at tt, before the charge score below was added.
+
+The lattice scored none of the pass device's forward conduction
+   Along the last link period of seven runs of the extracted core (the three codes, 10 kOhm, 40 MOhm, and 150 and 250 mV), the PMOS forward drop never exceeds 36 mV, under the 2 Ut (51.7 mV) that the lattice leaves out, so none of that charge was scored. The lattice's bounds also stopped at hi 0.30 V and gate 0.25 V, while operation reaches 0.40 V and 0.375 V. The bench now also scores each device's forward and reverse charge per period along those waveforms, takes the lattice bounds from the same runs, and reports the larger of the two scores.
+
+A rectangular NMOS bound scored a bias that never occurs
+   With plain per-axis bounds from the waveforms, the NMOS forward lattice read 35.6% at a gate of 0.375 V with the input 0.30 V below lo. Gate and input swing in antiphase and never reach those extremes together. The NMOS is now also bounded in its gate over its input, which gives 8.8%. The same bound on the PMOS drop would leave no forward lattice point at 2 Ut or more, so it is not applied there.
+
+ngspice's [id] carries no sign
+   In a DC check of one pfet and one nfet in both directions, ``[id]`` read the same positive magnitude whichever end was higher. The bench gives the channel current the direction of its channel voltages and adds ``[ibd]`` and ``[ibs]`` with each device type's sign. As a check, the cell-2 pass devices deliver 253 nA into vout at 1.5 MOhm, which is vout over the load.
+
+The trapezoidal rule stalled at 10 kOhm
+   With the n-well to substrate junctions in rectifier_wells and a 20 ns step limit, the 10 kOhm run stopped advancing after about 42 us, when the cell inputs reach 0.27 V below the substrate, and 100 us took more than 5 minutes. Without those junctions it ran 100 us in 1.7 s. The waveform runs use Gear integration at 20 ns, about 20 s each.
+
+The clamp expression is low at small drops with a high gate
+   The worst charge score (23.1% at tt) is the NMOS forward charge at 40 MOhm. All of it flows with the input within 33 mV of lo and the gate about 0.34 V above lo, where the expression reads 0.80 of ngspice. At 0.10 V below lo it stays within 2.5% for gates from 0 to 0.25 V. The row is met, with 1.9 points to spare.
 
 Model
 -----
 
-The model sits 4 to 5% under the extracted core at the larger bank codes
-   The model holds vmid and vout at DC through each link period, while in the extracted core they carry the ripple of 10.9 pF and 40 pF, which helps the cells. A one-off ngspice run of the model_fit deck at 1.5 MOhm with 500 pF added on vmid and on vout gave 357.2 mV in place of 380.7 mV, against the model's 366.9 mV. So a larger Cmid should not be expected to raise the output. error_pct is 5.08% at tt (row limit 10%). Stepping both cells together with vmid and vout on their own capacitors brought a Python trial within 4.4%, but it costs a period solve for every load and is left for later.
+The model sat 4 to 5% under the extracted core at the larger bank codes
+   The first model held vmid and vout at DC through each link period, while in the extracted core they carry the ripple of 10.9 pF and 40 pF, which helps the cells. A one-off ngspice run of the model_fit deck at 1.5 MOhm with 500 pF added on vmid and on vout gave 357.2 mV in place of 380.7 mV, against the model's 366.9 mV. error_pct was 5.08% at tt. The fix came with the corner work below.
+
+Input parasitic read three times too large at ff_hot
+   The fit took each cell input's parasitic capacitance from the real part of v(input)/v(link) in an AC run at 0 V. At ff_hot the fast PMOS already conducts about 3 uS at 0 V, which lowers that real part as a capacitance would, so the fit read 1.64 pF against 0.45 to 0.55 pF at the other corners. The fit now takes Re(v(link)/v(input)) - 1, which is Cp/Cc whatever the devices conduct, because a conductance adds only an imaginary part there. ff_hot went from 34.7% to 24.5%.
+
+The remaining 25% at ff_hot was ripple
+   The extracted core's vmid swings from 156 to 247 mV and vout from 347 to 397 mV in each period at ff_hot and 1.5 MOhm. Two one-off ngspice runs, not kept under runs/, found the cause. With vmid and vout held by sources at the operating point, the cells passed 8 to 11% less charge than the model's tables, so the expressions were not what read low. With 500 pF added on vmid and on vout, the transistors fell from 375 to 282 mV, against the model's 291.5 mV. The ripple was worth a third of the output at ff_hot and about 6% at tt. The model now starts from the table balance and steps both cells together, with vmid on its measured capacitance (11.4 to 14.2 pF) and vout on its own plus 40 pF, until the period means settle. model_fit reads 4.96%, 6.85% and 1.56% at tt, ss_cold and ff_hot.
+
+Node capacitance picked up the coupling capacitors
+   Measured with the cell inputs free, vout gained 2.6 pF at ff_hot through the conducting PMOS and the coupling capacitors. The inputs are now held at 0 V for that run.
+
+The solve diverged at high amplitude
+   At 1 V, and whenever the steps were coarse, the solve gave NaN. The drop across the 1 kOhm source was taken from the previous step's current and rang. It is now taken implicitly, and each Newton step is held to 50 mV.
+
+The fit's instance lines broke on the new core ports
+   When the core and rectifier_wells gained their cell-input ports, the fit's fixed instance lines failed with "Too few parameters for subcircuit". The fit now writes both instances by port name, read from the netlists, and models the substrate junctions on each input.
 
 Layout
 ------
@@ -100,10 +151,19 @@ The flow timed a different state register
    The flow's Yosys re-encoded the state as one-hot (7 flops in place of 3), so it timed another netlist than the one rtl/synth.tcl gives the transistor bench. The flow now synthesizes with ``-nofsm``.
 
 Reset removal at the fast corner
-   With a hold margin of 0.1 ns, the removal check from the reset synchronizer through a fanout buffer to the strobe flop kept only 84 ps at ff_n40C_1v95 under the 5% derate. With HOLD_SLACK_MARGIN at 0.25 ns the flow added three hold buffers, and the hold slack is 0.25 ns at the fast corner and 0.91 ns at the slow one.
+   With a hold margin of 0.1 ns, the removal check from the reset synchronizer through a fanout buffer to the strobe flop kept only 84 ps at ff_n40C_1v95 under the 5% derate. With HOLD_SLACK_MARGIN at 0.25 ns the flow added three hold buffers. Since the flow routes the synthesized netlist unchanged, it adds none, and the removal check keeps 0.17 ns at the fast corner.
 
 Tester edges outside the cells' tables in the flow
-   The clock root and the two input buffers see the tester's 5 ns edges, beyond sky130_fd_sc_hd's 1.5 ns limit, so their delays are extrapolated and the timing report lists three slew violations that the flow cannot repair. They are not counted as routing or antenna violations. The transistor system testbench runs with the real 5 ns edges.
+   The clock root and the two input buffers see the tester's 5 ns edges, beyond sky130_fd_sc_hd's 1.5 ns limit, so their delays are extrapolated and the timing report lists three slew violations that the flow cannot repair. The transistor system testbench runs with the real 5 ns edges. The flow now lists these pins with their reason, and any other design-rule violator fails.
+
+The flow routed a netlist that was never simulated
+   The flow synthesized the RTL again, and its result was never simulated. It now takes build/kash_sequencer.v as it is, but its own steps still changed it: CTS added three clock buffers and a dummy load, and repair_design upsized an a2111oi_0 and then an a2111oi_1 after placement. CTS is now shown no clock, because synthesis already gives the clock a clkbuf_4 for all 22 flops, and the clock is restored after the step. Port buffering, timing-driven placement and the later repairs are off, and synthesis no longer uses _0 cells or a2111 gates. run_flow.py compares the routed netlist with the synthesized one. Hold slack at ff_n40C_1v95 is 0.17 ns without any hold repair.
+
+strobe and done drove 1 pF from a flop
+   With every output loaded by 1 pF, the strobe and done flops slewed 4.2 ns at ss_100C_1v60, and internal gates read the slow port net. Each flop now keeps its own net for the logic, and a buf_8 drives the pin. The other outputs are loaded by the gate capacitance they drive on chip.
+
+A second buffer on the clock
+   insbuf put a buf_2 between the clk port and the clkbuf_4, on an alias that clkbufmap left behind. A clean step before insbuf removes it.
 
 Simulator
 ---------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each case below was worked by hand, the plan was changed, and no limit was eased. A second reading of the plan added R16 and R17. Moving each cell's NMOS pair into an isolated p-well changed the plan, and that change was reviewed in the same way, which added R18 to R23. Slowing the nominal tester clock from 100 kHz to 25 kHz was reviewed too, which added R24 to R28. A reading of the first landed circuit, its benches and its CI run added R29 to R34. The last column names the test or run that covers each case.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each case below was worked by hand, the plan was changed, and no limit was eased. A second reading of the plan added R16 and R17. Moving each cell's NMOS pair into an isolated p-well changed the plan, and that change was reviewed in the same way, which added R18 to R23. Slowing the nominal tester clock from 100 kHz to 25 kHz was reviewed too, which added R24 to R28. A reading of the first landed circuit, its benches and its CI run added R29 to R34. A review of the built specification, with its own runs, added R35 to R48. Exposing the cell inputs as ports of the core for their n-well junctions changed the plan, and the review of that change added R49 to R52. R1's exclusion of small drops was itself a fault of the plan, which R35 mends. The last column names the test or run that covers each case.
 
 .. list-table::
    :header-rows: 1
@@ -15,8 +15,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R1
      - The drain-current check scored reverse points against the forward maximum, so every blocking point fell under the floor and a reverse expression ten times off read 0%.
      - Serious
-     - Forward and blocking points are scored apart, each against 1% of its own region's largest current with a 10 pA floor. Only abs(Vds) under 2 Ut is left out, and a region with fewer than 20 points fails. The grid holds the cell's blocking biases, and the top of the forward range takes an EKV-type form.
-     - The drain_model bench (error_fwd_pct and error_rev_pct, four regions scored apart, row ``drain_current_model``), and ``tests/test_drain_model.py`` (an exact expression scores 0%, the reverse alone scaled by 1.5 fails, the forward alone scaled by 0.5 fails, a grid short of blocking points fails, a garbled sweep fails).
+     - Forward and blocking points are scored apart, each against 1% of its own region's largest current with a 10 pA floor. Only abs(Vds) under 2 Ut is left out of the lattice, and a region with fewer than 20 points fails. The grid holds the cell's blocking biases, and the top of the forward range takes an EKV-type form.
+     - The drain_model bench (error_fwd_pct and error_rev_pct, now each the larger of the lattice and charge scores in its direction, four regions scored apart, row ``drain_current_model``), and ``tests/test_drain_model.py`` (an exact expression scores 0%, the reverse alone scaled by 1.5 fails, the forward alone scaled by 0.5 fails, a grid short of blocking points fails, a garbled sweep fails).
    * - R2
      - With the rail at 0 V a leak out of vout reads negative, ngspice gives a delivering rail a negative current, and two strobes share the 1.5 MOhm code. A max row could then pass any leakage, and the vmid strobe could be taken for the vout reading.
      - Serious
@@ -38,10 +38,10 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The startup bench measures the reference's own branch with the buffer enabled and also prints the start-up branch current and the ratio of iref to n·Ut·ln K/R.
      - Rows ``reference_startup``, ``startup_branch`` and ``reference_ratio``. ``make startup-planted`` records three planted copies at every corner in ``runs/startup_planted_runs.txt``. A start-up never released misses startup_branch (4.9 to 13.9 uA) and reference_ratio. The resistor at a tenth and the core diode open miss reference_ratio (10 to 15), while their iref passes its row.
    * - R6
-     - At ff_hot the bank's 1.5 MOhm code is 1.275 MOhm, which costs about 13 mV of the system reading.
+     - At ff_hot the bank's 1.5 MOhm code is 1.277 MOhm in simulation and 1.151 MOhm once the kit's temperature coefficient, which ngspice drops, is applied at 70 C. The code is then 23% low and moves reading 2 by about -47 mV against an exact 1.5 MOhm (+45 mV at ss_cold, where it is 23% high). The first estimate here, 13 mV, counted neither the coefficient nor the output's slope against the load.
      - Minor
-     - rectifier_dc loads an exact 1.5 MOhm, and the system target at ff_hot allows for the bank.
-     - The system bench at ff_hot (row ``system``), and ``make crossings`` (``runs/crossings.txt``), which runs rectifier_dc with the passives against the transistors at ss_cold_low_passives and ff_hot_high_passives.
+     - rectifier_dc loads an exact 1.5 MOhm, and the system target at ff_hot allows for the bank. The datasheet gives each code's tolerance and the shift it causes in each reading.
+     - The system bench at ff_hot (row ``system``), ``make crossings`` (``runs/crossings.txt``), which runs rectifier_dc with the passives against the transistors at ss_cold_low_passives and ff_hot_high_passives, and ``make bank-tempco`` (``runs/bank_tempco.txt``).
    * - R7
      - Flops that come up at random before reset could select vout and vmid together and short cell 2.
      - Minor
@@ -182,3 +182,94 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Minor
      - The system deck sets KLU and device bypass, which cut its run time by 17 to 39% in the recorded runs, and the two configurations run side by side. Each CI run's wall time and CPU minutes are recorded.
      - The CI run's own timing, given with the results.
+
+   * - R35
+     - The lattice left out every drop under 2 Ut, while the PMOS forward drop never exceeds 38.6 mV in operation, so none of the PMOS's forward charge was scored. The lattice also stopped at hi 0.30 V and gate 0.25 V, while operation reaches about 0.40 V and 0.375 V.
+     - Serious
+     - drain_model also scores each device's forward and reverse charge per link period along seven runs of the extracted core (the three codes, 10 kOhm, 40 MOhm, and 150 and 250 mV into 1.5 MOhm), takes the lattice bounds from the same runs, and reports the larger score. The expressions now sit in model/drain_current.py, which the fit uses too.
+     - Row ``drain_current_model`` on drain_model's error_pct (charge_fwd_pct, charge_rev_pct and the lattice), ``tests/test_drain_model.py`` (an expression wrong by 1.5 times only below 2 Ut fails the charge score while the lattice reads 0%), and ``make drain-corners`` (``runs/drain_corners.txt``).
+   * - R36
+     - With parameters fitted at ff_hot the model read 34.7% off, because the input parasitic was taken from the real part of the coupling ratio while the fast PMOS conducts, and a further 25% came from the ripple on vmid and vout that the model left out.
+     - Serious
+     - The parasitic is taken with a conductance-free form of the coupling ratio, the model steps both cells with vmid and vout on their own capacitors, and the fit writes a parameter file for each corner.
+     - model_fit at every corner under the project row ``model_agreement_corners`` (10% at ss_cold and ff_hot), the locked row ``model_agreement`` at tt, and ``tests/test_model_fit.py`` (the parasitic of a conducting RC core, the node capacitance with the inputs held).
+   * - R37
+     - test_start fanned out through gates to about ten flop inputs, so an edge near the clock could move the state while buf_en missed it, and a good part would read 0 V four times.
+     - Serious
+     - A two-flop synchronizer, the only flop that start reaches.
+     - Row ``start_synchronizer`` (sequencer_tb's start_flops, a structural check that start reaches exactly one flop input of the cell netlist, 1), and the testbench's start moved over 199 offsets across the clock period on the RTL and the cell netlist. Because the kit's Verilog models delay only flops, the structural row is what guards the race.
+   * - R38
+     - The flow synthesized the RTL again, so the netlist it timed was never simulated and the netlist simulated was never timed.
+     - Serious
+     - The flow places and routes build/kash_sequencer.v as synthesized, which Icarus checks and the system bench simulates. CTS is shown no clock, because synthesis already buffers it, and the flow's resizing and buffering are off. run_flow.py compares the routed netlist with the synthesized one cell by cell and net by net, and prints the netlist it timed.
+     - Row ``flow_netlist`` (sequencer_flow's netlist_changes, 0), with short tests in ``tests/test_flow_report.py`` (an added clock buffer, a resized cell, swapped pins and a removed cell each fail).
+   * - R39
+     - The SPICE converter could merge nets without a word: a bus beside a scalar of the same flattened name, or two names that differ only in case, and its port order was never checked against the instance in kash_top.
+     - Serious
+     - The converter fails on any two bits whose names collide with case ignored, writes the ports in the order it is given, and checks that order against kash_top.
+     - ``tests/test_cells_to_spice.py`` (a bus beside a scalar of the same bit name, names equal but for case, a given port order, reordered pairs against the kash_top instance, and orders that miss, add or repeat a port). ``make sequencer`` runs the check on every build.
+   * - R40
+     - A reset during the vmid reading pulsed sel_out for a gate delay, because both mux flops reset together into a decode.
+     - Minor
+     - The mux select has no reset and moves only while the mux is disabled, so a reset or a step changes one input of the decode at a time.
+     - Row ``select_reset`` (sequencer_tb's select_reset_flops, the reset flops behind sel_out and sel_mid in the cell netlist, 1) and the planted fault ``tests/faults/sequencer_select_reset.patch``, which reads 2. The testbench also resets during each reading and counts any overlap of the selects, even of zero width, but the kit's gate models have no delay, so that case alone could not show the race.
+   * - R41
+     - The flow ignored report_check_types, loaded every output with 1 pF, and gave rst_n an input delay.
+     - Minor
+     - run_flow.py parses report_check_types, and every violator must be on a listed set with its reason (the tester's 5 ns edges on test_clk, test_start and test_rst_n, four pins a corner). The SDC loads each output by the gate capacitance it drives on chip and treats rst_n as a false path. strobe and done each drive their pin through a buf_8.
+     - Row ``flow_design_rules`` (sequencer_flow's unlisted_violators, 0), with short tests in ``tests/test_flow_report.py`` (listed pins, an internal slew violator, a listed pin above 5 ns, garbled sections and missing port loads).
+   * - R42
+     - The four PMOS n-well to substrate junctions were in neither the extraction nor rectifier_wells, while the cell-1 wells dip about 0.1 V below the substrate on every cycle.
+     - Minor
+     - The cell inputs are ports of rectifier_core, labelled on their metal4 buses, and rectifier_wells holds one kit pd2nw diode on each at the drawn area and perimeter. The output at tt moved from 380.7 to 380.05 mV.
+     - rectifier_dc and every bench that holds the core, LVS of ``signoff/rectifier_core.toml`` with the nine ports, and ``tests/test_wells.py`` (each junction's capacitance on its own input).
+   * - R43
+     - The datasheet's bipolar caveats named junctions and a cost that the kit's models do not give.
+     - Minor
+     - A recorded run adds the kit's pnp_05v5 and npn_05v5, scaled to the drawn p+ and n+ areas and keeping only their transport current, and the datasheet quotes its cost (0.003 mV at tt, 0.02 mV at ff_hot) and the junctions that are forward biased.
+     - ``make bipolar-cost`` (``runs/bipolar_cost.txt``).
+   * - R44
+     - The buffer's error was quoted from 30 samples over 50 to 300 mV only, while readings 2 and 3 sit at 347 to 520 mV, and the comments credited the pair alone with the offset.
+     - Minor
+     - A project row holds the error over 0.3 to 0.6 V with 30 samples at every corner, a recorded run gives the worst and sigma over 100 samples, and the buffer's comments give the mirror its share.
+     - Row ``buffer_error_high``, and ``make buffer-mismatch`` (``runs/buffer_mismatch.txt``, 2.72 mV worst, 0.91 mV sigma).
+   * - R45
+     - R6 put the ff_hot code's cost at 13 mV, while the code with the coefficient that ngspice drops is about 23% off at ss_cold and ff_hot.
+     - Minor
+     - The datasheet gives each code's tolerance and the shift it causes in each reading, and R6 is corrected.
+     - ``make bank-tempco`` (``runs/bank_tempco.txt``).
+   * - R46
+     - The model's edges were silent: a load of 0 or below gave the open-circuit value, a negative amplitude gave 0, 1 V gave 2.9 V, declaration initializers read 0, and the amplitude error reached -24% at 100 mV where the datasheet drew its line.
+     - Minor
+     - An explicit open code (1e30 Ohm or more), an error for a load of 0 or below, warnings outside the compared range, outputs from time zero, a negative amplitude read as its magnitude, and the record from 100 to 300 mV in 25 mV steps with the curves drawn only over it.
+     - ``tests/test_model_edges.py``, and ``make model-record`` (``runs/model_record.txt``).
+   * - R47
+     - The MIM arrays put the core's metal3 and metal4 near 80%, above what the kit's density deck allows over a finished tile, and nothing said so.
+     - Minor
+     - Each metal's density is measured over the assembled IP, and density is set on it or the datasheet states the layers that exceed the rule.
+     - Open. The assembled IP will cover it, with its own configuration and datasheet.
+   * - R48
+     - During the bias wait the buffer ran with the mux open, so test_out sat at the rail for about 0.3 ms.
+     - Minor
+     - The mux selects vout during the bias wait, keeping break-before-make.
+     - Row ``bias_wait_pin`` (system's bias_error_mv, test_out against vout over the last clock of the bias wait, at most 5 mV: 2.46, 4.62 and 0.86 mV at tt, ss_cold and ff_hot in the runs described in the design notes), with short tests in ``tests/test_system_post.py``.
+   * - R49
+     - With rectifier_wells inside kash_top, LVS of the whole IP cannot match: Magic extracts none of the well junctions, so the eight wells elements are unmatched (a reduced pair in Netgen with the kit's setup gave "Netlists do not match"). The bare capacitor for cell 2's junction also sits inside the IP's netlist.
+     - Serious
+     - Open. When the IP is assembled, rectifier_wells leaves the netlist that LVS compares and the benches hold it through a simulation wrapper.
+     - The assembled IP's configuration, not built yet (``kash_top_layout`` in signoff/pending).
+   * - R50
+     - The extracted IP has no port on vmid or the cell inputs, so no bench can put rectifier_wells beside it, and the IP's field-output row would run without the junctions, about 2 mV optimistic by a stand-in estimate.
+     - Minor
+     - Open. The assembled IP's extraction is simulated inside a wrapper that holds the wells on the core's nets.
+     - The assembled IP's configuration, not built yet (``kash_top_layout`` in signoff/pending).
+   * - R51
+     - A deck with the right node counts but different node names on the core and the wells runs without a word, with the four n-well junctions floating.
+     - Minor
+     - A test reads every deck and netlist that holds the core and checks that the wells share its nodes port by port. The decks that the fit and drain_model write take both instances by port name.
+     - ``tests/test_core_wiring.py`` (every deck and design netlist, and cases with split inputs, no wells and a continued line), and ``tests/test_model_fit.py`` (the fit's port check).
+   * - R52
+     - The kit's junction models divide their series resistance by the area in um², and between two live nodes ngspice settles on a wrong point without an error (a pw2dn from vmid to vout put vout at 650 mV in a stand-in against 309 mV). The plan called this a failure to converge.
+     - Minor
+     - Every kit junction keeps its anode on vss, which every bench ties to ground, and the hazard is described as a silent error.
+     - ``tests/test_wells.py`` (each kit junction's anode on vss, the nodes held and the current summed to zero, and a planted copy with the pw2dn between vmid and vout that fails it).

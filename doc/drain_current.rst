@@ -8,22 +8,22 @@ The expressions follow the reasoning of *Analysis of a CMOS full-wave rectifier 
 Biases in the cell
 ------------------
 
-rectifier_dc at tt shows what each device sees in steady state. The two inputs of a cell swing in antiphase between about 0.15 V below lo and 0.23 V above it, and hi sits 0.16 V to 0.22 V above lo.
+The drain_model bench takes each device's biases from the extracted core itself, along the last link period of seven steady-state runs at tt (see Bench below). At the 1.5 MOhm code the two inputs of a cell swing in antiphase between about 0.15 V below lo and 0.23 V above it, and hi sits about 0.2 V above lo. Across the seven runs the biases reach the following (rounded out to 25 mV), PMOS voltages from the well and NMOS voltages from lo.
 
 .. list-table::
    :header-rows: 1
 
    * - Device
-     - Forward (conducting) half cycle
-     - Blocking half cycle
+     - Forward (conducting) part of the period
+     - Reverse part of the period
    * - MP1
-     - rf_p up to 0.34 V above its well, hi up to 0.33 V above its well, rf_p above hi by at most 32 mV
-     - well up to 0.34 V above rf_p, hi between 0.03 V below and 0.11 V above the well
+     - rf_p and hi 0.175 to 0.40 V above the well, rf_p above hi by at most 36 mV
+     - rf_p from 0.40 V below to 0.35 V above the well, hi from 0.05 V below to 0.35 V above it
    * - MN1
-     - rf_p up to 0.15 V below lo, gate up to 0.23 V above lo (at most 0.34 V above rf_p)
-     - rf_p up to 0.23 V above lo, gate between 0.15 V below and 0.10 V above lo
+     - rf_p down to 0.29 V below lo, gate from 0.25 V below to 0.375 V above lo, gate at most 0.40 V above rf_p
+     - rf_p up to 0.36 V above lo, gate from 0.30 V below to 0.35 V above lo
 
-At this load the pass device carries all of its forward charge with less than 2 Ut across it, which the score leaves out, so the forward grid reaches the larger drops seen at start-up and under heavier load. For about a tenth of the period, just after each peak, rf_p has fallen below hi but not yet below its well, and the PMOS conducts backwards with hi up to 0.19 V over the well. The channel is symmetric, so that current is the forward expression with its two ends swapped, and the forward grid holds the mirrored biases. The PMOS well is the gate, so every PMOS voltage below is taken from the well. Every NMOS voltage is taken from lo.
+The pass device carries all of its forward charge with less than 2 Ut across it in all seven runs. That is normal for a weak-inversion rectifier, because a larger drop would be lost from the output. For about a tenth of the period, just after each peak, rf_p has fallen below hi but not yet below its well, and the PMOS conducts backwards with hi up to 0.35 V over the well. The channel is symmetric, so that current is the forward expression with its two ends swapped. The PMOS well is the gate, so every PMOS voltage below is taken from the well. Every NMOS voltage is taken from lo.
 
 Expressions
 -----------
@@ -78,7 +78,7 @@ The forward expression is :math:`I_N` for :math:`V_{in} < 0`, when the clamp pul
 Parameters
 ~~~~~~~~~~
 
-Each parameter comes from a few named bias points of the device sweep, never from the grid that is scored. A first estimate is taken step by step in the order below, using the weak-inversion limit, and then the channel parameters are refined together so that the expression meets its named points (exactly for the PMOS, six points for six parameters, and in the least-squares sense for the NMOS, five points for four). The points are given as (:math:`V_{in}`, :math:`V_{hi}`) for the PMOS and (:math:`V_G`, :math:`V_{in}`) for the NMOS, and they are listed by name in benches/drain_model.py.
+Each parameter comes from a few named bias points of the device sweep, never from the grid that is scored. A first estimate is taken step by step in the order below, using the weak-inversion limit, and then the channel parameters are refined together so that the expression meets its named points (exactly for the PMOS, six points for six parameters, and in the least-squares sense for the NMOS, five points for four). The points are given as (:math:`V_{in}`, :math:`V_{hi}`) for the PMOS and (:math:`V_G`, :math:`V_{in}`) for the NMOS, and they are listed by name in model/drain_current.py.
 
 .. list-table::
    :header-rows: 1
@@ -133,66 +133,135 @@ Where we depart from the thesis
 Bench
 -----
 
-The drain_model bench sweeps both devices in ngspice at the corner, with the cell's own sizes and junction areas (w, l, nf, ad, as, pd, ps) read from the netlist under test, and 0 V sources on every terminal, so that each current is read at its own terminal. It extracts the parameters from the named points, evaluates the expressions on the grid and prints the figures. It exits non-zero when a simulation fails or its output is missing or garbled.
+The expressions and their extraction live in model/drain_current.py, which both the drain_model bench and the model's fit (model/fit_parameters.py) import. The bench scores them in two ways at the corner, and error_pct is the larger of the two. The locked row drain_current_model holds it to at most 25% at tt, and the bench exits non-zero when a simulation fails or its output is missing or garbled.
+
+Charge along the operating waveforms
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench simulates the extracted core (with rectifier_wells beside it, as in rectifier_dc) into 40 pF with 1 kOhm a side at these points:
 
 .. list-table::
    :header-rows: 1
 
-   * - Device
-     - Sweep in 25 mV steps
-     - Forward points
-     - Blocking points
-   * - MP1
-     - :math:`V_{in}` from -0.35 to 0.35 V, :math:`V_{hi}` from -0.10 to 0.30 V
-     - :math:`V_{in} > 0` and :math:`V_{in} > V_{hi}`
-     - well above rf_p (:math:`V_{in} < 0`), :math:`V_{in} < V_{hi} \le 0.15` V
-   * - MN1
-     - :math:`V_G` from -0.15 to 0.25 V, :math:`V_{in}` from -0.35 to 0.40 V
-     - :math:`V_{in} < 0` (down to 0.35 V below lo), gate at most 0.40 V above rf_p
-     - :math:`V_{in} > 0` (up to 0.40 V), gate at most 0.10 V above lo, which includes :math:`V_{GS} = 0`
+   * - Run
+     - Load
+     - Link, peak
+   * - code_075, code_150, code_300
+     - 0.75, 1.5 and 3.0 MOhm
+     - 200 mV
+   * - load_10k, load_40meg
+     - 10 kOhm and 40 MOhm
+     - 200 mV
+   * - link_150, link_250
+     - 1.5 MOhm
+     - 150 and 250 mV
 
-Each of the four regions (two devices, forward and blocking) is scored on its own. Every point with :math:`|V_{DS}|` under 2 Ut is left out, and a region with fewer than 20 points fails the bench. The error of a point is
+Each run lasts 2 ms and keeps its last 11 link periods. ngspice saves every finger's channel current ([id]) and junction currents ([ibd], [ibs]), which are static currents without the charging of the device capacitances. Note that [id] is the channel current's magnitude, so the bench gives it the direction of the channel voltages, from the high end to the low end. The fingers of a device are summed at its measured terminal (hi for the PMOS, the input for the NMOS), in the same sign as the expressions. As a check, the two cell-2 pass devices deliver 253 nA into vout at the 1.5 MOhm code, which is vout over the load.
+
+Over the last period each device's forward and reverse charge is the integral of its current while the drop across it is forward (input above hi for the PMOS, input below lo for the NMOS) and while it is reversed, with each time step split where the drop crosses zero. The expressions are evaluated on the same terminal voltages and integrated the same way. The error of a charge is
+
+.. math::
+
+   e = \frac{|Q_{model} - Q_{sim}|}{\max\left(|Q_{sim}|,\ 0.01 \max_{region} |Q_{sim}|,\ 10\ \mathrm{pA} \cdot T\right)},
+
+where the region is the device kind and direction over all seven runs, and T is the link period. Nothing is left out for a small drop. The worst over the eight devices and seven runs gives charge_fwd_pct and charge_rev_pct. The time step is held to 20 ns, so that a period has at least 500 points. The runs use Gear integration, because with that limit the trapezoidal rule stalls in ngspice at 10 kOhm, where the n-well junctions to the substrate are forward biased by 0.27 V. vout must move by less than 1 mV between the means of the last two sets of five periods, or the bench fails. At tt it moves by under 1 nV in every run.
+
+Lattice
+~~~~~~~
+
+The bench also sweeps each device alone in ngspice in 25 mV steps, with the cell's own sizes and junction areas (w, l, nf, ad, as, pd, ps) read from the netlist under test and 0 V sources on every terminal, so that each current is read at its own terminal. The parameters come from the named points of that sweep. The lattice spans the biases that the seven runs reach in each region, rounded out to the step, and the extraction points. A forward point lies within the forward bounds, and a reverse point within the reverse bounds. The NMOS is also bounded in its gate over its input, because its gate and input swing in antiphase and never reach their extremes together. The PMOS drop is not bounded, because in steady state it stays under 2 Ut, where the lattice scores nothing. The forward PMOS lattice therefore holds drops of 2 Ut and more within the bounds of its two axes, which the steady state does not reach.
+
+Every lattice point with :math:`|V_{DS}|` under 2 Ut is left out, where a relative error of the current means little, and a region with fewer than 20 points fails the bench. The error of a point is
 
 .. math::
 
    e = \frac{|I_{model} - I_{sim}|}{\max\left(|I_{sim}|,\ 0.01 \max_{region} |I_{sim}|,\ 10\ \mathrm{pA}\right)},
 
-error_fwd_pct and error_rev_pct are the largest over the forward and blocking regions of both devices, and error_pct is the larger of the two. The locked row drain_current_model holds error_pct to at most 25% at tt. The bench also prints every parameter, each region's figure, point count and worst bias, and the residual of each extraction.
+and lattice_fwd_pct and lattice_rev_pct are the largest over the forward and reverse regions of both devices. error_fwd_pct and error_rev_pct are the larger of the lattice and charge figures in each direction. The bench also prints every parameter, the bounds, each region's figure, point count and worst bias, and each run's vout, settling and charge errors.
 
 Results
 ~~~~~~~
 
-From ``signoff sim signoff/kash.toml drain_model --corner tt``, with the schematic's device sizes (1.5 s):
+From ``signoff sim -j 1 signoff/kash.toml drain_model --corner tt --samples 0``, on the extracted core (2.6 minutes of CPU time):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - vout
+     - PMOS forward
+     - PMOS reverse
+     - NMOS forward
+     - NMOS reverse
+   * - code_075
+     - 241.6 mV
+     - 7.6%
+     - 2.8%
+     - 6.3%
+     - 0.1%
+   * - code_150
+     - 380.0 mV
+     - 7.9%
+     - 3.1%
+     - 2.8%
+     - 1.1%
+   * - code_300
+     - 519.7 mV
+     - 8.3%
+     - 3.4%
+     - 13.7%
+     - 16.3%
+   * - load_10k
+     - 4.7 mV
+     - 6.3%
+     - 2.1%
+     - 8.2%
+     - 0.0%
+   * - load_40meg
+     - 632.2 mV
+     - 9.1%
+     - 4.2%
+     - 23.1%
+     - 18.2%
+   * - link_150
+     - 114.5 mV
+     - 5.4%
+     - 2.2%
+     - 3.8%
+     - 0.0%
+   * - link_250
+     - 630.8 mV
+     - 9.8%
+     - 4.1%
+     - 19.8%
+     - 18.0%
+
+The NMOS reverse charge at 10 kOhm, at 150 mV and at the 0.75 MOhm code is under a femtocoulomb a period, so the floor holds those errors near zero. On the lattice:
 
 .. list-table::
    :header-rows: 1
 
    * - Region
      - Points
-     - Largest current
      - Error
      - Worst bias
    * - PMOS forward
-     - 133
-     - 13 uA
-     - 5.5%
-     - :math:`V_{in}` = 0.25 V, :math:`V_{hi}` = 0 V
-   * - PMOS blocking
-     - 137
-     - 0.34 uA
-     - 5.4%
-     - :math:`V_{in}` = -0.35 V, :math:`V_{hi}` = 0.15 V
+     - 28
+     - 5.1%
+     - :math:`V_{in}` = 0.40 V, :math:`V_{hi}` = 0.325 V
+   * - PMOS reverse
+     - 340
+     - 12.6%
+     - :math:`V_{in}` = -0.40 V, :math:`V_{hi}` = 0.35 V
    * - NMOS forward
-     - 168
-     - 14 uA
-     - 8.7%
-     - :math:`V_G` = 0.05 V, :math:`V_{in}` = -0.275 V
-   * - NMOS blocking
-     - 154
-     - 0.35 nA
-     - 8.3%
-     - :math:`V_G` = 0 V, :math:`V_{in}` = 0.15 V
+     - 195
+     - 8.8%
+     - :math:`V_G` = 0.325 V, :math:`V_{in}` = -0.075 V
+   * - NMOS reverse
+     - 285
+     - 12.5%
+     - :math:`V_G` = 0.30 V, :math:`V_{in}` = 0.075 V
 
-So error_fwd_pct is 8.7%, error_rev_pct 8.3% and error_pct 8.7%. The floors hide nothing here: against :math:`|I_{sim}|` alone (with the 10 pA floor) the largest error over all four regions is 9.2%, and the cell's own blocking point for the PMOS (rf_p 0.35 V below its well, hi 25 mV below it, 1.4 nA) is modelled within 2%.
+So charge_pct is 23.1% and lattice_pct 12.6%, and error_pct is 23.1%, within the specification's 25% with little margin. The worst is the NMOS forward charge at 40 MOhm, all of it carried with the input within 33 mV of lo while the gate is about 0.34 V above lo, where the expression is 23% low. The lattice shows the same thing at drops that it does not score. With the input 25 mV below lo, the expression over ngspice is 1.02 at a gate of -0.10 V, 0.87 at 0.10 V and 0.80 from 0.25 V up, while with the input 0.10 V below lo it stays within 2.5% for gates from 0 to 0.25 V. The 250 mV run and the 3.0 MOhm code read 19.8% and 13.7% for the same reason. Every NMOS parameter comes from points with drops of 0.10 V or more, so a named point at a small drop and a high gate is where the extraction would start to close this gap.
 
-The row is judged at tt only. Run at the other corners the same bench gives 19.4% at ss_cold (PMOS forward, at drops under 0.1 V with hi 0.2 V or more over its well) and 9.8% at ff_hot.
+The row is judged at tt only. ``make drain-corners`` runs the same bench at each corner and keeps every figure in runs/drain_corners.txt. It gives 44.9% at ss_cold, on the lattice at the PMOS's widest biases (the input 0.45 V from its well), with a charge score of 31.1% (PMOS forward at 250 mV), and 17.1% at ff_hot. signoff exits 1 at ss_cold in that record because ``--corner`` holds the row to 25% there.

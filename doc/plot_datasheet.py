@@ -17,13 +17,16 @@ OUTPUT = ROOT / "doc"
 
 NOMINAL_AMPLITUDE_MV = 200.0
 CODE_LOAD = 1.5e6
-FIGURE = {"figsize": (5.0, 3.4), "dpi": 110}
+CODES = {"075": 0.75e6, "150": 1.5e6, "300": 3.0e6}
+FIGURE = {"figsize": (5.0, 3.4), "dpi": 100}
+CORNER_MARKERS = {"ss_cold": "v", "ff_hot": "^"}
 
 
 def read_sweep(path):
     points = []
     for line in path.read_text().splitlines():
-        if not line.strip() or line.startswith("#") or "$finish" in line:
+        # the model's own warnings are kept in the record, two lines each
+        if not line.strip() or line.startswith(("#", "WARNING")) or "$finish" in line or "Scope:" in line:
             continue
         fields = line.split()
         if len(fields) != 4:
@@ -36,29 +39,49 @@ def read_sweep(path):
 
 
 def read_record(path):
-    """One entry per model_fit run: its load and amplitude, and every figure it printed."""
+    """One entry per point of each model_fit run: corner, load, amplitude and both outputs."""
     runs = []
     for line in path.read_text().splitlines():
-        match = re.match(r"model_fit tt (.*?): (.*)$", line)
+        match = re.match(r"model_fit (\w+)(.*?): (.*)$", line)
         if not match:
             continue
-        settings = dict(item.split("=") for item in match.group(1).split())
-        figures = dict(item.split("=") for item in match.group(2).split(", "))
-        runs.append({
-            "load": float(settings.get("load", CODE_LOAD)),
-            "amplitude_mv": 1e3 * float(settings.get("amplitude", NOMINAL_AMPLITUDE_MV / 1e3)),
-            "model_mv": float(figures["model_vout_mv"]),
-            "vout_mv": float(figures["transistor_vout_mv"]),
-            "pce_pct": float(figures["transistor_pce_pct"]),
-        })
+        corner = match.group(1)
+        settings = dict(item.split("=") for item in match.group(2).split())
+        figures = {name: float(value) for name, value in (item.split("=") for item in match.group(3).split(", "))}
+        amplitude_mv = round(1e3 * float(settings.get("amplitude", NOMINAL_AMPLITUDE_MV / 1e3)), 1)
+        if "load" in settings:
+            suffixes = {"": float(settings["load"])}
+        else:
+            suffixes = {f"_{code}": load for code, load in CODES.items()}
+        for suffix, load in suffixes.items():
+            try:
+                runs.append({
+                    "corner": corner,
+                    "load": load,
+                    "amplitude_mv": amplitude_mv,
+                    "model_mv": figures[f"model_vout{suffix}_mv"],
+                    "vout_mv": figures[f"transistor_vout{suffix}_mv"],
+                    "pce_pct": figures[f"transistor_pce{suffix}_pct"],
+                })
+            except KeyError as missing:
+                sys.exit(f"{path}: {missing} missing from {corner} {match.group(2).strip()}")
     if not runs:
         sys.exit(f"{path}: no model_fit runs")
     return runs
 
 
+def compared(record, key, corner="tt", **fixed):
+    """The span of one setting over the record's points at a corner with the other settings fixed."""
+    values = [run[key] for run in record if run["corner"] == corner
+              and all(run[name] == value for name, value in fixed.items())]
+    if not values:
+        sys.exit(f"{RECORD}: no {corner} points with {fixed}")
+    return min(values), max(values)
+
+
 def finish(figure, axes, name):
     axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=8)
+    axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(OUTPUT / name)
     plt.close(figure)
@@ -66,22 +89,33 @@ def finish(figure, axes, name):
 
 def output_against_load(sweep, record):
     figure, axes = plt.subplots(**FIGURE)
-    model = sorted((load, vout) for amplitude, load, vout, _ in sweep if amplitude == NOMINAL_AMPLITUDE_MV)
-    axes.semilogx([p[0] for p in model], [p[1] for p in model], label="model")
+    lightest, heaviest = compared(record, "load", amplitude_mv=NOMINAL_AMPLITUDE_MV)
+    model = sorted((load, vout) for amplitude, load, vout, _ in sweep
+                   if amplitude == NOMINAL_AMPLITUDE_MV and lightest <= load <= heaviest)
+    axes.semilogx([p[0] for p in model], [p[1] for p in model], label="model, tt")
     measured = sorted((run["load"], run["vout_mv"]) for run in record
-                      if run["amplitude_mv"] == NOMINAL_AMPLITUDE_MV)
-    axes.semilogx([p[0] for p in measured], [p[1] for p in measured], "o", label="extracted core")
+                      if run["corner"] == "tt" and run["amplitude_mv"] == NOMINAL_AMPLITUDE_MV)
+    axes.semilogx([p[0] for p in measured], [p[1] for p in measured], "o", label="extracted core, tt")
+    for corner, marker in CORNER_MARKERS.items():
+        points = sorted((run["load"], run["vout_mv"], run["model_mv"]) for run in record if run["corner"] == corner)
+        if points:
+            axes.semilogx([p[0] for p in points], [p[1] for p in points], marker, label=f"extracted core, {corner}")
+            axes.semilogx([p[0] for p in points], [p[2] for p in points], marker, fillstyle="none",
+                          label=f"model, {corner}")
     axes.set_xlabel("Load (Ohm), with 40 pF")
     axes.set_ylabel("vout (mV)")
-    axes.set_title("DC output against load, 200 mV link, tt", fontsize=9)
+    axes.set_title("DC output against load, 200 mV link", fontsize=9)
     finish(figure, axes, "datasheet_output_load.png")
 
 
 def output_against_amplitude(sweep, record):
     figure, axes = plt.subplots(**FIGURE)
-    model = sorted((amplitude, vout) for amplitude, load, vout, _ in sweep if load == CODE_LOAD)
+    low, high = compared(record, "amplitude_mv", load=CODE_LOAD)
+    model = sorted((amplitude, vout) for amplitude, load, vout, _ in sweep
+                   if load == CODE_LOAD and low <= amplitude <= high)
     axes.plot([p[0] for p in model], [p[1] for p in model], label="model")
-    measured = sorted((run["amplitude_mv"], run["vout_mv"]) for run in record if run["load"] == CODE_LOAD)
+    measured = sorted((run["amplitude_mv"], run["vout_mv"]) for run in record
+                      if run["corner"] == "tt" and run["load"] == CODE_LOAD)
     axes.plot([p[0] for p in measured], [p[1] for p in measured], "o", label="extracted core")
     axes.set_xlabel("Link amplitude per terminal (mV peak)")
     axes.set_ylabel("vout (mV)")
@@ -92,7 +126,7 @@ def output_against_amplitude(sweep, record):
 def efficiency_against_load(record):
     figure, axes = plt.subplots(**FIGURE)
     measured = sorted((run["load"], run["pce_pct"]) for run in record
-                      if run["amplitude_mv"] == NOMINAL_AMPLITUDE_MV)
+                      if run["corner"] == "tt" and run["amplitude_mv"] == NOMINAL_AMPLITUDE_MV)
     axes.semilogx([p[0] for p in measured], [p[1] for p in measured], "o-", label="extracted core")
     axes.set_xlabel("Load (Ohm), with 40 pF")
     axes.set_ylabel("Power-conversion efficiency (%)")

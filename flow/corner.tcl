@@ -44,7 +44,19 @@ puts "derate early 0.95 late 1.05"
 
 report_checks -path_delay max -format full_clock_expanded -fields {slew cap fanout} -digits 3
 report_checks -path_delay min -format full_clock_expanded -fields {slew cap fanout} -digits 3
+puts "check types begin"
 report_check_types -max_slew -max_capacitance -max_fanout -violators
+puts "check types end"
+
+# The pins on each input port's net, so that a violator can be traced to its port
+foreach port [get_ports -quiet [all_inputs]] {
+    set net [get_nets -quiet [get_full_name $port]]
+    set pins {}
+    if {$net ne ""} {
+        foreach pin [get_pins -quiet -of_objects $net] { lappend pins [get_full_name $pin] }
+    }
+    puts "port [get_full_name $port] loads [lsort $pins]"
+}
 
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4

@@ -234,6 +234,12 @@ pin vmid m4 0 [expr {$middle + 24}]
 pin vout m2 13 [expr {$middle + 19.5}]
 pin vss m1 0 -19
 
+# cell inputs, on their metal4 buses, for the well junctions beside the core
+foreach side {-1 1} polarity {p n} {
+    pin cell1_$polarity m4 [expr {$side * 30}] -20
+    pin cell2_$polarity m4 [expr {$side * 30}] [mirror -20]
+}
+
 file mkdir [file dirname $output]
 gds write $output
 quit -noprompt

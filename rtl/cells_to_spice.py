@@ -99,6 +99,63 @@ def net_names(module):
     return names
 
 
+def check_unique(nodes):
+    """Fail when two different nets would share a SPICE name; ngspice ignores case."""
+    seen = {}
+    for name, net in nodes:
+        key = name.lower()
+        if key in seen and seen[key][1] != net:
+            raise NetlistError(f"nets {seen[key][0]} and {name} would be one SPICE node; rename one in the RTL")
+        seen.setdefault(key, (name, net))
+
+
+def port_order(module, names, order):
+    """The subcircuit's ports in the given order, which must name each port bit once."""
+    bits = ["vdd", "vss"]
+    for port, entry in module["ports"].items():
+        bits += [names[bit] for bit in entry.get("bits", [])]
+    if order is None:
+        return bits
+    duplicates = sorted({name for name in order if order.count(name) > 1})
+    if duplicates:
+        raise NetlistError(f"port order names {', '.join(duplicates)} twice")
+    missing = [name for name in bits if name not in order]
+    unknown = [name for name in order if name not in bits]
+    if missing or unknown:
+        raise NetlistError("port order does not match the module: "
+                           f"missing {', '.join(missing) or 'none'}, unknown {', '.join(unknown) or 'none'}")
+    return list(order)
+
+
+def read_instance(path, cell):
+    """Nodes of the one instance of cell in a SPICE file, continuation lines joined."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise NetlistError(f"cannot read {path}: {error.strerror}") from None
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line)
+    found = [line.split() for line in lines
+             if line.split()[0][0].lower() == "x" and line.split()[-1] == cell]
+    if len(found) != 1:
+        raise NetlistError(f"{path} holds {len(found)} instances of {cell}, not one")
+    return found[0][1:-1]
+
+
+def check_instance(ports, nodes, path):
+    """Each instance node is its port's net: the port name, test_ before a tester pin or _test after the rail."""
+    if len(nodes) != len(ports):
+        raise NetlistError(f"the instance in {path} has {len(nodes)} nodes for {len(ports)} ports")
+    for port, node in zip(ports, nodes):
+        if node not in (port, f"test_{port}", f"{port}_test"):
+            raise NetlistError(f"port {port} meets net {node} in {path}; the port order and the instance disagree")
+
+
 def instance_line(number, cell_name, cell, kit, names, directions):
     kind = cell.get("type")
     if kind not in kit:
@@ -132,7 +189,7 @@ def instance_line(number, cell_name, cell, kit, names, directions):
     return f"x{number} {' '.join(nodes)} {kind}"
 
 
-def convert(netlist_path, kit_path, top):
+def convert(netlist_path, kit_path, top, order=None, instance=None):
     """Return the subcircuit text, the used cell names and the library."""
     modules, module = read_netlist(netlist_path, top)
     kit = read_kit(kit_path)
@@ -140,10 +197,9 @@ def convert(netlist_path, kit_path, top):
     directions = {kind: {pin: entry.get("direction") for pin, entry in body.get("ports", {}).items()}
                   for kind, body in modules.items() if kind != top}
 
-    ports = ["vdd", "vss"]
-    for port, entry in module["ports"].items():
-        bits = entry.get("bits", [])
-        ports += [names[bit] for bit in bits]
+    ports = port_order(module, names, order)
+    if instance is not None:
+        check_instance(ports, read_instance(instance, top), instance)
 
     lines = []
     used = []
@@ -153,6 +209,13 @@ def convert(netlist_path, kit_path, top):
             used.append(cell["type"])
     if not lines:
         raise NetlistError(f"module {top} has no cells")
+
+    power = sorted(set(POWER_PINS.values()))
+    nodes = [(name, ("power", name)) for name in power] + [(name, bit) for bit, name in names.items()]
+    named = set(names.values()) | set(power)
+    for line in lines:
+        nodes += [(node, ("spare", node)) for node in line.split()[1:-1] if node not in named]
+    check_unique(nodes)
 
     text = [f".subckt {top} {' '.join(ports)}"] + lines + [f".ends {top}"]
     return "\n".join(text), sorted(used), kit
@@ -164,10 +227,13 @@ def main(argv=None):
     parser.add_argument("output", help="SPICE file to write; the used library cells go beside it")
     parser.add_argument("--top", default="kash_sequencer")
     parser.add_argument("--kit", default=DEFAULT_KIT, help="SPICE library of the standard cells")
+    parser.add_argument("--ports", help="subcircuit ports in order, supplies included, separated by spaces")
+    parser.add_argument("--instance", help="SPICE file whose one instance of the subcircuit must match the port order")
     arguments = parser.parse_args(argv)
+    order = arguments.ports.split() if arguments.ports else None
 
     try:
-        subcircuit, used, kit = convert(arguments.netlist, arguments.kit, arguments.top)
+        subcircuit, used, kit = convert(arguments.netlist, arguments.kit, arguments.top, order, arguments.instance)
     except NetlistError as error:
         print(f"cells_to_spice: error: {error}", file=sys.stderr)
         return 1

@@ -1,9 +1,10 @@
 // Test sequencer for the Kash rectifier.
-// After start it enables the buffer and loads vout with 0.75 MOhm for a bias wait, then takes four
-// readings (vout at 0.75, 1.5 and 3.0 MOhm, then vmid at 1.5 MOhm), each a settle wait followed by a
-// strobe, and ends with every switch open and done high until the next reset.
-// Every switch that leaves the code opens at least one clock before a new one closes, and every
-// output comes from a flop or from a decode of flops, so all outputs hold while the tester stops clk.
+// After start it enables the buffer, selects vout on the mux and loads vout with 0.75 MOhm for a
+// bias wait, then takes four readings (vout at 0.75, 1.5 and 3.0 MOhm, then vmid at 1.5 MOhm), each
+// a settle wait followed by a strobe, and ends with every switch open and done high until the next
+// reset. Every switch that leaves the code opens at least one clock before a new one closes, and
+// every output comes from a flop or from a decode of flops, so all outputs hold while the tester
+// stops clk. start reaches the state machine through a two-flop synchronizer.
 
 module kash_sequencer #(
     parameter int BIAS_WAIT = 4,
@@ -58,6 +59,19 @@ module kash_sequencer #(
 
     assign reset_n = reset_sync[1];
 
+    // start synchronizer
+    // start is the tester's and has no timing to clk, so it enters one flop
+    // only and the state machine sees it two clocks later.
+    logic [1:0] start_sync;
+    logic start_seen;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) start_sync <= '0;
+        else start_sync <= {start_sync[0], start};
+    end
+
+    assign start_seen = start_sync[1];
+
     // code of each reading
     logic next_075, next_150, next_300, next_select;
 
@@ -70,8 +84,21 @@ module kash_sequencer #(
 
     // mux decode
     // A single enable and select keep vout and vmid apart in any flop state.
+    // mux_select has no reset and never moves on the edge that moves
+    // mux_enable, so a reset or a step changes one input of the decode at a
+    // time and neither select can pulse.
     assign sel_out = mux_enable & ~mux_select;
     assign sel_mid = mux_enable & mux_select;
+
+    // mux select
+    // It returns to vout in IDLE, ready for the bias wait, and takes the next
+    // reading's node in SELECT, in both only while the mux is disabled.
+    always_ff @(posedge clk) begin
+        if (!mux_enable) begin
+            if (state == IDLE) mux_select <= 1'b0;
+            else if (state == SELECT) mux_select <= next_select;
+        end
+    end
 
     // sequence
     always_ff @(posedge clk or negedge reset_n) begin
@@ -83,19 +110,22 @@ module kash_sequencer #(
             sel_150 <= 1'b0;
             sel_300 <= 1'b0;
             mux_enable <= 1'b0;
-            mux_select <= 1'b0;
             buf_en <= 1'b0;
             strobe <= 1'b0;
             done <= 1'b0;
         end else begin
             unique case (state)
+                // The mux closes on vout with the buffer, so test_out follows vout
+                // through the bias wait. From an unreset power-up state the select
+                // may still be on vmid, and start then waits a clock here.
                 IDLE: begin
-                    if (start) begin
+                    if (start_seen && !mux_enable && !mux_select) begin
                         state <= BIAS;
                         count <= COUNT_BITS'(BIAS_WAIT - 1);
                         reading <= '0;
                         buf_en <= 1'b1;
                         sel_075 <= 1'b1;
+                        mux_enable <= 1'b1;
                     end
                 end
 
@@ -114,13 +144,10 @@ module kash_sequencer #(
                     mux_enable <= mux_enable & (mux_select == next_select);
                 end
 
-                // The select moves only while the mux is disabled. From an unreset
-                // power-up state the mux can arrive here enabled, and moving the select
-                // then would swap vout and vmid on one edge.
-                SELECT: begin
-                    state <= CLOSE;
-                    if (!mux_enable) mux_select <= next_select;
-                end
+                // The select moves here, in its own block, only while the mux is
+                // disabled. From an unreset power-up state the mux can arrive enabled,
+                // and moving the select then would swap vout and vmid on one edge.
+                SELECT: state <= CLOSE;
 
                 CLOSE: begin
                     state <= SETTLING;

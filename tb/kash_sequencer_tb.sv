@@ -12,6 +12,7 @@ module kash_sequencer_tb;
     localparam real TOLERANCE_V = 10e-6;
     localparam int SETTLE = 18;
     localparam int BIAS_WAIT = 4;
+    localparam int START_LATENCY = 3;
     localparam int READINGS = 4;
     localparam int MAX_STROBES = 16;
     localparam int SEQUENCE_CLOCKS = 400;
@@ -78,14 +79,17 @@ module kash_sequencer_tb;
     wire [1:0] mux_code = {sel_mid, sel_out};
 
     // rectifier and test path
+    localparam real OPEN_OHM = 1.0e30;
     real amplitude_v = 0.0;
     real load_ohm, vout_v, vmid_v, test_out_v;
-    real model_load_ohm;
+    real model_load_ohm = OPEN_OHM;
     bit sweeping = 0;
 
-    // The power-up sweep judges the logic alone, so the model keeps no load
-    // through it. Each change of load costs the model a few milliseconds of CPU.
-    always @* model_load_ohm = sweeping ? 0.0 : load_ohm;
+    // The power-up sweep judges the logic alone, so the model sees an open load
+    // through it, because each change of load costs the model a period solve.
+    // The initializer gives the model an open load at time zero, before the
+    // bank's decode has run.
+    always @(load_ohm or sweeping) model_load_ohm = sweeping ? OPEN_OHM : load_ohm;
 
     kash_rectifier rectifier (
         .amplitude_v(amplitude_v),
@@ -109,7 +113,7 @@ module kash_sequencer_tb;
 
     // A second model instance gives the value each reading should hold, with
     // its load set straight from the reading's code.
-    real reference_load_ohm = 0.0;
+    real reference_load_ohm = OPEN_OHM;
     real reference_vout_v, reference_vmid_v;
     real expected_v [READINGS];
 
@@ -196,17 +200,21 @@ module kash_sequencer_tb;
     always @(posedge clk) cycle++;
     always @(clk) clock_edges++;
 
-    // mux overlap at every output change and clock edge
-    // The cell models switch in zero time, so an overlap must last 1 ps to
-    // count, and none is counted while a power-up state is being loaded.
+    // mux overlap at every change of either select
+    // An overlap counts even when it lasts no simulated time. None is counted
+    // while a power-up state is being loaded.
     bit depositing = 0;
     int overlaps = 0;
     int swaps = 0;
-    wire both_selected = !depositing && sel_out === 1'b1 && sel_mid === 1'b1;
-    wire #0.001 both_selected_late = both_selected;
 
-    always @(posedge both_selected_late) overlaps++;
-    always @(clk) if (both_selected) overlaps++;
+    always @(sel_out or sel_mid)
+        if (!depositing && sel_out === 1'b1 && sel_mid === 1'b1) overlaps++;
+
+    // switch closing while rst_n is low
+    int reset_closes = 0;
+
+    always @(posedge sel_075 or posedge sel_150 or posedge sel_300 or posedge sel_out or posedge sel_mid)
+        if (!depositing && rst_n === 1'b0) reset_closes++;
 
     // sequence record
     bit recording = 0;
@@ -252,7 +260,20 @@ module kash_sequencer_tb;
 
     // Every output comes from a flop or a decode of flops, so it can move only
     // just after a rising edge or at a reset.
-    always @(posedge clk) last_rise = $realtime;
+    realtime rise_times [$];
+
+    always @(posedge clk) begin
+        last_rise = $realtime;
+        rise_times.push_back($realtime);
+        if (rise_times.size() > 64) void'(rise_times.pop_front());
+    end
+
+    // rising edges at or after a time, the edge being where clk crosses half the rail
+    function automatic int cycle_since(input realtime from);
+        int count = 0;
+        foreach (rise_times[index]) if (rise_times[index] >= from) count++;
+        return count;
+    endfunction
     always @(outputs) if (recording && rst_n === 1'b1 && $realtime - last_rise > 100.0) stray_changes++;
 
     // two closed loads at any moment
@@ -282,7 +303,7 @@ module kash_sequencer_tb;
             if (done_cycle < 0 && done === 1'b1) done_cycle = cycle;
 
             if (buffer_cycle < 0 && outputs !== 8'b0) idle_errors++;
-            if (buffer_cycle >= 0 && mux_cycle < 0 && load_code !== 3'b001) bias_errors++;
+            if (buffer_cycle >= 0 && strobe_count == 0 && {load_code, mux_code} !== 5'b001_01) bias_errors++;
             if (buffer_cycle >= 0 && done_cycle < 0 && buf_en !== 1'b1) buffer_errors++;
             if (done_cycle >= 0 && {load_code, mux_code, buf_en, strobe, done} !== 8'b00000001) done_errors++;
         end
@@ -356,13 +377,13 @@ module kash_sequencer_tb;
         check(strobe_count == READINGS, $sformatf("%s: %0d strobes, 4 expected", name, strobe_count));
         check(done_cycle >= 0, $sformatf("%s: done raised", name));
         check(idle_errors == 0, $sformatf("%s: every output low before the sequence starts", name));
-        check(buffer_cycle == start_cycle + 1,
-              $sformatf("%s: buf_en rises on the clock after start (start %0d, buf_en %0d)",
+        check(buffer_cycle == start_cycle + START_LATENCY,
+              $sformatf("%s: buf_en rises on the third clock after start (start %0d, buf_en %0d)",
                         name, start_cycle, buffer_cycle));
-        // bias wait, then the open, select and close steps of the first reading
-        check(bias_errors == 0 && mux_cycle - buffer_cycle == BIAS_WAIT + 3,
-              $sformatf("%s: 0.75 MOhm code alone for the bias wait (%0d clocks, %0d errors)",
-                        name, mux_cycle - buffer_cycle, bias_errors));
+        // The bias wait and the first reading's open, select and close steps keep one code.
+        check(bias_errors == 0 && mux_cycle == buffer_cycle,
+              $sformatf("%s: 0.75 MOhm and vout selected with buf_en through the bias wait (mux from clock %0d, buf_en %0d, %0d errors)",
+                        name, mux_cycle, buffer_cycle, bias_errors));
         check(stray_changes == 0,
               $sformatf("%s: outputs change only just after a rising clock edge (%0d changes elsewhere)",
                         name, stray_changes));
@@ -378,7 +399,7 @@ module kash_sequencer_tb;
             check(strobe_value[k] - expected_v[k] <= TOLERANCE_V && expected_v[k] - strobe_value[k] <= TOLERANCE_V,
                   $sformatf("%s: reading %0d is %0.6f V, model gives %0.6f V",
                             name, k, strobe_value[k], expected_v[k]));
-            check(settle_clocks[k] == SETTLE,
+            check(settle_clocks[k] == (k == 0 ? BIAS_WAIT + 3 + SETTLE : SETTLE),
                   $sformatf("%s: reading %0d strobed %0d clocks after its code closed", name, k, settle_clocks[k]));
             check(strobe_width[k] == 1, $sformatf("%s: strobe %0d lasts %0d clocks", name, k, strobe_width[k]));
             relative[k] = strobe_cycle[k] - buffer_cycle;
@@ -397,10 +418,11 @@ module kash_sequencer_tb;
                         relative[0], relative[1], relative[2], relative[3]));
     endtask
 
-    typedef enum {HELD, PULSED, RESET_IN_BIAS, RESET_IN_SETTLE, RESET_IN_STOPPED_STROBE} start_mode_t;
+    typedef enum {HELD, PULSED, RESET_IN_BIAS, RESET_IN_SETTLE, RESET_IN_STOPPED_STROBE, RESET_IN_READING} start_mode_t;
 
-    task automatic run_sequence(input string name, input start_mode_t mode);
+    task automatic run_sequence(input string name, input start_mode_t mode, input int reset_reading = 0);
         int overlaps_before = overlaps;
+        int closes_before = reset_closes;
 
         reset_sequencer();
         clear_record();
@@ -452,13 +474,94 @@ module kash_sequencer_tb;
                 #(STOP_NS / 2.0);
                 reset_now({name, ", in the third strobe with the clock stopped high"});
             end
+
+            // halfway through the strobe clock, with the reading's code closed
+            RESET_IN_READING: begin
+                for (int n = 0; n < SEQUENCE_CLOCKS && strobe_count <= reset_reading; n++) @(negedge clk);
+                #1000;
+                check(strobe === 1'b1 && {load_code, mux_code} === {reading_load(reset_reading), reading_mux(reset_reading)},
+                      $sformatf("%s: strobe and code of reading %0d before the reset", name, reset_reading));
+                reset_now($sformatf("%s, in the strobe of reading %0d", name, reset_reading));
+            end
         endcase
 
         recording = 0;
         start = 1'b0;
         check(overlaps == overlaps_before, $sformatf("%s: sel_out and sel_mid never high together", name));
+        check(reset_closes == closes_before,
+              $sformatf("%s: no switch closes while rst_n is low (%0d closed)", name, reset_closes - closes_before));
         if (mode == HELD || mode == PULSED) check_sequence(name);
         else run_sequence({name, ", then a full sequence"}, HELD);
+    endtask
+
+    // start across the clock period
+    // start rises at a set offset from a rising clock edge, finely near the
+    // edge and coarsely elsewhere. Within START_WINDOW_NS of the edge the
+    // synchronizer may take it on that edge or the next, so buf_en may come a
+    // clock early or late; farther away it must come on the third edge. Every
+    // output must then follow the normal sequence up to the first strobe. The
+    // cell models give only the flops a unit delay, so the netlist's own gate
+    // delays are not in this sweep; that start enters one flop is checked on
+    // the netlist.
+    localparam real START_WINDOW_NS = 10.0;
+
+    real offsets [$];
+
+    task automatic start_sweep();
+        int off = 0, near = 0, splits = 0, lost = 0;
+        real worst_offset = 0.0;
+
+        for (real offset = -20.0; offset <= 20.0; offset += 0.25) offsets.push_back(offset);
+        for (int step = -19; step < 20; step++) if (step != 0) offsets.push_back(step * 1000.0);
+
+        sweeping = 1;
+        foreach (offsets[index]) begin
+            real offset = offsets[index];
+            realtime edge_time, start_time;
+            int edges, buffer_edge, strobe_edge;
+            bit split = 0;
+
+            reset_sequencer();
+            at_falling_edge(3);
+            @(posedge clk);
+            edge_time = $realtime;
+            #(PERIOD_NS + offset);
+            start = 1'b1;
+            start_time = $realtime;
+
+            // rising edges counted from start, and the edge after which each output moved
+            edges = 0;
+            buffer_edge = -1;
+            strobe_edge = -1;
+            while (edges < START_LATENCY + BIAS_WAIT + 3 + SETTLE + 3 && strobe_edge < 0) begin
+                @(negedge clk);
+                edges = cycle_since(start_time);
+                if (buffer_edge < 0 && (buf_en === 1'b1 || sel_075 === 1'b1 || sel_out === 1'b1)) begin
+                    buffer_edge = edges;
+                    split = {buf_en, sel_075, sel_out, sel_mid} !== 4'b1110;
+                end
+                if (strobe_edge < 0 && strobe === 1'b1) strobe_edge = edges;
+            end
+            start = 1'b0;
+
+            if (split) splits++;
+            if (buffer_edge < 0 || strobe_edge - buffer_edge != BIAS_WAIT + 3 + SETTLE) lost++;
+            else if (buffer_edge != START_LATENCY && offset > -START_WINDOW_NS && offset < START_WINDOW_NS
+                     && (buffer_edge == START_LATENCY - 1 || buffer_edge == START_LATENCY + 1)) near++;
+            else if (buffer_edge != START_LATENCY) begin
+                off++;
+                worst_offset = offset;
+            end
+        end
+        sweeping = 0;
+
+        check(splits == 0, $sformatf("start at %0d offsets: buf_en, sel_075 and sel_out rise on one edge (%0d split)",
+                                     offsets.size(), splits));
+        check(lost == 0, $sformatf("start at %0d offsets: first strobe on time after buf_en (%0d lost)",
+                                   offsets.size(), lost));
+        check(off == 0, $sformatf("start at %0d offsets: buf_en on the third edge after start (%0d off, last at %0.2f ns)",
+                                  offsets.size(), off, worst_offset));
+        $display("start offsets: %0d, taken a clock early or late near the edge: %0d", offsets.size(), near);
     endtask
 
     // power-up states
@@ -556,15 +659,16 @@ module kash_sequencer_tb;
     endtask
 `else
     // Bits 0 to 13 hold reset_sync, state, count, reading, mux_enable and
-    // mux_select in turn and take every value; the output flops are random.
+    // mux_select in turn and take every value; the output flops and the start
+    // synchronizer are random.
     task automatic count_flops();
-        flop_count = 20;
+        flop_count = 22;
     endtask
 
     task automatic draw_powerup_state(input int index);
         powerup_bits = '0;
         powerup_bits[13:0] = index[13:0];
-        for (int bit_index = 14; bit_index < 20; bit_index++) powerup_bits[bit_index] = random_bit();
+        for (int bit_index = 14; bit_index < 22; bit_index++) powerup_bits[bit_index] = random_bit();
     endtask
 
     task automatic deposit_powerup_state();
@@ -590,6 +694,7 @@ module kash_sequencer_tb;
         dut.buf_en = powerup_bits[17];
         dut.strobe = powerup_bits[18];
         dut.done = powerup_bits[19];
+        dut.start_sync = powerup_bits[21:20];
         if ({dut.mux_select, dut.mux_enable, dut.reading, dut.count, dut.state, dut.reset_sync} !== powerup_bits[13:0])
             deposit_misses++;
         #1 depositing = 0;
@@ -687,6 +792,8 @@ module kash_sequencer_tb;
         stop_in_strobes = 1;
         run_sequence("reset", RESET_IN_STOPPED_STROBE);
         stop_in_strobes = 0;
+        for (int k = 0; k < READINGS; k++) run_sequence("reset", RESET_IN_READING, k);
+        start_sweep();
         powerup_sweep(powerup_states);
 
         $display("failures = %0d", failures);

@@ -18,12 +18,13 @@ module test_path #(
 
     // load bank
     // The taps sit after one, two and four segments, so the closed tap nearest
-    // vout sets the load and shorts the segments beyond it.
-    always @* begin
+    // vout sets the load and shorts the segments beyond it. With every tap
+    // open the model takes 1e30 Ohm as its open load.
+    always_comb begin
         if (sel_075 === 1'b1) load_ohm = SEGMENT_OHM;
         else if (sel_150 === 1'b1) load_ohm = 2.0 * SEGMENT_OHM;
         else if (sel_300 === 1'b1) load_ohm = 4.0 * SEGMENT_OHM;
-        else load_ohm = 0.0;
+        else load_ohm = 1.0e30;
     end
 
     // mux and buffer

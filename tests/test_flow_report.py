@@ -111,3 +111,103 @@ def test_missing_results(tmp_path):
     environment = {"NUM_CORES": "1", "PDK_ROOT": str(tmp_path)}
     with pytest.raises(FlowError):
         run_flow.figures(tmp_path, environment)
+
+
+# design-rule violators
+
+def violators(name, corner="slow"):
+    log = case(name)
+    return run_flow.unlisted(run_flow.check_violators(log, corner), run_flow.port_loads(log, corner))
+
+
+def test_tester_inputs_are_listed_with_reasons():
+    others, listed = violators("check_types.log")
+    assert others == []
+    assert len(listed) == 4
+    assert sum("(rst_n)" in line for line in listed) == 2
+    assert any(line.startswith("max slew _154_/A 5 (clk)") for line in listed)
+
+
+def test_clean_report_has_no_violators():
+    assert violators("check_types_clean.log") == ([], [])
+
+
+@pytest.mark.parametrize("line", [
+    "_139_/B2                                1.50    2.40   -0.90 (VIOLATED)",
+    "_175_/D                                 1.50    6.20   -4.70 (VIOLATED)",
+])
+def test_other_slew_violators_fail(line):
+    text = case("check_types.log").replace("\ncheck types end", line + "\n\ncheck types end")
+    others, listed = run_flow.unlisted(run_flow.check_violators(text, "slow"), run_flow.port_loads(text, "slow"))
+    assert others == ["max slew " + " ".join(line.split()[:1] + [f"{float(line.split()[2]):g}"])]
+    assert len(listed) == 4
+
+
+def test_capacitance_on_a_tester_input_is_not_listed():
+    section = ("max capacitance\n\nPin                                    Limit     Cap   Slack\n"
+               "------------------------------------------------------------\n"
+               "_175_/D                                 0.11    0.20   -0.09 (VIOLATED)\n\n")
+    text = case("check_types.log").replace("check types end", section + "check types end")
+    others, _ = run_flow.unlisted(run_flow.check_violators(text, "slow"), run_flow.port_loads(text, "slow"))
+    assert others == ["max capacitance _175_/D 0.2"]
+
+
+@pytest.mark.parametrize("old, new", [
+    ("check types begin\n", ""),
+    ("check types end\n", ""),
+    ("check types end\n", "check types end\ncheck types begin\ncheck types end\n"),
+    ("_174_/RESET_B                           1.50    5.00   -3.50 (VIOLATED)",
+     "_174_/RESET_B                           1.50    five   -3.50 (VIOLATED)"),
+    ("max slew\n", ""),
+])
+def test_garbled_check_types_fail(old, new):
+    text = case("check_types.log")
+    assert old in text
+    with pytest.raises(FlowError):
+        run_flow.check_violators(text.replace(old, new, 1), "slow")
+
+
+def test_log_without_port_loads_fails():
+    text = "\n".join(line for line in case("check_types.log").splitlines() if not line.startswith("port "))
+    with pytest.raises(FlowError):
+        run_flow.port_loads(text, "slow")
+
+
+# routed netlist against the simulated one
+
+def test_routed_netlist_the_same_in_another_layout():
+    assert run_flow.netlist_changes(case("synthesized.v"), case("routed.v")) == []
+
+
+def test_added_buffer_is_a_change():
+    routed = case("routed.v").replace(
+        " sky130_fd_sc_hd__buf_8 _013_ (.A(stage[1]),",
+        " sky130_fd_sc_hd__clkbuf_4 clkbuf_0_clk (.A(stage[1]),\n    .X(net1));\n"
+        " sky130_fd_sc_hd__buf_8 _013_ (.A(net1),")
+    changes = run_flow.netlist_changes(case("synthesized.v"), routed)
+    assert "clkbuf_0_clk added" in changes
+    assert any(change.startswith("net of") for change in changes)
+
+
+def test_resized_cell_is_a_change():
+    routed = case("routed.v").replace("sky130_fd_sc_hd__inv_1 _010_", "sky130_fd_sc_hd__inv_2 _010_")
+    assert run_flow.netlist_changes(case("synthesized.v"), routed) == \
+        ["_010_ is sky130_fd_sc_hd__inv_2, was sky130_fd_sc_hd__inv_1"]
+
+
+def test_swapped_connections_are_a_change():
+    routed = case("routed.v").replace(".D(stage[0]),\n    .RESET_B(rst_n)", ".D(rst_n),\n    .RESET_B(stage[0])")
+    assert routed != case("routed.v")
+    assert len(run_flow.netlist_changes(case("synthesized.v"), routed)) == 4
+
+
+def test_removed_cell_is_a_change_in_both_orders():
+    synthesized, routed = case("synthesized.v"), case("routed.v")
+    fewer = routed.replace(" sky130_fd_sc_hd__inv_1 _010_ (.A(stage[1]),\n    .Y(_000_));\n", "")
+    assert "_010_ removed" in run_flow.netlist_changes(synthesized, fewer)
+    assert "_010_ added" in run_flow.netlist_changes(fewer, synthesized)
+
+
+def test_empty_netlist_fails():
+    with pytest.raises(FlowError):
+        run_flow.netlist_changes(case("synthesized.v"), "module toggle;\nendmodule\n")

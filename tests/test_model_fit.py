@@ -96,13 +96,71 @@ def test_capacitors_by_pair():
 def test_wells_of_the_design():
     junctions = fit_parameters.wells_junctions()
     assert [(name, anode, cathode) for name, anode, cathode, _, _, _ in junctions] == [
-        ("xwell1", "vss", "vmid"), ("xdeep1", "vss", "vmid"), ("xdeep2", "vss", "vout")]
+        ("xwell1", "vss", "vmid"), ("xdeep1", "vss", "vmid"), ("xdeep2", "vss", "vout"),
+        ("xnwell1p", "vss", "cell1_p"), ("xnwell1n", "vss", "cell1_n"), ("xnwell2p", "vss", "cell2_p"),
+        ("xnwell2n", "vss", "cell2_n")]
     assert junctions[0][4] == pytest.approx(472.8)
+    assert junctions[3][4] == pytest.approx(21.21) and junctions[3][5] == pytest.approx(20.28)
 
 
-def test_wells_on_a_stray_net_fail():
+@pytest.mark.parametrize("name", ["wells_stray_net.spice", "wells_input_to_vmid.spice"])
+def test_wells_the_model_cannot_place_fail(name):
     with pytest.raises(BenchError):
-        fit_parameters.wells_junctions(case("wells_stray_net.spice"))
+        fit_parameters.wells_junctions(case(name))
+
+
+# Instances by port name
+
+def test_ports_across_a_continuation():
+    assert fit_parameters.subcircuit_ports(case("core_continued.spice"), "rectifier_core") == [
+        "rf_p", "rf_n", "vmid", "vout", "vss", "cell1_p", "cell1_n", "cell2_p", "cell2_n"]
+    assert fit_parameters.instance("Xcore", "rectifier_core", ["rf_p", "vss", "vout"]) == "Xcore rf_p 0 vout rectifier_core"
+
+
+def test_missing_subcircuit_fails():
+    with pytest.raises(BenchError):
+        fit_parameters.subcircuit_ports(case("core_continued.spice"), "rectifier_wells")
+
+
+def test_wells_port_missing_from_core_fails(monkeypatch):
+    monkeypatch.setattr(fit_parameters, "WELLS", case("wells_more_ports.spice"))
+    with pytest.raises(BenchError):
+        fit_parameters.core_instances(case("core_rc.spice"))
+
+
+# Capacitances from AC runs
+
+def test_parasitic_known_answer():
+    assert fit_parameters.parasitic(20e-12, 1.025, "cell1_p") == pytest.approx(0.5e-12)
+    for bad in (0.97, 2.5):
+        with pytest.raises(BenchError):
+            fit_parameters.parasitic(20e-12, bad, "cell1_p")
+
+
+def need_ngspice():
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is missing")
+
+
+def test_input_parasitic_ignores_conduction(tmp_path, monkeypatch):
+    # 300 kOhm beside 20 pF at 100 kHz, where the real part of the ratio read 1.9 pF for 0.5 pF
+    need_ngspice()
+    monkeypatch.setattr(fit_parameters, "WELLS", case("wells_rc.spice"))
+    inverse = fit_parameters.input_admittance(case("header_empty.spice"), case("core_rc.spice"), str(tmp_path))
+    parasitic = {node: fit_parameters.parasitic(20e-12, value, node) for node, value in inverse.items()}
+    assert parasitic["cell1_p"] == pytest.approx(0.5e-12, rel=1e-3)
+    assert parasitic["cell1_n"] == pytest.approx(0.5e-12, rel=1e-3)
+    assert parasitic["cell2_p"] == pytest.approx(1.0e-12, rel=1e-3)
+    assert parasitic["cell2_n"] == pytest.approx(1.0e-12, rel=1e-3)
+
+
+def test_node_capacitance_holds_the_inputs(tmp_path, monkeypatch):
+    # with cell 2's inputs free, their leaks would hang about 2.5 pF of coupling on vmid
+    need_ngspice()
+    monkeypatch.setattr(fit_parameters, "WELLS", case("wells_rc.spice"))
+    values = fit_parameters.node_capacitance(case("header_empty.spice"), case("core_rc.spice"), str(tmp_path))
+    assert values["vmid_capacitance"] == pytest.approx(11e-12, rel=1e-3)
+    assert values["vout_capacitance"] == pytest.approx(0.5e-12, rel=1e-3)
 
 
 # The model in Icarus
@@ -114,15 +172,15 @@ def run_model(tmp_path, parameters, points):
 
 
 def test_model_follows_its_load(tmp_path):
-    loads = [1e4, 0.75e6, 1.5e6, 3.0e6, 40e6]
-    points = [(load, 0.2) for load in loads] + [(1.5e6, 0.0)]
+    loads = [47e3, 0.75e6, 1.5e6, 3.0e6, 20e6]
+    points = [(load, 0.2) for load in loads] + [(1.5e6, 0.0), (1e30, 0.2)]
     results = run_model(tmp_path, case("params_known.txt"), points)
-    outputs = [vout for vout, _ in results[:-1]]
+    outputs = [vout for vout, _ in results[:5]] + [results[6][0]]
     assert all(lower < upper for lower, upper in zip(outputs, outputs[1:]))
     assert 300.0 < outputs[2] < 450.0
-    for vout, vmid in results[1:-1]:
+    for vout, vmid in results[1:4]:
         assert 0.35 < vmid / vout < 0.65
-    assert results[-1] == (0.0, 0.0)
+    assert results[5] == (0.0, 0.0)
 
 
 @pytest.mark.parametrize("name", ["params_garbled.txt", "params_short.txt", "no_such_file.txt"])

@@ -99,3 +99,58 @@ def test_missing_source_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(sequencer_tb, "ROOT", tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "work"))
     assert sequencer_tb.main() == 1
+
+
+# start synchronizer and mux decode in the netlist
+
+def test_start_reaches_one_flop():
+    assert sequencer_tb.flop_inputs(read("synchronizer.v"), "start") == [("_010_", "D")]
+
+
+def test_start_through_a_gate_to_two_flops():
+    # start fans out through a buffer to the first flop and straight to the third
+    text = read("synchronizer.v").replace(".D(start_sync[1]),", ".D(start),")
+    text = text.replace(".D(start),\n    .Q(start_sync[0]),", ".D(_001_),\n    .Q(start_sync[0]),")
+    text = text.replace("  wire _000_;", "  wire _000_;\n  wire _001_;\n  sky130_fd_sc_hd__buf_2 _017_ (\n"
+                        "    .A(start),\n    .X(_001_)\n  );")
+    assert sequencer_tb.flop_inputs(text, "start") == [("_010_", "D"), ("_012_", "D")]
+
+
+def test_start_on_a_clock_pin_is_found():
+    text = read("synchronizer.v").replace("    .CLK(clk),\n    .D(_000_),", "    .CLK(start),\n    .D(_000_),")
+    assert ("_014_", "CLK") in sequencer_tb.flop_inputs(text, "start")
+
+
+def test_netlist_without_start_fails():
+    with pytest.raises(sequencer_tb.BenchError, match="no input start"):
+        sequencer_tb.flop_inputs(read("synchronizer.v").replace("input start;", "wire start;"), "start")
+
+
+def test_one_reset_flop_behind_the_selects():
+    assert sequencer_tb.reset_flops(read("synchronizer.v"), ["sel_out", "sel_mid"]) == ["_012_"]
+
+
+def test_select_flop_with_a_reset_is_found():
+    text = read("synchronizer.v").replace("  sky130_fd_sc_hd__dfxtp_1 _014_ (\n    .CLK(clk),\n    .D(_000_),\n    .Q(select)\n",
+                                          "  sky130_fd_sc_hd__dfrtp_1 _014_ (\n    .CLK(clk),\n    .D(_000_),\n"
+                                          "    .Q(select),\n    .RESET_B(rst_n)\n")
+    assert sequencer_tb.reset_flops(text, ["sel_out", "sel_mid"]) == ["_012_", "_014_"]
+    assert sequencer_tb.reset_flops(text, ["sel_mid", "sel_out"]) == ["_012_", "_014_"]
+
+
+def test_select_flop_with_a_set_is_found():
+    text = read("synchronizer.v").replace("  sky130_fd_sc_hd__dfxtp_1 _014_ (\n    .CLK(clk),\n    .D(_000_),\n    .Q(select)\n",
+                                          "  sky130_fd_sc_hd__dfstp_1 _014_ (\n    .CLK(clk),\n    .D(_000_),\n"
+                                          "    .Q(select),\n    .SET_B(rst_n)\n")
+    assert sequencer_tb.reset_flops(text, ["sel_out", "sel_mid"]) == ["_012_", "_014_"]
+
+
+def test_missing_select_output_fails():
+    with pytest.raises(sequencer_tb.BenchError, match="no output sel_mid"):
+        sequencer_tb.reset_flops(read("synchronizer.v").replace("output sel_mid;", "wire sel_mid;"),
+                                 ["sel_out", "sel_mid"])
+
+
+def test_unreadable_cell_fails():
+    with pytest.raises(sequencer_tb.BenchError, match="no connections"):
+        sequencer_tb.flop_inputs(read("synchronizer.v").replace(".A(select),\n    .Y(_000_)", ""), "start")

@@ -11,20 +11,38 @@ PERIOD = 10e-6
 RAIL = 1.8
 
 
-def synthetic(readings, ripple=0.01, phase=0.3, rail_idle=-0.5e-6, overlap=None, step=0.05e-6, slopes=None):
-    """Four strobes of four periods each, each reading with its own levels.
+BIAS_START = 20e-6
+LEAD = 200e-6
+
+
+def synthetic(readings, ripple=0.01, phase=0.3, rail_idle=-0.5e-6, overlap=None, step=0.05e-6, slopes=None,
+              bias_offsets=None, bias_mux="out"):
+    """A bias wait, then four strobes of four periods each, each reading with its own levels.
 
     readings: list of (mux, load, pin, node, tap, rail current) in strobe order.
     The nodes carry a 200 kHz ripple, so only a mean over whole periods is exact.
+    bias_offsets: test_out minus vout in each of the bias wait's 16 link periods.
     """
     slot = 10 * PERIOD
-    time = np.arange(0.0, slot * (len(readings) + 1), step)
+    time = np.arange(0.0, LEAD + slot * (len(readings) + 1), step)
     columns = {name: np.zeros_like(time) for name in system_post.COLUMNS}
     columns["time"] = time
     columns["rail"][:] = RAIL
     columns["i_rail"][:] = rail_idle
+
+    # bias wait on the first reading's code, the buffer on until done
+    bias = (time >= BIAS_START) & (time < BIAS_START + system_post.BIAS_WAIT)
+    columns["buf_en"][time >= BIAS_START] = RAIL
+    columns["sel_075"][bias] = RAIL
+    columns["sel_" + bias_mux][bias] = RAIL
+    columns["vout"][bias] = 0.26 + ripple * np.sin(2 * np.pi * 2 / PERIOD * time[bias] + phase)
+    offsets = np.zeros(16) if bias_offsets is None else np.asarray(bias_offsets, dtype=float)
+    period_index = np.clip(np.floor((time - BIAS_START) / PERIOD + 1e-6).astype(int), 0, 15)
+    columns["pin"][bias] = 0.26 + 0.5 * ripple * np.sin(2 * np.pi * 2 / PERIOD * time[bias] + phase + 0.7) \
+        + offsets[period_index[bias]]
+
     for index, (mux, load, pin, node, tap, rail) in enumerate(readings):
-        start = slot * index + 3.3e-6
+        start = LEAD + slot * index + 3.3e-6
         selected = (time >= start) & (time < start + 9.5 * PERIOD)
         strobe = (time >= start + 5 * PERIOD) & (time < start + 9 * PERIOD)
         ripple_wave = ripple * np.sin(2 * np.pi * 2 / PERIOD * time + phase)
@@ -38,7 +56,8 @@ def synthetic(readings, ripple=0.01, phase=0.3, rail_idle=-0.5e-6, overlap=None,
         columns["sel_" + mux][selected] = RAIL
         columns["sel_" + load][selected] = RAIL
         columns["strobe"][strobe] = RAIL
-    columns["done"][time > slot * len(readings)] = RAIL
+    columns["done"][time > LEAD + slot * len(readings)] = RAIL
+    columns["buf_en"][time > LEAD + slot * len(readings)] = 0.0
     if overlap is not None:
         first, last = overlap
         both = (time >= first) & (time < last)
@@ -190,3 +209,48 @@ def test_settling_drift_in_both_orders():
 def test_settled_readings_show_no_drift():
     figures = system_post.measure(synthetic(NOMINAL))
     assert figures["settle_drift_mv"] == pytest.approx(0.0, abs=0.01)
+
+
+# test_out during the bias wait
+
+def test_bias_wait_judges_only_its_last_clock():
+    # the buffer wakes at the rail, lags vout by 10 mV, then sits 2 mV above it
+    offsets = [1.1] * 6 + [0.010] * 6 + [0.002] * 4
+    figures = system_post.measure(synthetic(NOMINAL, bias_offsets=offsets))
+    assert figures["bias_error_mv"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_bias_wait_error_is_a_magnitude_in_both_orders():
+    offsets = [0.0] * 12 + [0.001, -0.004, 0.003, 0.0]
+    assert system_post.measure(synthetic(NOMINAL, bias_offsets=offsets))["bias_error_mv"] == \
+        pytest.approx(4.0, abs=0.05)
+    offsets = [0.0] * 12 + [0.0, -0.003, 0.004, 0.001]
+    assert system_post.measure(synthetic(NOMINAL, bias_offsets=offsets))["bias_error_mv"] == \
+        pytest.approx(4.0, abs=0.05)
+
+
+def test_bias_wait_ripple_cancels_over_whole_periods():
+    figures = system_post.measure(synthetic(NOMINAL, ripple=0.02))
+    assert figures["bias_error_mv"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_open_mux_in_the_bias_wait_reads_the_rail():
+    # test_out at 1.35 V with vout at 0.26 V, as with the mux left open
+    offsets = [1.09] * 16
+    figures = system_post.measure(synthetic(NOMINAL, bias_offsets=offsets, bias_mux="mid"))
+    assert figures["bias_error_mv"] == pytest.approx(1090.0, abs=0.1)
+
+
+def test_bias_wait_without_buf_en_fails():
+    trace = synthetic(NOMINAL)
+    trace["buf_en"][:] = 0.0
+    with pytest.raises(system_post.TraceError, match="buf_en never rises"):
+        system_post.measure(trace)
+
+
+def test_bias_wait_cut_short_fails():
+    trace = synthetic(NOMINAL)
+    time = trace["time"]
+    trace["buf_en"][(time > BIAS_START + 100e-6) & (time < BIAS_START + 110e-6)] = 0.0
+    with pytest.raises(system_post.TraceError):
+        system_post.measure(trace)

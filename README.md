@@ -90,7 +90,7 @@ The system testbench runs kash_top with the sequencer as transistors and the ext
 |---|---|---|
 | rectifier_cell | design/rectifier_cell.spice | Cross-coupled nfet_01v8_lvt clamp pair (W/L 60/2) in a p-well on lo, cross-coupled pfet_01v8_lvt pass pair (W/L 10/0.35), each PMOS in an n-well on its gate |
 | rectifier_core | design/rectifier_core.spice, layout/rectifier_core.tcl | Two cells, four 20 pF coupling capacitors with their bottom plates toward the link, an 11 pF reservoir on vmid. This is the drawn core, simulated as its extraction |
-| rectifier_wells | design/rectifier_wells.spice | The deep n-well junctions of both cells, which extraction does not produce, kept beside the core |
+| rectifier_wells | design/rectifier_wells.spice | The deep n-well junctions of both cells and the n-well junction of each PMOS, which extraction does not produce, kept beside the core on its vmid, vout and cell-input ports |
 | bias_reference | design/bias_reference.spice | Weak-inversion beta multiplier (K = 8) with a res_xhigh_po resistor and a start-up that works at DC and releases to pA. About 100 nA into ibias |
 | test_buffer | design/test_buffer.spice | Two-stage Miller op-amp with a PMOS input pair, biased from ibias, parked low when disabled |
 | test_mux | design/test_mux.spice | A long series nfet_01v8 on vout and on vmid, each followed by a transmission gate whose PMOS well sits on the inner node |
@@ -113,7 +113,7 @@ The system testbench runs kash_top with the sequencer as transistors and the ext
 
 The rectifier core is drawn by `layout/rectifier_core.tcl` with Magic's sky130 device generators, and `make layout` writes `build/layout/rectifier_core.gds`. Each cell is mirror-symmetric about its own axis, with MN1 against MN2 and MP1 against MP2, and the two cells mirror each other about the middle row. The four 11-unit coupling arrays mirror each other across the core, and the 6-unit reservoir sits in the middle row with its metal3 bottom plate on vss. Each PMOS has its own n-well tapped to its gate. Each NMOS pair sits in a p-well tapped to lo, inside a deep n-well ringed by n-well and tapped to hi. One substrate ring carries vss.
 
-The core measures 367 by 174 um (63,722 um², from `signoff run signoff/rectifier_core.toml` in the CI run of commit 4528dd1), almost all of it MIM capacitors. `signoff/rectifier_core.toml` holds the core alone: DRC in the kit's KLayout deck and in Magic, LVS with Netgen, and its DC output on the extracted netlist at the three corners. In `signoff/kash.toml` the core is its extraction (capacitance only) in every bench that holds it. The deep n-well junctions, which Magic does not extract, stay beside it in `design/rectifier_wells.spice` with the drawn areas.
+The core measures 367 by 174 um (63,722 um², from `signoff run signoff/rectifier_core.toml` in the CI run of commit 4528dd1), almost all of it MIM capacitors. `signoff/rectifier_core.toml` holds the core alone: DRC in the kit's KLayout deck and in Magic, LVS with Netgen, and its DC output on the extracted netlist at the three corners. In `signoff/kash.toml` the core is its extraction (capacitance only) in every bench that holds it. The well junctions, which Magic does not extract, stay beside it in `design/rectifier_wells.spice` with the drawn areas. The four cell inputs are ports of the core, labelled on their metal4 buses, so that the PMOS n-well junctions can reach them.
 
 ![Rectifier core layout](doc/rectifier_core_layout.png)
 
@@ -136,7 +136,8 @@ The project needs the SKY130 PDK (sky130A) under `PDK_ROOT`, ngspice, Yosys with
 
 | Command | What it does |
 |---|---|
-| `make` | Synthesizes the sequencer to `build/kash_sequencer.spice` and runs the system testbench at tt, printing its readings |
+| `make` | Draws the core and prints its main figure, the DC output and efficiency of the extracted core into 1.5 MOhm and 40 pF at tt, ss_cold and ff_hot, in under a minute |
+| `make system` | Synthesizes the sequencer and runs the whole IP through one test sequence at tt (system testbench), printing its readings, about 30 minutes |
 | `make test` | The test command: builds, runs the short tests, runs `signoff run` on every configuration in `signoff/` and prints the open items |
 | `make unit` | The short tests alone |
 | `make layout` | Draws the core with Magic's sky130 device generators into `build/layout/rectifier_core.gds` |
@@ -151,6 +152,9 @@ The project needs the SKY130 PDK (sky130A) under `PDK_ROOT`, ngspice, Yosys with
 | `make buffer-sweep` | Recorded run: buffer error from 40 to 720 mV at every corner, into `runs/buffer_dc_wide.txt` |
 | `make crossings` | Recorded run: each block's shortest bench at five crossings of process, rail, temperature and passives (`benches/crossings.toml`), into `runs/crossings.txt`, about 3 minutes |
 | `make startup-planted` | Recorded run: the startup bench on three planted copies, into `runs/startup_planted_runs.txt`, about 1 minute |
+| `make buffer-mismatch` | Recorded run: buffer error with 100 mismatch samples over 50 to 300 mV and 0.3 to 0.6 V at ss_cold and ff_hot, into `runs/buffer_mismatch.txt`, about 6 minutes on 2 cores |
+| `make bipolar-cost` | Recorded run: the extracted core with the kit's parasitic bipolars at tt and ff_hot, into `runs/bipolar_cost.txt`, about 1 minute |
+| `make bank-tempco` | Recorded run: each bank code with the kit's temperature coefficient applied by hand, and the reading shift it causes, at the three corners, into `runs/bank_tempco.txt`, about 8 minutes |
 | `make system-planted` | Recorded run: the system bench at tt on two planted copies, into `runs/system_planted_runs.txt`, about 32 minutes on 2 cores |
 
 While designing, one bench runs at one corner with `signoff sim signoff/kash.toml BENCH --corner tt`.
