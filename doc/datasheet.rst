@@ -145,7 +145,7 @@ Of the ff_hot shift on reading 2, -19.2 mV comes from the coefficient alone and 
 Electrical characteristics
 --------------------------
 
-The figures come from ``signoff run signoff/kash.toml`` in the CI run of commit 4528dd1, except for the efficiency at ss_cold and ff_hot, which rectifier_dc prints in the same run without a row. "Extracted" means the rectifier core was its Magic extraction (capacitance only) beside the schematic of its deep n-well junctions. "Schematic" means hand-written netlists with junction areas. The system testbench holds the extracted core and the schematics of every other block, with the sequencer as transistors. Mismatch rows give the worst of 30 fixed-seed samples.
+The figures come from ``signoff run signoff/kash.toml`` in the CI run of commit dd9695d, except for the efficiency at ss_cold and ff_hot, which rectifier_dc prints in the same run without a row, and the 100-sample buffer figures, which come from ``make buffer-mismatch`` (runs/buffer_mismatch.txt). "Extracted" means the rectifier core was its Magic extraction (capacitance only) beside the schematic of its well junctions. "Schematic" means hand-written netlists with junction areas. The system testbench holds the extracted core and the schematics of every other block, with the sequencer as transistors. Mismatch rows give the worst of 30 fixed-seed samples.
 
 .. list-table::
    :header-rows: 1
@@ -159,23 +159,23 @@ The figures come from ``signoff run signoff/kash.toml`` in the CI run of commit 
      - Source
    * - DC output into exactly 1.5 MOhm and 40 pF
      - at least 160 at tt, 100 at every corner (stretch 200 at tt)
-     - 380.7
-     - 321.6
-     - 375.5
+     - 380.1
+     - 320.8
+     - 375.2
      - mV
      - extracted
    * - DC output, worst mismatch sample
      - at least 100
-     - 376.0
-     - 316.9
+     - 375.4
+     - 316.1
      -
      - mV
      - extracted
    * - Power-conversion efficiency at 1.5 MOhm
      - stretch, at least 30 at tt
-     - 54.2
-     - 44.5
-     - 37.3
+     - 54.1
+     - 44.4
+     - 37.2
      - %
      - extracted
    * - Discharge from vout at 160 mV, link sources at 0 V, no load
@@ -199,11 +199,32 @@ The figures come from ``signoff run signoff/kash.toml`` in the CI run of commit 
      - 0.00042
      - nA
      - schematic
-   * - Buffer error from vout over 50 to 300 mV, worst mismatch sample
+   * - Buffer error from vout over 50 to 300 mV, worst of 30 mismatch samples
      - within 5
      - 2.09
      - 2.11
      - 2.08
+     - mV
+     - schematic
+   * - Buffer error from vout over 0.3 to 0.6 V, worst of 30 mismatch samples
+     - within 5
+     - 2.03
+     - 2.04
+     - 2.00
+     - mV
+     - schematic
+   * - Buffer error, worst of 100 samples over 50 to 300 mV and 0.3 to 0.6 V
+     -
+     -
+     - 2.72
+     - 2.70
+     - mV
+     - schematic
+   * - Buffer error, sigma over 100 samples and every input level
+     -
+     -
+     - 0.91
+     - 0.89
      - mV
      - schematic
    * - Buffer phase margin into 100 pF and 1 MOhm, input 50 and 300 mV
@@ -250,37 +271,44 @@ The figures come from ``signoff run signoff/kash.toml`` in the CI run of commit 
      - schematic, extracted core
    * - Test pin, reading 1 (vout at 0.75 MOhm)
      -
-     - 243.0
-     - 216.4
-     - 220.8
+     - 242.6
+     - 215.8
+     - 220.5
      - mV
      - schematic, extracted core
    * - Test pin, reading 2 (vout at 1.5 MOhm)
      - at least 160 at tt, 100 at every corner
-     - 381.3
-     - 352.7
-     - 347.2
+     - 380.7
+     - 351.8
+     - 346.8
      - mV
      - schematic, extracted core
    * - Test pin, reading 3 (vout at 3.0 MOhm)
      -
-     - 520.4
-     - 510.3
-     - 445.1
+     - 519.8
+     - 509.2
+     - 444.8
      - mV
      - schematic, extracted core
    * - Test pin, reading 4 (vmid at 1.5 MOhm)
      - 0.35 to 0.65 of reading 2
-     - 201.1
-     - 179.2
-     - 199.9
+     - 200.7
+     - 178.7
+     - 199.8
      - mV
      - schematic, extracted core
    * - Each reading against its own node
      - within 5
-     - 0.026
+     - 0.024
      - 0.057
-     - 0.230
+     - 0.232
+     - mV
+     - schematic, extracted core
+   * - test_out against vout over the last clock of the bias wait
+     - within 5
+     - 2.46
+     - 4.62
+     - 0.86
      - mV
      - schematic, extracted core
 
@@ -318,7 +346,7 @@ The specification holds the model within 10% of the extracted core over the thre
 Logic
 ~~~~~
 
-The sequencer's figures come from the same CI run (sequencer_tb and sequencer_flow). The testbench runs in Icarus on the RTL and on the synthesized cell netlist, around the model. The flow is the stock OpenROAD flow on sky130hd at a 10 MHz clock, and the slack is taken from its extracted parasitics with one corner loaded at a time and a 5% derate.
+The sequencer's figures come from the same CI run (sequencer_tb and sequencer_flow). The start latency is three rising edges of test_clk from test_start to the bias wait. The testbench runs in Icarus on the RTL and on the synthesized cell netlist, around the model. The flow is the stock OpenROAD flow on sky130hd at a 10 MHz clock, and the slack is taken from its extracted parasitics with one corner loaded at a time and a 5% derate.
 
 .. list-table::
    :header-rows: 1
@@ -331,7 +359,19 @@ The sequencer's figures come from the same CI run (sequencer_tb and sequencer_fl
      - 0
    * - Testbench checks, each run
      - at least 20
-     - 208
+     - 352
+   * - Flop inputs that test_start reaches in the cell netlist
+     - 1
+     - 1
+   * - Reset flops behind sel_out and sel_mid
+     - 1
+     - 1
+   * - Routed cells and nets that differ from the simulated netlist
+     - 0
+     - 0
+   * - Design-rule violators outside the listed tester pins
+     - 0
+     - 0
    * - Outputs unknown after reset
      - 0
      - 0
@@ -340,16 +380,16 @@ The sequencer's figures come from the same CI run (sequencer_tb and sequencer_fl
      - 0
    * - Setup slack at ss_100C_1v60, 100 ns clock
      - at least 0
-     - 37.89 ns
+     - 39.49 ns
    * - Hold slack at ss_100C_1v60
      - at least 0
-     - 0.90 ns
+     - 0.32 ns
    * - Setup slack at ff_n40C_1v95
      - at least 0
-     - 38.38 ns
+     - 38.80 ns
    * - Hold slack at ff_n40C_1v95
      - at least 0
-     - 0.25 ns
+     - 0.17 ns
 
 The flow places and routes the synthesized netlist that Icarus checks and the system testbench simulates, and it reports any change to it. The tester's 5 ns edges are beyond the 1.5 ns input slope of the cells' tables, so the four pins on test_clk, test_start and test_rst_n are listed in the flow with that reason, and any other design-rule violator fails. The transistor-level system testbench runs with the real edges.
 
@@ -377,7 +417,7 @@ The curves are drawn by doc/plot_datasheet.py (``make datasheet-plots``) from ru
 Area
 ----
 
-The drawn core measures 367.06 by 173.6 um, which is 63,722 um² (signoff run of signoff/rectifier_core.toml in the CI run of commit 4528dd1). Almost all of it is the 50 MIM units of the coupling and reservoir capacitors. The rest of the IP is not drawn yet. The estimate below adds the area of each device (the drawn MIM size for capacitors, 1.6 um of pitch per um of length for the 0.35 um poly resistors) and allows three times the device area for transistors and their wiring. The sequencer's figure is the die of its own OpenROAD run (``make flow`` at 30% utilization), from the CI run of commit 4528dd1.
+The drawn core measures 367.06 by 173.6 um, which is 63,722 um² (signoff run of signoff/rectifier_core.toml in the CI run of commit dd9695d). Almost all of it is the 50 MIM units of the coupling and reservoir capacitors. The rest of the IP is not drawn yet. The estimate below adds the area of each device (the drawn MIM size for capacitors, 1.6 um of pitch per um of length for the 0.35 um poly resistors) and allows three times the device area for transistors and their wiring. The sequencer's figure is the die of its own OpenROAD run (``make flow``), from the CI run of commit dd9695d.
 
 .. list-table::
    :header-rows: 1

@@ -252,7 +252,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - During the bias wait the buffer ran with the mux open, so test_out sat at the rail for about 0.3 ms.
      - Minor
      - The mux selects vout during the bias wait, keeping break-before-make.
-     - Row ``bias_wait_pin`` (system's bias_error_mv, test_out against vout over the last clock of the bias wait, at most 5 mV: 2.46, 4.62 and 0.86 mV at tt, ss_cold and ff_hot in the runs described in the design notes), with short tests in ``tests/test_system_post.py``.
+     - Row ``bias_wait_pin`` (system's bias_error_mv, test_out against vout over the last clock of the bias wait, at most 5 mV: 2.46, 4.62 and 0.86 mV at tt, ss_cold and ff_hot in the CI run of commit dd9695d), with short tests in ``tests/test_system_post.py``.
    * - R49
      - With rectifier_wells inside kash_top, LVS of the whole IP cannot match: Magic extracts none of the well junctions, so the eight wells elements are unmatched (a reduced pair in Netgen with the kit's setup gave "Netlists do not match"). The bare capacitor for cell 2's junction also sits inside the IP's netlist.
      - Serious

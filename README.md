@@ -20,40 +20,45 @@ The datasheet, with the test procedure, every figure at each corner with its sou
 
 ## Results
 
-The table is `spec/table.md` of the whole `signoff run signoff/kash.toml` in the CI run of commit 4528dd1 (`bash .ci/run` on a fresh clone with an empty HOME, 8 cores, 37 minutes of wall time and 112 CPU minutes). The verdict was SIGNOFF PASS: every row is met and `signoff/pending` is empty. A status of "met" means the run simulated the extracted core (rectifier_dc, discharge, drain_model, model_fit) or had no analog netlist (the sequencer's testbench and flow). "met on the schematic" means every block of that bench was its schematic, with junction areas and estimated wire loads; the system bench holds the extracted core, but signoff names it by its schematic blocks. The same run gave SIGNOFF PASS for `signoff/rectifier_core.toml`, and every planted fault of both configurations was caught.
+The table is `spec/table.md` of the whole `signoff run signoff/kash.toml` in the CI run of commit dd9695d (`bash .ci/run` on a fresh clone with ../shared beside it and an empty HOME, 8 cores, 32 minutes of wall time and 105 CPU minutes). The verdict was SIGNOFF PASS: every row is met. A status of "met" means the run simulated the extracted core (rectifier_dc, discharge, drain_model, model_fit) or had no analog netlist (the sequencer's testbench and flow). "met on the schematic" means every other block of that bench was its schematic, with junction areas and estimated wire loads; the system bench holds the extracted core, but signoff names it by its schematic blocks. The same run gave SIGNOFF PASS for `signoff/rectifier_core.toml`, and every planted fault of both configurations was caught. `signoff/pending` lists only the blocks not drawn yet and the IP not yet assembled, which gate no row.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| DC output into 1.5 MOhm and 40 pF, typical, extracted | at least 160 | 380.7 | mV | tt | 380.7 | 380.7 | met |
-| DC output into 1.5 MOhm and 40 pF, every corner, extracted | at least 100 | 321.61 | mV | ss_cold | 321.61 | 380.7 | met |
-| DC output into 1.5 MOhm and 40 pF, typical, extracted (stretch) | at least 200 | 380.7 | mV | tt | 380.7 | 380.7 | met (stretch) |
-| Power-conversion efficiency at 1.5 MOhm, typical, extracted (stretch) | at least 30 | 54.164 | % | tt | 54.164 | 54.164 | met (stretch) |
-| Rectifier discharge from VOUT at 160 mV, load removed, sources at 0 V | at most 10 | 4.2961 | nA | ff_hot | 4.2961 | 4.2961 | met |
-| Forward and reverse drain-current expressions against ngspice over the operating range | at most 25 | 8.699 | % | tt | 8.699 | 8.699 | met |
+| DC output into 1.5 MOhm and 40 pF, typical, extracted | at least 160 | 380.05 | mV | tt | 380.05 | 380.05 | met |
+| DC output into 1.5 MOhm and 40 pF, every corner, extracted | at least 100 | 320.75 | mV | ss_cold | 320.75 | 380.05 | met |
+| DC output into 1.5 MOhm and 40 pF, typical, extracted (stretch) | at least 200 | 380.05 | mV | tt | 380.05 | 380.05 | met (stretch) |
+| Power-conversion efficiency at 1.5 MOhm, typical, extracted (stretch) | at least 30 | 54.083 | % | tt | 54.083 | 54.083 | met (stretch) |
+| Rectifier discharge from VOUT at 160 mV, load removed, sources at 0 V | at most 10 | 4.2966 | nA | ff_hot | 4.2966 | 4.2966 | met |
+| Forward and reverse drain-current expressions against ngspice over the operating range | at most 25 | 23.11 | % | tt | 23.11 | 23.11 | met |
 | Test-path leakage into VOUT at test rail 0 V and VOUT 300 mV | at most 0.5 | 0.0078784 | nA | ff_hot | 0.0078784 | 0.0078784 | met on the schematic |
 | Untrimmed buffer error from VOUT over 50 to 300 mV, every corner and mismatch sample | at most 5 | 2.1059 | mV | ss_cold sample 15 | 0.037026 | 2.1059 | met on the schematic |
 | Buffer phase margin into 100 pF and 1 MOhm | at least 55 | 67.07 | deg | ff_hot vin=0.3 | 67.07 | 77.932 | met on the schematic |
 | Reference current after a test-rail ramp from 0 V | at least 10 | 77.473 | nA | ss_cold ramp_us=1 | 77.473 | 137.06 | met on the schematic |
-| Test-rail current, the largest mean over any reading of the test sequence, typical | at most 15 | 3.8381 | uA | tt | 3.8381 | 3.8381 | met on the schematic |
-| Test pin reading of VOUT at the 1.5 MOhm code, whole circuit, typical | at least 160 | 381.34 | mV | tt | 381.34 | 381.34 | met on the schematic |
-| Test pin reading of VOUT at the 1.5 MOhm code, whole circuit, every corner | at least 100 | 347.18 | mV | ff_hot | 347.18 | 381.34 | met on the schematic |
-| Model against extracted rectifier, DC output at the three load codes | at most 10 | 5.079 | % | tt | 5.079 | 5.079 | met |
+| Test-rail current, the largest mean over any reading of the test sequence, typical | at most 15 | 3.839 | uA | tt | 3.839 | 3.839 | met on the schematic |
+| Test pin reading of VOUT at the 1.5 MOhm code, whole circuit, typical | at least 160 | 380.69 | mV | tt | 380.69 | 380.69 | met on the schematic |
+| Test pin reading of VOUT at the 1.5 MOhm code, whole circuit, every corner | at least 100 | 346.81 | mV | ff_hot | 346.81 | 380.69 | met on the schematic |
+| Model against extracted rectifier, DC output at the three load codes | at most 10 | 4.956 | % | tt | 4.956 | 4.956 | met |
 | Sequencer testbench failures around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Checks made by the sequencer testbench | at least 20 | 208 |  | tt | 208 | 208 | met |
+| Checks made by the sequencer testbench | at least 20 | 352 |  | tt | 352 | 352 | met |
 | Sequencer outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing and antenna violations after the OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Setup slack at the slow corner with a 5% derate | at least 0 | 37.893 | ns | tt | 37.893 | 37.893 | met |
-| Hold slack at the slow corner with a 5% derate | at least 0 | 0.9017 | ns | tt | 0.9017 | 0.9017 | met |
-| Setup slack at the fast corner with a 5% derate | at least 0 | 38.382 | ns | tt | 38.382 | 38.382 | met |
-| Hold slack at the fast corner with a 5% derate | at least 0 | 0.2496 | ns | tt | 0.2496 | 0.2496 | met |
-| Each pin reading against its own node, the largest magnitude | at most 5 | 0.22968 | mV | ff_hot | 0.026326 | 0.22968 | met on the schematic |
-| Each pin reading against the mean over the clock before its strobe, the largest magnitude; 0.3 mV of drift leaves about 1 mV of settling | at most 0.3 | 0.074976 | mV | ss_cold | 0.013485 | 0.074976 | met on the schematic |
-| Voltage on the selected tap of the load bank, the largest over the readings | at most 2 | 0.75354 | mV | ff_hot | 0.59821 | 0.75354 | met on the schematic |
-| Readings rise with the load, the smaller of the two steps | at least 1 | 97.901 | mV | ff_hot | 97.901 | 138.3 | met on the schematic |
-| vmid reading over the 1.5 MOhm reading | at least 0.35, at most 0.65 | 0.57591 |  | ff_hot | 0.50823 | 0.57591 | met on the schematic |
+| Setup slack at the slow corner with a 5% derate | at least 0 | 39.487 | ns | tt | 39.487 | 39.487 | met |
+| Hold slack at the slow corner with a 5% derate | at least 0 | 0.3233 | ns | tt | 0.3233 | 0.3233 | met |
+| Setup slack at the fast corner with a 5% derate | at least 0 | 38.802 | ns | tt | 38.802 | 38.802 | met |
+| Hold slack at the fast corner with a 5% derate | at least 0 | 0.1708 | ns | tt | 0.1708 | 0.1708 | met |
+| Each pin reading against its own node, the largest magnitude | at most 5 | 0.23175 | mV | ff_hot | 0.023957 | 0.23175 | met on the schematic |
+| Each pin reading against the mean over the clock before its strobe, the largest magnitude; 0.3 mV of drift leaves about 1 mV of settling | at most 0.3 | 0.075566 | mV | ss_cold | 0.010184 | 0.075566 | met on the schematic |
+| Voltage on the selected tap of the load bank, the largest over the readings | at most 2 | 0.75259 | mV | ff_hot | 0.59648 | 0.75259 | met on the schematic |
+| Readings rise with the load, the smaller of the two steps | at least 1 | 97.959 | mV | ff_hot | 97.959 | 138.1 | met on the schematic |
+| vmid reading over the 1.5 MOhm reading | at least 0.35, at most 0.65 | 0.576 |  | ff_hot | 0.50811 | 0.576 | met on the schematic |
 | Time with vout and vmid selected together, from an unreset power-up on | at most 0 | 0 | us | tt | 0 | 0 | met on the schematic |
 | Strobes in one test sequence | at least 4, at most 4 | 4 |  | tt | 4 | 4 | met on the schematic |
 | test_done high with every switch open at the end of the sequence | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| test_out against vout over the last clock of the bias wait, the largest magnitude of a mean over one link period; the buffer's own 5 mV, so the first reading starts from vout and not from a rail | at most 5 | 4.6222 | mV | ss_cold | 0.86111 | 4.6222 | met on the schematic |
+| Flop inputs that test_start reaches in the cell netlist | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met |
+| Flops with an asynchronous reset behind sel_out and sel_mid, so that a reset moves one input of the mux decode | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met |
+| Cells and nets of the routed sequencer that differ from the simulated netlist | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Slew, capacitance and fanout violators at both corners outside the listed tester inputs | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Test-path leakage into vmid at test rail 0 V | at most 0.5 | 0.00042456 | nA | ff_hot | 0.00042456 | 0.00042456 | met on the schematic |
 | Buffer DC loop gain, beside the phase margin | at least 40 | 51.855 | dB | ff_hot vin=0.05 | 51.855 | 79.51 | met on the schematic |
 | Buffer loop phase at low frequency, which shows the probe's sign | at least -10, at most 10 | -0.12753 | deg | ss_cold vin=0.3 | -0.12753 | -0.005896 | met on the schematic |
@@ -63,26 +68,28 @@ The table is `spec/table.md` of the whole `signoff run signoff/kash.toml` in the
 | Reference current after the rail drops to 0 V for 1 ms and returns | at least 10 | 77.473 | nA | ss_cold | 77.473 | 137.06 | met on the schematic |
 | Start-up branch current after the restart | at most 1 | 0.024857 | nA | ff_hot | 0.0016221 | 0.024857 | met on the schematic |
 | Buffer phase margin into 100 pF and 1 MOhm with the input at the 3.0 MOhm reading and in the open gap | at least 55 | 65.104 | deg | ff_hot vin=0.72 | 65.104 | 79.895 | met on the schematic |
+| Untrimmed buffer error over 0.3 to 0.6 V, where the 1.5 and 3.0 MOhm readings sit, every corner and mismatch sample | at most 5 | 2.04 | mV | ss_cold vhi=0.6 vlo=0.3 sample 15 | 0.045274 | 2.04 | met on the schematic |
 | Reference current after a test-rail ramp from 0 V, every mismatch sample | at least 10 | 73.874 | nA | ss_cold ramp_us=1 sample 19 | 73.874 | 141.83 | met on the schematic |
 | Start-up branch current 200 us after the rail ramp, every mismatch sample | at most 1 | 0.082287 | nA | ff_hot ramp_us=1 sample 1 | 0.0016204 | 0.082287 | met on the schematic |
-| DC output into 1.5 MOhm and 40 pF, every mismatch sample | at least 100 | 316.94 | mV | ss_cold sample 25 | 316.94 | 386.19 | met |
-| The model's own DC output into 1.5 MOhm and 40 pF, parameters from the extracted core | at least 160 | 366.85 | mV | tt | 366.85 | 366.85 | met |
+| DC output into 1.5 MOhm and 40 pF, every mismatch sample | at least 100 | 316.06 | mV | ss_cold sample 25 | 316.06 | 385.54 | met |
+| The model's own DC output into 1.5 MOhm and 40 pF, parameters from the extracted core | at least 160 | 390.61 | mV | tt | 390.61 | 390.61 | met |
+| Model against extracted rectifier, DC output at the three load codes, slow cold and fast hot, parameters fitted at the corner | at most 10 | 6.845 | % | ss_cold | 1.563 | 6.845 | met |
 
-The DC output into 1.5 MOhm and 40 pF at each corner, from rectifier_dc. The extracted columns are from the same CI run. The schematic columns are `signoff sim --schematic` runs of commit 11a6c43, whose rectifier netlists are unchanged since, and the earlier schematic with estimated wire loads is from the CI run of commit ada6521.
+The DC output into 1.5 MOhm and 40 pF at each corner, from rectifier_dc on the extracted core with the well junctions beside it, in the same CI run:
 
-| Corner | Extracted vout_mv | Extracted vmid_mv | Extracted pce_pct | Schematic vout_mv | Schematic with wire loads vout_mv |
-|---|---|---|---|---|---|
-| tt | 380.7 | 201.1 | 54.2 | 377.7 | 375.5 |
-| ss_cold | 321.6 | 163.7 | 44.5 | 323.2 | 321.1 |
-| ff_hot | 375.5 | 210.1 | 37.3 | 369.5 | 367.9 |
+| Corner | vout_mv | vmid_mv | pce_pct |
+|---|---|---|---|
+| tt | 380.05 | 200.74 | 54.08 |
+| ss_cold | 320.75 | 163.25 | 44.42 |
+| ff_hot | 375.15 | 209.96 | 37.24 |
 
-The system testbench runs kash_top with the sequencer as transistors and the extracted core through one whole test sequence. Its four readings in the same CI run, with the time each corner took:
+The system testbench runs kash_top with the sequencer as transistors and the extracted core through one whole test sequence. Its four readings in the same CI run, with test_out against vout over the last clock of the bias wait and the time each corner took:
 
-| Corner | vpin_075_mv | vpin_150_mv | vpin_300_mv | vpin_mid_mv | rail_ua | Run time |
-|---|---|---|---|---|---|---|
-| tt | 243.0 | 381.3 | 520.4 | 201.1 | 3.84 | 29 min |
-| ss_cold | 216.4 | 352.7 | 510.3 | 179.2 | 2.85 | 26 min |
-| ff_hot | 220.8 | 347.2 | 445.1 | 199.9 | 5.48 | 36 min |
+| Corner | vpin_075_mv | vpin_150_mv | vpin_300_mv | vpin_mid_mv | rail_ua | bias_error_mv | Run time |
+|---|---|---|---|---|---|---|---|
+| tt | 242.59 | 380.69 | 519.82 | 200.71 | 3.84 | 2.46 | 24 min |
+| ss_cold | 215.80 | 351.76 | 509.16 | 178.73 | 2.85 | 4.62 | 23 min |
+| ff_hot | 220.48 | 346.81 | 444.77 | 199.76 | 5.48 | 0.86 | 30 min |
 
 ## Blocks
 
@@ -95,8 +102,8 @@ The system testbench runs kash_top with the sequencer as transistors and the ext
 | test_buffer | design/test_buffer.spice | Two-stage Miller op-amp with a PMOS input pair, biased from ibias, parked low when disabled |
 | test_mux | design/test_mux.spice | A long series nfet_01v8 on vout and on vmid, each followed by a transmission gate whose PMOS well sits on the inner node |
 | load_bank | design/load_bank.spice | Four 0.75 MOhm res_xhigh_po segments with taps switched to vss by nfet_01v8 |
-| kash_sequencer | rtl/kash_sequencer.sv | The test sequence, synthesized to sky130_fd_sc_hd cells and simulated as transistors, checked in Icarus by tb/ and placed and routed by flow/ |
-| kash_rectifier | model/kash_rectifier.sv | Real-number model of the rectifier core, DC output against amplitude and load from 1 kOhm to 40 MOhm (doc/model.rst) |
+| kash_sequencer | rtl/kash_sequencer.sv | The test sequence, synthesized once to sky130_fd_sc_hd cells. That one cell netlist is checked in Icarus by tb/, placed and routed unchanged by flow/, and simulated as transistors |
+| kash_rectifier | model/kash_rectifier.sv | Real-number model of the rectifier core, DC output against amplitude and load, with a parameter file fitted at each corner (doc/model.rst) |
 | kash_top | design/kash_top.spice | The whole IP |
 
 | kash_top port | Direction | Use |
@@ -113,13 +120,13 @@ The system testbench runs kash_top with the sequencer as transistors and the ext
 
 The rectifier core is drawn by `layout/rectifier_core.tcl` with Magic's sky130 device generators, and `make layout` writes `build/layout/rectifier_core.gds`. Each cell is mirror-symmetric about its own axis, with MN1 against MN2 and MP1 against MP2, and the two cells mirror each other about the middle row. The four 11-unit coupling arrays mirror each other across the core, and the 6-unit reservoir sits in the middle row with its metal3 bottom plate on vss. Each PMOS has its own n-well tapped to its gate. Each NMOS pair sits in a p-well tapped to lo, inside a deep n-well ringed by n-well and tapped to hi. One substrate ring carries vss.
 
-The core measures 367 by 174 um (63,722 um², from `signoff run signoff/rectifier_core.toml` in the CI run of commit 4528dd1), almost all of it MIM capacitors. `signoff/rectifier_core.toml` holds the core alone: DRC in the kit's KLayout deck and in Magic, LVS with Netgen, and its DC output on the extracted netlist at the three corners. In `signoff/kash.toml` the core is its extraction (capacitance only) in every bench that holds it. The well junctions, which Magic does not extract, stay beside it in `design/rectifier_wells.spice` with the drawn areas. The four cell inputs are ports of the core, labelled on their metal4 buses, so that the PMOS n-well junctions can reach them.
+The core measures 367 by 174 um (63,722 um², from `signoff run signoff/rectifier_core.toml` in the CI run of commit dd9695d), almost all of it MIM capacitors. `signoff/rectifier_core.toml` holds the core alone: DRC in the kit's KLayout deck and in Magic, LVS with Netgen, and its DC output on the extracted netlist at the three corners. In `signoff/kash.toml` the core is its extraction (capacitance only) in every bench that holds it. The well junctions, which Magic does not extract, stay beside it in `design/rectifier_wells.spice` with the drawn areas. The four cell inputs are ports of the core, labelled on their metal4 buses, so that the PMOS n-well junctions can reach them.
 
 ![Rectifier core layout](doc/rectifier_core_layout.png)
 
 ## Test procedure
 
-The tester drives the link, raises the test rail and pulses test_rst_n low. Three clocks or more after reset is released, it raises test_start and holds it high until test_done. The nominal tester clock is 25 kHz, four link periods a clock. The sequencer enables the buffer and applies the 0.75 MOhm code for a bias wait of 4 clocks. It then takes four readings: vout at 0.75, 1.5 and 3.0 MOhm, and vmid at 1.5 MOhm. Before each reading every switch that leaves the code opens for a clock before the new one closes, and the new code settles for 18 clocks (720 us). test_strobe is then high for one clock. After the fourth reading every switch opens and test_done goes high.
+The tester drives the link, raises the test rail and pulses test_rst_n low. Three clocks or more after reset is released, it raises test_start and holds it high until test_done. The nominal tester clock is 25 kHz, four link periods a clock. test_start passes a two-flop synchronizer, and on the third rising clock edge after it rises the sequencer enables the buffer, selects vout on the mux and applies the 0.75 MOhm code for a bias wait of 4 clocks, so test_out follows vout from the start. It then takes four readings: vout at 0.75, 1.5 and 3.0 MOhm, and vmid at 1.5 MOhm. Before each reading every switch that leaves the code opens for a clock before the new one closes, and the new code settles for 18 clocks (720 us). test_strobe is then high for one clock. After the fourth reading every switch opens and test_done goes high.
 
 The tester stops test_clk while test_strobe is high, for as long as its DC meter needs (1 to 20 ms is typical), and reads test_out in that time. The sequencer is fully synchronous, so every select and the strobe hold while the clock is stopped. The meter's aperture must be at least 150 us or a whole number of 10 us link periods, because test_out carries a few mV of 200 kHz ripple.
 
@@ -143,9 +150,10 @@ The project needs the SKY130 PDK (sky130A) under `PDK_ROOT`, ngspice, Yosys with
 | `make layout` | Draws the core with Magic's sky130 device generators into `build/layout/rectifier_core.gds` |
 | `make layout-plot` | Redraws `doc/rectifier_core_layout.png` from the built layout |
 | `make sequencer-tb` | The sequencer testbench and reset test in Icarus, on the RTL and the cell netlist |
-| `make flow` | The sequencer through the stock OpenROAD flow on sky130hd, in `build/flow/`, with its violations and slack |
-| `make model-params` | Fits the model's parameters at tt and writes `model/kash_params_tt.txt` |
-| `make model-record` | Recorded run: the model against the extracted core from 10 kOhm to 40 MOhm and at 150 and 250 mV, into `runs/model_record.txt`, about 3 minutes |
+| `make flow` | Places and routes the synthesized sequencer netlist unchanged with the stock OpenROAD flow on sky130hd, in `build/flow/`, with its netlist changes, violations, listed violators and slack |
+| `make model-params` | Fits the model's parameters at tt, ss_cold and ff_hot and writes `model/kash_params_tt.txt`, `model/kash_params_ss_cold.txt` and `model/kash_params_ff_hot.txt` |
+| `make model-record` | Recorded run: the model against the extracted core from 100 to 300 mV in 25 mV steps at 47 kOhm, 470 kOhm, 1.5, 5 and 20 MOhm at tt, and the three codes at ss_cold and ff_hot, into `runs/model_record.txt`, about 10 minutes on 2 cores |
+| `make drain-corners` | Recorded run: the drain_model bench at tt, ss_cold and ff_hot, into `runs/drain_corners.txt`, about 7 CPU minutes |
 | `make model-sweep` | The model alone over load and amplitude, into `runs/model_sweep.txt` |
 | `make datasheet-plots` | Redraws the datasheet's curves from the two model records |
 | `make isolation-field` | Recorded run: isolation at ff_hot with vout at 0.6 V and vmid at 0.3 V, into `runs/isolation_field.txt` |
@@ -166,10 +174,10 @@ While designing, one bench runs at one corner with `signoff sim signoff/kash.tom
 | design/ | One hand-written SPICE subcircuit a block |
 | rtl/ | The sequencer, its synthesis script and the script that writes its cell netlist as SPICE |
 | tb/ | The sequencer's self-checking testbench, its reset test and the real-valued test path around the model |
-| model/ | The real-number model, its parameter fit and its sweep |
+| model/ | The real-number model, its parameter files for tt, ss_cold and ff_hot, the drain-current expressions (drain_current.py, shared by the drain_model bench and the fit), the parameter fit and the sweep |
 | flow/ | The sequencer's OpenROAD configuration, constraints and flow script |
 | layout/ | The script that draws the core, and the one that plots it |
-| benches/ | ngspice decks, the command benches (drain_model, model_fit, sequencer_tb) and the system testbench's measurement script |
+| benches/ | ngspice decks, the command benches (drain_model, model_fit, sequencer_tb), the system testbench's measurement script, and records.toml with the decks of the bipolar and bank records |
 | signoff/ | kash.toml, the locked limits it includes, rectifier_core.toml for the drawn core, and pending |
 | tests/ | Short tests, with the inputs we write in tests/cases/, planted faults in tests/faults/ and the patches of the recorded planted runs in tests/planted/ |
 | runs/ | Recorded results of runs too long for CI |
