@@ -13,12 +13,13 @@ xwell1 vss vmid sky130_fd_pr__model__parasitic__diode_pw2dn area=472.8 perim=95.
 xdeep1 vss vmid sky130_fd_pr__model__parasitic__diode_ps2dn area=617.1 perim=106.6
 
 * cell 2, p-well on vmid, deep n-well on vout
-* The kit's pw2dn divides its series resistance by the area in um2 (1.9e-12
-* Ohm here), and between two nodes that are both off ground ngspice then
-* settles on a wrong point without an error. So this junction is its
-* zero-bias capacitance alone, and its leakage, some tens of pA at ff_hot by
-* estimate, is left out. Every kit junction here keeps its anode on vss,
-* which every bench ties to ground.
+* Between two nodes that are both off ground, the kit's pw2dn makes ngspice
+* fail its operating point or settle on a wrong point without an error. Its
+* series resistance is the card's 9e-10 Ohm over the area in um2 (1.9e-12 Ohm
+* here), which is the likely cause. So this junction is its zero-bias
+* capacitance alone, and its leakage, some tens of pA at ff_hot by estimate,
+* is left out. Every kit junction here keeps its anode on vss, which every
+* bench ties to ground.
 cwell2 vmid vout {sw_pw_dnw_cj*1e-12*472.8 + 3.743e-16*95.2}
 xdeep2 vss vout sky130_fd_pr__model__parasitic__diode_ps2dn area=617.1 perim=106.6
 
