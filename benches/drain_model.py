@@ -28,6 +28,7 @@ WAVEFORMS = (
     ("code_075", 0.75e6, 0.20),
     ("code_150", 1.5e6, 0.20),
     ("code_300", 3.0e6, 0.20),
+    ("load_1k", 1e3, 0.20),
     ("load_10k", 1e4, 0.20),
     ("load_40meg", 40e6, 0.20),
     ("link_150", 1.5e6, 0.15),
@@ -151,7 +152,8 @@ def charge_score(rows, period):
 
     rows: iterable of (kind, region, simulated, modelled, label), charges in coulombs over one
     period. Each kind and region is floored at 1% of its own largest simulated charge, and at
-    10 pA over the period.
+    10 pA over the period. Every row's error also comes back unfloored, with whether its charge
+    lies under the floor.
     """
     regions = {}
     for kind, region, simulated, modelled, label in rows:
@@ -163,7 +165,7 @@ def charge_score(rows, period):
     if not regions:
         raise BenchError("no charges to score")
 
-    result = {"fwd": 0.0, "rev": 0.0, "worst": {}, "errors": []}
+    result = {"fwd": 0.0, "rev": 0.0, "worst": {}, "floor": {}, "errors": []}
     for kind in sorted({kind for kind, _ in regions}):
         for region in ("fwd", "rev"):
             kept = regions.get((kind, region))
@@ -174,14 +176,49 @@ def charge_score(rows, period):
             if np.max(np.abs(simulated)) == 0.0:
                 raise BenchError(f"{kind} {region}: ngspice gives no charge at all")
             floor = max(FLOOR_FRACTION * np.max(np.abs(simulated)), FLOOR_CURRENT * period)
-            errors = np.abs(modelled - simulated) / np.maximum(np.abs(simulated), floor)
+            deviation = np.abs(modelled - simulated)
+            errors = deviation / np.maximum(np.abs(simulated), floor)
             worst = int(np.argmax(errors))
             percent = 100.0 * float(errors[worst])
             result["worst"][(kind, region)] = (percent, kept[worst][2])
+            result["floor"][(kind, region)] = floor
             result[region] = max(result[region], percent)
-            result["errors"] += [(kind, region, 100.0 * float(error), row[2]) for error, row in zip(errors, kept)]
+            for error, charge, miss, row in zip(errors, simulated, deviation, kept):
+                unfloored = miss / abs(charge) if charge != 0.0 else (0.0 if miss == 0.0 else math.inf)
+                result["errors"].append((kind, region, 100.0 * float(error), 100.0 * float(unfloored),
+                                         bool(abs(charge) < floor), row[2]))
     result["error"] = max(result["fwd"], result["rev"])
     return result
+
+
+def run_figures(charges):
+    """Each run's charge error by kind and region, the largest over its devices, as
+    (scored, unfloored, floored). floored is true where any of those charges lies under the floor."""
+    figures = {}
+    for kind, region, error, unfloored, floored, (_, waveform) in charges["errors"]:
+        key = (waveform, kind, region)
+        scored, raw, under = figures.get(key, (0.0, 0.0, False))
+        figures[key] = (max(scored, error), max(raw, unfloored), under or floored)
+    return figures
+
+
+def pmos_forward_reach(waveforms, thermal, multiple=EXCLUDE_UT):
+    """Largest PMOS forward drop along the runs, the run that gives it, and the share of the PMOS
+    forward charge carried with at least multiple Ut across the device."""
+    largest, where = 0.0, None
+    total = beyond = 0.0
+    for waveform, record in waveforms.items():
+        for name, (first, second, current) in record["devices"].items():
+            if not name.startswith("pmos_"):
+                continue
+            drop = forward_drop("pmos", first, second)
+            if np.max(drop) > largest:
+                largest, where = float(np.max(drop)), waveform
+            total += region_charges(record["time"], drop, current)[0]
+            beyond += region_charges(record["time"], drop - multiple * thermal, current)[0]
+    if total <= 0.0:
+        raise BenchError("the PMOS carries no forward charge along the runs")
+    return largest, where, beyond / total
 
 
 # Waveforms of the extracted core
@@ -397,8 +434,8 @@ def region_bounds(samples):
 
     samples: {kind: [(first, second), ...]} over every device and waveform. The NMOS is also
     bounded in its gate over its input, because its gate and input swing in antiphase and
-    never reach their extremes together. The PMOS drop is left unbounded, because in steady
-    state it stays under 2 Ut, where the lattice scores nothing and the charge score counts.
+    never reach their extremes together. The PMOS drop is left unbounded, because at tt it
+    stays under 2 Ut in steady state, where the lattice scores nothing and the charge score counts.
     """
     bounds = {}
     for kind, pairs in samples.items():
@@ -538,15 +575,29 @@ def main():
         print(f"lattice_{kind}_{region}_points = {lattice['count'][(kind, region)]}")
         for axis, value in zip(AXES[kind], bias):
             print(f"lattice_{kind}_{region}_worst_{axis} = {round(value, 4) + 0.0:.4g}")
+    figures = run_figures(charges)
     for name in waveforms:
         for kind in ("pmos", "nmos"):
             for region in ("fwd", "rev"):
-                percent = max(error for error_kind, error_region, error, (_, waveform) in charges["errors"]
-                              if (error_kind, error_region, waveform) == (kind, region, name))
-                print(f"charge_{name}_{kind}_{region}_pct = {percent:.4g}")
+                print(f"charge_{name}_{kind}_{region}_pct = {figures[(name, kind, region)][0]:.4g}")
     for (kind, region), (percent, (device, waveform)) in sorted(charges["worst"].items()):
         print(f"charge_{kind}_{region}_pct = {percent:.4g}")
         print(f"charge_{kind}_{region}_worst: {device} along {waveform}", file=sys.stderr)
+
+    # The floor can hide a large relative error on a tiny charge, so each run's figure that
+    # it touched is printed again without it. error_pct stays floored.
+    for (kind, region), floor in sorted(charges["floor"].items()):
+        print(f"charge_{kind}_{region}_floor_fc = {1e15 * floor:.4g}")
+    floored = [(key, raw) for key, (_, raw, under) in figures.items() if under]
+    for (name, kind, region), raw in floored:
+        print(f"charge_{name}_{kind}_{region}_unfloored_pct = {raw:.4g}")
+    print(f"charge_floored_figures = {len(floored)}")
+
+    largest, where, beyond = pmos_forward_reach(waveforms, thermal)
+    print(f"pmos_fwd_drop_max_mv = {1e3 * largest:.4g}")
+    print(f"pmos_fwd_drop_max_ut = {largest / thermal:.3g}")
+    print(f"pmos_fwd_charge_over_2ut_pct = {100.0 * beyond:.3g}")
+    print(f"pmos_fwd_drop_max: along {where}", file=sys.stderr)
 
     print(f"lattice_fwd_pct = {lattice['fwd']:.4g}")
     print(f"lattice_rev_pct = {lattice['rev']:.4g}")

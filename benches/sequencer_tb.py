@@ -32,6 +32,10 @@ INSTANCE = re.compile(r"^\s*sky130_fd_sc_hd__(\w+?)(?:_\d+)?\s+(\S+)\s*\(", re.M
 CELL = re.compile(r"^\s*sky130_fd_sc_hd__(\w+?)(?:_\d+)?\s+(\S+)\s*\((.*?)\);", re.MULTILINE | re.DOTALL)
 CONNECTION = re.compile(r"\.(\w+)\(\s*([^()]*?)\s*\)")
 OUTPUT_PINS = {"X", "Y", "Q", "Q_N", "HI", "LO", "COUT", "SUM"}
+BUFFERS = {"buf", "clkbuf"}
+OUTPUT_PORT = re.compile(r"^\s*output\s+(?:\[[^\]]*\]\s*)?([A-Za-z_][\w$]*)\s*;", re.MULTILINE)
+ASSIGN = re.compile(r"^\s*assign\s+(.*?)\s*=\s*(.*?)\s*;", re.MULTILINE)
+NET = re.compile(r"^[A-Za-z_][\w$]*(?:\[\d+\])?$")
 IDENTIFIER = re.compile(r"^[A-Za-z_][A-Za-z0-9_$]*$")
 COUNT = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
@@ -90,6 +94,74 @@ def flop_inputs(text, port):
                         seen.add(driven)
                         nets.append(driven)
     return sorted(set(reached))
+
+
+def net_loads(text, cells, net):
+    """The pins that a net drives, as (cell, instance, pin), and the buffers passed on the way.
+
+    A buffer (buf, clkbuf) is followed as wire, and every pin past it counts, because it passes
+    the level on unchanged and what matters is which pins read the net. Any other cell, an
+    inverter too, is a load. An output port on the net counts as a load of cell "port".
+    """
+    outputs = set(OUTPUT_PORT.findall(text))
+    assigns = ASSIGN.findall(text)
+
+    loads, buffers = [], []
+    nets, seen = [net], {net}
+    while nets:
+        current = nets.pop()
+        if current.split("[")[0] in outputs:
+            loads.append(("port", current, None))
+        for pair in assigns:
+            if not any(re.search(rf"(?<![\w$]){re.escape(current)}(?![\w$\[])", side) for side in pair):
+                continue
+            if not all(NET.match(side) for side in pair):
+                raise BenchError(f"assign {pair[0]} = {pair[1]} is not a plain connection of {current}")
+            for alias in pair:
+                if alias not in seen:
+                    seen.add(alias)
+                    nets.append(alias)
+        for cell, instance, pins in cells:
+            for pin, value in pins.items():
+                if value != current or pin in OUTPUT_PINS:
+                    continue
+                if cell not in BUFFERS:
+                    loads.append((cell, instance, pin))
+                    continue
+                buffers.append(instance)
+                for output, driven in pins.items():
+                    if output in OUTPUT_PINS and driven not in seen:
+                        seen.add(driven)
+                        nets.append(driven)
+    return loads, buffers
+
+
+def synchronizer_flops(text, port):
+    """Flops in line from an input port, each the only load on the net before it, and the
+    buffers between them.
+
+    The line ends at the first net that drives anything but exactly one flop's D input, so a
+    two-flop synchronizer whose first flop feeds only the second gives two flops.
+    """
+    cells = netlist_cells(text, [port], "input")
+    by_instance = {instance: pins for _, instance, pins in cells}
+    flops, buffers = [], []
+    nets = [port]
+    while True:
+        loads, passed = [], []
+        for net in nets:
+            found, through = net_loads(text, cells, net)
+            loads += found
+            passed += through
+        if len(loads) != 1:
+            break
+        cell, instance, pin = loads[0]
+        if not SEQUENTIAL.match(cell) or pin != "D" or instance in flops:
+            break
+        flops.append(instance)
+        buffers += passed
+        nets = [net for output, net in by_instance[instance].items() if output in OUTPUT_PINS]
+    return flops, buffers
 
 
 def reset_flops(text, ports):
@@ -189,10 +261,12 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
     figures = {}
     try:
-        # start enters the synchronizer's first flop and nothing else, and a
-        # reset moves one flop of the mux decode only, so neither select can pulse
+        # start enters the synchronizer's first flop and nothing else, that flop
+        # feeds the second one alone, and a reset moves one flop of the mux decode
+        # only, so neither select can pulse
         netlist = (ROOT / NETLIST).read_text() if (ROOT / NETLIST).is_file() else None
         start_inputs = flop_inputs(netlist, "start") if netlist else []
+        start_line, start_buffers = synchronizer_flops(netlist, "start") if netlist else ([], [])
         select_resets = reset_flops(netlist, ["sel_out", "sel_mid"]) if netlist else []
         wrong = [f"{instance}.{pin}" for instance, pin in start_inputs if pin != "D"]
         if wrong:
@@ -221,6 +295,8 @@ def main():
     print(f"checks = {min(rtl[1], netlist[1])}")
     print(f"unknown_outputs = {rtl[2] + netlist[2]}")
     print(f"start_flops = {len(start_inputs)}")
+    print(f"start_sync_flops = {len(start_line)}")
+    print(f"start_sync_buffers = {len(start_buffers)}")
     print(f"select_reset_flops = {len(select_resets)}")
     for target, (failures, checks, unknown) in figures.items():
         print(f"{target}_failures = {failures}")

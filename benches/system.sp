@@ -36,6 +36,13 @@ rreset reset_source test_rst_n 50
 vstart start_source 0 pwl(0 0 210u 0 210.005u {vdd})
 rstart start_source test_start 50
 
+* A time point 100 ns ahead of every clock edge, rising and falling. ngspice
+* restarts its integration there, and without it flops of the transistor
+* sequencer flipped in the first step of a clock ramp, before the buffered
+* clock had moved (runs/sequencer_edges.txt). The source drives nothing.
+vahead ahead 0 pulse(0 1m {tclk/2-100n} 1n 1n 10n {tclk/2})
+rahead ahead 0 1meg
+
 xtop rf_p rf_n vout 0 vdd_test test_clk test_rst_n test_start test_out test_strobe test_done kash_top
 
 * loads outside the IP
@@ -49,6 +56,7 @@ rtester test_out 0 1meg
 set num_threads=1
 save vdd_test test_out vout xtop.vmid test_strobe test_done xtop.buf_en xtop.sel_out xtop.sel_mid
 + xtop.sel_075 xtop.sel_150 xtop.sel_300 xtop.xbank.tap_075 xtop.xbank.tap_150 xtop.xbank.tap_300 i(vrail)
++ test_clk test_rst_n test_start
 run
 
 let rail = v(vdd_test)
@@ -67,11 +75,14 @@ let tap_075 = v(xtop.xbank.tap_075)
 let tap_150 = v(xtop.xbank.tap_150)
 let tap_300 = v(xtop.xbank.tap_300)
 let i_rail = i(vrail)
+let clk = v(test_clk)
+let rst_n = v(test_rst_n)
+let start = v(test_start)
 
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata system_trace.txt rail pin vout vmid strobe done buf_en sel_out sel_mid sel_075 sel_150 sel_300 tap_075 tap_150 tap_300 i_rail
+wrdata system_trace.txt rail pin vout vmid strobe done buf_en sel_out sel_mid sel_075 sel_150 sel_300 tap_075 tap_150 tap_300 i_rail clk rst_n start
 .endc
 
 .end

@@ -3,7 +3,10 @@
 
 import math
 import os
+import subprocess
 import sys
+import tempfile
+from pathlib import Path
 
 import numpy as np
 
@@ -19,14 +22,23 @@ READINGS = {
 }
 COLUMNS = ["time", "rail", "pin", "vout", "vmid", "strobe", "done", "buf_en",
            "sel_out", "sel_mid", "sel_075", "sel_150", "sel_300",
-           "tap_075", "tap_150", "tap_300", "i_rail"]
+           "tap_075", "tap_150", "tap_300", "i_rail", "clk", "rst_n", "start"]
+
+# sequencer outputs held to the RTL's clock edges
+ROOT = Path(__file__).resolve().parents[1]
+RTL = ROOT / "rtl/kash_sequencer.sv"
+EDGES_TESTBENCH = ROOT / "tb/kash_edges_tb.sv"
+SEQUENCER_OUTPUTS = ["buf_en", "sel_075", "sel_150", "sel_300", "sel_out", "sel_mid", "strobe", "done"]
+# An output moves a few ns after the clock crosses half the rail. One that moves
+# before that crossing, or more than this long after it, is off its edge.
+EDGE_WINDOW = 1e-6
 
 
 class TraceError(Exception):
     pass
 
 
-def read_trace(path):
+def read_trace(path, columns=COLUMNS):
     if not os.path.isfile(path):
         raise TraceError(f"no trace at {path}")
     with open(path) as handle:
@@ -34,7 +46,7 @@ def read_trace(path):
     if not lines:
         raise TraceError(f"{path} is empty")
     names = lines[0]
-    missing = [name for name in COLUMNS if name not in names]
+    missing = [name for name in columns if name not in names]
     if missing:
         raise TraceError(f"{path} lacks the columns {', '.join(missing)}")
     rows = []
@@ -181,11 +193,172 @@ def measure(trace, period=LINK_PERIOD):
     return figures
 
 
+def crossings(time, signal, threshold):
+    """Rising and falling crossings of a logic trace, as (time, new level) pairs."""
+    events = []
+    for start, stop in high_intervals(time, signal, threshold):
+        if start > time[0]:
+            events.append((start, 1))
+        if stop < time[-1]:
+            events.append((stop, 0))
+    return events
+
+
+def stimulus(trace, threshold):
+    """Clock edges, reset release and start of the run, read off the trace."""
+    time = trace["time"]
+    clock = [edge for edge, level in crossings(time, trace["clk"], threshold) if level == 1]
+    if len(clock) < 3:
+        raise TraceError("the trace holds fewer than three clock edges")
+    periods = np.diff(clock)
+    period = float(np.median(periods))
+    if np.max(np.abs(periods - period)) > 1e-3 * period:
+        raise TraceError("the clock period is not constant")
+    resets = crossings(time, trace["rst_n"], threshold)
+    falls = [edge for edge, level in resets if level == 0]
+    rises = [edge for edge, level in resets if level == 1 and falls and edge > falls[0]]
+    if not falls or not rises:
+        raise TraceError("rst_n is never pulsed low")
+    starts = [edge for edge, level in crossings(time, trace["start"], threshold) if level == 1]
+    if not starts:
+        raise TraceError("start never rises")
+    return {"clock": clock, "period": period, "reset_fall": falls[0], "reset_rise": rises[0],
+            "start_rise": starts[0]}
+
+
+def edge_lines(text):
+    """Output levels after each edge from the edges testbench, as {edge: {name: level}}."""
+    table = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != "edge":
+            continue
+        try:
+            edge = int(fields[1])
+            levels = dict(field.split("=") for field in fields[2:])
+        except (IndexError, ValueError):
+            raise TraceError(f"unreadable line from the edges testbench: {line!r}") from None
+        if sorted(levels) != sorted(SEQUENCER_OUTPUTS) or any(v not in "01x" for v in levels.values()):
+            raise TraceError(f"unreadable line from the edges testbench: {line!r}")
+        table[edge] = levels
+    if not table:
+        raise TraceError("the edges testbench printed no edge")
+    return table
+
+
+def rtl_edges(run, work):
+    """Run the RTL in Icarus with the trace's own stimulus and return its output levels per edge."""
+    first = run["clock"][0]
+    plusargs = [f"+period_ns={run['period'] * 1e9:.6f}", f"+first_edge_ns={first * 1e9:.6f}",
+                f"+reset_fall_ns={run['reset_fall'] * 1e9:.6f}", f"+reset_rise_ns={run['reset_rise'] * 1e9:.6f}",
+                f"+start_rise_ns={run['start_rise'] * 1e9:.6f}", f"+edges={len(run['clock'])}"]
+    image = Path(work) / "kash_edges.vvp"
+    try:
+        subprocess.run(["iverilog", "-g2012", "-s", "kash_edges_tb", "-o", str(image),
+                        str(EDGES_TESTBENCH), str(RTL)], check=True, capture_output=True, text=True)
+        result = subprocess.run(["vvp", "-n", str(image)] + plusargs, check=True, capture_output=True, text=True)
+    except (OSError, subprocess.CalledProcessError) as error:
+        detail = getattr(error, "stderr", "") or ""
+        raise TraceError(f"the RTL edges run failed: {error} {detail.strip()}") from None
+    return edge_lines(result.stdout)
+
+
+def rtl_events(table, after_edge):
+    """Output changes of the RTL as (name, edge, level), from the edge after after_edge on."""
+    events = []
+    for edge in sorted(table):
+        if edge <= after_edge or edge - 1 not in table:
+            continue
+        for name in SEQUENCER_OUTPUTS:
+            before, now = table[edge - 1][name], table[edge][name]
+            if "x" in (before, now):
+                raise TraceError(f"the RTL's {name} is unknown at edge {edge}")
+            if before != now:
+                events.append((name, edge, int(now)))
+    return events
+
+
+def transistor_events(trace, run, threshold):
+    """Output changes of the transistor sequencer after reset release, each on its clock edge.
+
+    Returns the events as (name, edge, level) and the number of changes that lie on no edge.
+    Edges are numbered from 1, as the edges testbench numbers them.
+    """
+    time = trace["time"]
+    clock = np.array(run["clock"])
+    events, off = [], 0
+    for name in SEQUENCER_OUTPUTS:
+        for at, level in crossings(time, trace[name], threshold):
+            if at <= run["reset_rise"]:
+                continue
+            index = int(np.searchsorted(clock, at, side="right")) - 1
+            if index < 0 or at - clock[index] > EDGE_WINDOW:
+                off += 1
+                continue
+            events.append((name, index + 1, level))
+    return events, off
+
+
+def compare_events(expected, found):
+    """Events of one list missing from the other, both ways, as two sorted lists."""
+    missing = sorted(set(expected) - set(found), key=lambda event: (event[1], event[0]))
+    extra = sorted(set(found) - set(expected), key=lambda event: (event[1], event[0]))
+    return missing, extra
+
+
+def sequencer_edges(trace, work, report=None):
+    """Transistor sequencer against the RTL, edge by edge, counted from the rise of buf_en.
+
+    Both count edges from the first clock edge of the run, so buf_en itself is held to the
+    edge that the RTL gives. report, when given, is a path that receives every event.
+    """
+    threshold = 0.5 * float(np.max(trace["rail"]))
+    run = stimulus(trace, threshold)
+    table = rtl_edges(run, work)
+    release = int(np.searchsorted(np.array(run["clock"]), run["reset_rise"], side="right"))
+    expected = rtl_events(table, release)
+    rises = [edge for name, edge, level in expected if name == "buf_en" and level == 1]
+    if not rises:
+        raise TraceError("the RTL never raises buf_en")
+    expected = [event for event in expected if event[1] >= rises[0]]
+    found, off = transistor_events(trace, run, threshold)
+    found = [event for event in found if event[1] >= rises[0]]
+    if len(set(found)) != len(found):
+        off += len(found) - len(set(found))
+    missing, extra = compare_events(expected, found)
+    if report is not None:
+        with open(report, "w") as handle:
+            handle.write(f"# RTL events from edge {rises[0]} (buf_en rises), edges numbered from the first clock edge\n")
+            for name, edge, level in sorted(expected, key=lambda event: (event[1], event[0])):
+                mark = "missing" if (name, edge, level) in missing else "ok"
+                handle.write(f"rtl {edge} {name} {'rise' if level else 'fall'} {mark}\n")
+            for name, edge, level in extra:
+                handle.write(f"transistor {edge} {name} {'rise' if level else 'fall'} not in the RTL\n")
+            handle.write(f"off_edge {off}\n")
+    return {
+        "sequencer_events": len(expected),
+        "events_off_edge": len(missing) + len(extra) + off,
+        "buf_en_edge": rises[0],
+    }
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    path = sys.argv[1] if len(sys.argv) > 1 else os.path.join(folder, "system_trace.txt")
+    arguments = sys.argv[1:]
+    # --sequencer reads the trace of the sequencer alone, which has the tester pins only
+    alone = "--sequencer" in arguments
+    arguments = [argument for argument in arguments if argument != "--sequencer"]
+    default = "sequencer_trace.txt" if alone else "system_trace.txt"
+    path = arguments[0] if arguments else os.path.join(folder, default)
     try:
-        figures = measure(read_trace(path))
+        if alone:
+            trace = read_trace(path, ["time", "rail", "clk", "rst_n", "start"] + SEQUENCER_OUTPUTS)
+            figures = {}
+        else:
+            trace = read_trace(path)
+            figures = measure(trace)
+        with tempfile.TemporaryDirectory(prefix="kash_edges-") as work:
+            figures.update(sequencer_edges(trace, work, os.path.join(folder, "sequencer_events.txt")))
     except TraceError as error:
         print(f"system_post: {error}", file=sys.stderr)
         return 1

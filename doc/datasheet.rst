@@ -312,6 +312,37 @@ The figures come from ``signoff run signoff/kash.toml`` in the CI run of commit 
      - mV
      - schematic, extracted core
 
+Least link amplitude
+~~~~~~~~~~~~~~~~~~~~
+
+The output falls steeply below a 200 mV link, so the least amplitude that still gives 100 mV is found at each corner by ``make amplitude-corners`` (runs/amplitude_corners.txt). It runs rectifier_dc on the extracted core into 1.5 MOhm and 40 pF, 1 kOhm a side, from 100 to 300 mV in 10 mV steps, with 2 mV steps from 120 to 180 mV. benches/least_amplitude.py interpolates linearly between the two runs that bracket 100 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Least amplitude for 100 mV
+     - Bracketing runs, amplitude (output)
+     - Output at 200 mV
+     - Output at 300 mV
+   * - tt
+     - 146.2 mV
+     - 146 mV (99.3 mV), 148 mV (106.7 mV)
+     - 380.1 mV
+     - 729.3 mV
+   * - ss_cold
+     - 165.8 mV
+     - 164 mV (92.0 mV), 166 mV (101.0 mV)
+     - 320.7 mV
+     - 819.6 mV
+   * - ff_hot
+     - 134.5 mV
+     - 134 mV (98.4 mV), 136 mV (104.5 mV)
+     - 375.2 mV
+     - 605.7 mV
+
+A 200 mV link therefore leaves 34 mV of amplitude in hand at ss_cold, the worst corner. Near 100 mV of output, ff_hot needs the smallest link and ss_cold the largest. From 240 mV up the order is reversed, and ss_cold gives the highest output and ff_hot the lowest. Every row miss in the record is of a run below 200 mV, where sign-off judges no row, and the record keeps them.
+
 Model
 ~~~~~
 
@@ -341,7 +372,35 @@ The real-number model (doc/model.rst) is fitted at each corner from device sweep
      - 457.2 / 458.6 mV (-0.3%)
      - 1.56%
 
-The specification holds the model within 10% of the extracted core over the three codes at tt (row model_agreement), and the project holds it there at ss_cold and ff_hot too (row model_agreement_corners). At tt the model was also compared from 100 to 300 mV in 25 mV steps at 47 kOhm, 470 kOhm, 1.5 MOhm, 5 MOhm and 20 MOhm (``make model-record``, runs/model_record.txt, 2 ms runs). 42 of those 45 points are within 10%. The model reads high at heavy loads and low amplitudes, up to +12.9% at 47 kOhm and 150 mV, and within 6.6% from 200 mV up. At ss_cold and ff_hot only the three codes at 200 mV were compared. Outside the compared range (100 to 300 mV, 47 kOhm to 20 MOhm) the model warns, and an open load is given as 1e30 Ohm or more. Its vmid is within 4% at tt and ff_hot and up to 11% high at ss_cold and 0.75 MOhm.
+The specification holds the model within 10% of the extracted core over the three codes at tt (row model_agreement), and the project holds it there at ss_cold and ff_hot too (row model_agreement_corners). ``make model-record`` (runs/model_record.txt, 2 ms runs) also compares the model with the extracted core at every corner over the same grid, from 100 to 300 mV in 25 mV steps at 47 kOhm, 470 kOhm, 1.5 MOhm, 5 MOhm and 20 MOhm, 45 points a corner. The error is (model − extracted) / extracted in DC output. The table is generated from that record by benches/model_error.py (``make model-error``, runs/model_error.txt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest error
+     - Points over 10%
+     - Where the error exceeds 10%
+     - From 200 mV up
+   * - tt
+     - +12.9% (150 mV, 47 kOhm)
+     - 3 of 45
+     - 125 mV at 47 kOhm, 150 mV at 47 and 470 kOhm
+     - within 6.6%
+   * - ss_cold
+     - +60.1% (100 mV, 5 MOhm)
+     - 14 of 45
+     - every load at 100 mV, 20 MOhm at 125 mV, every load at 150 mV, 47 kOhm to 1.5 MOhm at 175 mV
+     - within 8.8%
+   * - ff_hot
+     - +7.6% (150 mV, 47 kOhm)
+     - 0 of 45
+     -
+     - within 4.3%
+
+At every corner the model reads high at heavy loads and low amplitudes. The one point where it reads low by more than 10% is ss_cold at 100 mV and 1.5 MOhm (−22.9%). The largest errors at ss_cold are at 100 mV, where the extracted output is only 0.08 to 28 mV over the five loads. The largest error over the grid in absolute terms is 31.8 mV, at ss_cold, 150 mV and 20 MOhm (292.7 mV from the model against 261.0 mV). The record keeps every miss. With the tt parameters the model warns outside 100 to 300 mV and 47 kOhm to 20 MOhm. The ss_cold and ff_hot parameter files still name the three codes at 200 mV as their compared range, so with those the model warns anywhere else. An open load is given as 1e30 Ohm or more.
+
+The same record runs the three codes at a 200 mV link at each corner, and there the model's vmid is within 3.2% of the extracted core at tt, between −5.5% (0.75 MOhm) and −1.1% (3.0 MOhm) at ff_hot, and up to +10.6% at ss_cold and 0.75 MOhm.
 
 Logic
 ~~~~~
@@ -396,19 +455,19 @@ The flow places and routes the synthesized netlist that Icarus checks and the sy
 Curves
 ------
 
-The curves are drawn by doc/plot_datasheet.py (``make datasheet-plots``) from runs/model_sweep.txt (``make model-sweep``, the model alone with its tt parameters) and runs/model_record.txt (``make model-record``, the model and the extracted core in ngspice at tt, with the three codes at ss_cold and ff_hot). The efficiency is the output power over the power into the rf_p and rf_n pins, averaged over whole link periods.
+The curves are drawn by doc/plot_datasheet.py (``make datasheet-plots``) from runs/model_sweep.txt (``make model-sweep``, the model alone with its tt parameters), runs/model_record.txt (``make model-record``, the model and the extracted core in ngspice at every corner) and runs/amplitude_corners.txt (``make amplitude-corners``, the extracted core alone). The efficiency is the output power over the power into the rf_p and rf_n pins, averaged over whole link periods.
 
 .. figure:: datasheet_output_load.png
 
-   DC output against load at a 200 mV link. Model (line at tt, open markers at ss_cold and ff_hot) and extracted core (filled markers), each drawn only where the two were compared.
+   DC output against load at a 200 mV link. Model (line at tt from ``make model-sweep``, open markers at ss_cold and ff_hot from ``make model-record``) and extracted core (filled markers, ``make model-record``), each drawn only where the two were compared.
 
 .. figure:: datasheet_output_amplitude.png
 
-   DC output against link amplitude at 1.5 MOhm and 40 pF, tt. Model (line) and extracted core (points).
+   DC output against link amplitude into 1.5 MOhm and 40 pF at tt, ss_cold and ff_hot. The coloured lines are the extracted core from ``make amplitude-corners``, with a dot at the least amplitude for 100 mV. The grey line is the model at tt from ``make model-sweep``, and the open markers are the model at ss_cold and ff_hot from ``make model-record``.
 
 .. figure:: datasheet_efficiency_load.png
 
-   Power-conversion efficiency against load at a 200 mV link, tt, extracted core.
+   Power-conversion efficiency against load at a 200 mV link, tt, extracted core (``make model-record``).
 
 .. figure:: rectifier_core_layout.png
 
@@ -461,4 +520,4 @@ Caveats
 - **Parasitic bipolars.** Each PMOS p+ strip forms a vertical PNP with its n-well (on the other input) and the substrate. At tt the input strips are forward biased against their well by up to 344 mV and the hi strips by up to 333 mV on every cycle (0.4 V only at a 250 mV link). Each NMOS drain on a cell input forms a vertical NPN with the p-well on lo as its base and the deep n-well on hi as its collector. Its emitter junction is forward biased on every cycle, by up to 109 mV in cell 1 and 151 mV in cell 2, whose collector draws from vout. ``make bipolar-cost`` (runs/bipolar_cost.txt, extracted core) adds the kit's pnp_05v5 and npn_05v5 scaled to the drawn p+ and n+ areas and keeps only their transport current, because the MOS junctions and rectifier_wells already carry the junction currents and capacitances. The collectors then carry 7 to 10 pA at tt and up to 52 pA at ff_hot (the PNPs, into vss), and the output falls by 0.003 mV at tt and 0.02 mV at ff_hot.
 - **Cell-2 junction held as a capacitance.** The kit's pw2dn diode fails between two live nodes in ngspice, so cell 2's p-well to deep n-well junction is simulated as its zero-bias capacitance. Its leakage, tens of pA at ff_hot by estimate, is left out of every figure.
 - **res_xhigh_po without temperature coefficient.** ngspice drops the body coefficient of this resistor (about -2,500 ppm/K). The reference current's drift with temperature is optimistic in simulation, and the load bank's codes are off by more than the simulated corners show. The test limits above give each code's tolerance with the coefficient applied.
-- **Model range.** The real-number model is compared with the extracted core over 47 kOhm to 20 MOhm and 100 to 300 mV at tt, and at the three codes at ss_cold and ff_hot. Beyond that it is an extrapolation, and it warns. At 100 mV into 10 MOhm and more its period solve can stop at its iteration limit with a warning, and the figure there depends by about 2% on the point solved before.
+- **Model range.** The real-number model is compared with the extracted core over 47 kOhm to 20 MOhm and 100 to 300 mV at every corner. Beyond that it is an extrapolation. It warns there with the tt parameters, and anywhere but the three codes at 200 mV with the ss_cold and ff_hot parameters, whose errors below 200 mV reach +60% at ss_cold. At 100 mV into 10 MOhm and more its period solve can stop at its iteration limit with a warning, and the figure there depends by about 2% on the point solved before.

@@ -100,7 +100,7 @@ A plain exponential at the top of the NMOS range
    The same extraction with a pure weak-inversion exponential scored 261% in the NMOS forward region, where the clamp reaches moderate inversion. The EKV interpolation brought the lattice score to 8.7% at tt, before the charge score below was added.
 
 The lattice scored none of the pass device's forward conduction
-   Along the last link period of seven runs of the extracted core (the three codes, 10 kOhm, 40 MOhm, and 150 and 250 mV), the PMOS forward drop never exceeds 36 mV, under the 2 Ut (51.7 mV) that the lattice leaves out, so none of that charge was scored. The lattice's bounds also stopped at hi 0.30 V and gate 0.25 V, while operation reaches 0.40 V and 0.375 V. The bench now also scores each device's forward and reverse charge per period along those waveforms, takes the lattice bounds from the same runs, and reports the larger of the two scores.
+   Along the last link period of seven runs of the extracted core (the three codes, 10 kOhm, 40 MOhm, and 150 and 250 mV, before a 1 kOhm run joined them), the PMOS forward drop never exceeds 36 mV, under the 2 Ut (51.7 mV) that the lattice leaves out, so none of that charge was scored. The lattice's bounds also stopped at hi 0.30 V and gate 0.25 V, while operation reaches 0.40 V and 0.375 V. The bench now also scores each device's forward and reverse charge per period along those waveforms, takes the lattice bounds from the same runs, and reports the larger of the two scores.
 
 A rectangular NMOS bound scored a bias that never occurs
    With plain per-axis bounds from the waveforms, the NMOS forward lattice read 35.6% at a gate of 0.375 V with the input 0.30 V below lo. Gate and input swing in antiphase and never reach those extremes together. The NMOS is now also bounded in its gate over its input, which gives 8.8%. The same bound on the PMOS drop would leave no forward lattice point at 2 Ut or more, so it is not applied there.
@@ -167,6 +167,10 @@ A second buffer on the clock
 
 Simulator
 ---------
+
+The transistor sequencer lost clocks in the system testbench
+   At tt the whole-IP run strobed on edges 32, 54, 76 and 98, a clock ahead of the RTL's 33, 55, 77 and 99, while every row then on the bench passed. A counter flop changed in the first time step of a clock ramp, 0.2 ns in, with the clock pin under 0.1 V, and the count skipped states. The sequencer alone showed the same with the system options. Tighter tolerances, Gear, Sparse, a damped trapezoidal rule and a 0.1 us step limit each passed at one corner and failed at another (runs/sequencer_edges.txt). A 50 ns step limit passed, at 1.5 times the run time. The fix is a source that drives nothing and sets a time point 100 ns before every clock edge, so ngspice restarts its integration just ahead of the ramp. No flop has flipped since at any corner, alone or in the whole IP. The row sequencer_edges now holds every output event to the RTL's edge, so a lost clock fails.
+
 
 A subcircuit parameter named ``ln``
    ngspice reads it as the logarithm function and the netlist breaks. We use other names.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each case below was worked by hand, the plan was changed, and no limit was eased. A second reading of the plan added R16 and R17. Moving each cell's NMOS pair into an isolated p-well changed the plan, and that change was reviewed in the same way, which added R18 to R23. Slowing the nominal tester clock from 100 kHz to 25 kHz was reviewed too, which added R24 to R28. A reading of the first landed circuit, its benches and its CI run added R29 to R34. A review of the built specification, with its own runs, added R35 to R48. Exposing the cell inputs as ports of the core for their n-well junctions changed the plan, and the review of that change added R49 to R52. R1's exclusion of small drops was itself a fault of the plan, which R35 mends. The last column names the test or run that covers each case.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each case below was worked by hand, the plan was changed, and no limit was eased. A second reading of the plan added R16 and R17. Moving each cell's NMOS pair into an isolated p-well changed the plan, and that change was reviewed in the same way, which added R18 to R23. Slowing the nominal tester clock from 100 kHz to 25 kHz was reviewed too, which added R24 to R28. A reading of the first landed circuit, its benches and its CI run added R29 to R34. A review of the built specification, with its own runs, added R35 to R48. Exposing the cell inputs as ports of the core for their n-well junctions changed the plan, and the review of that change added R49 to R52. A review of the repairs, with its own runs and a CI run read clock by clock, added R53 to R60. R1's exclusion of small drops was itself a fault of the plan, which R35 mends. The last column names the test or run that covers each case.
 
 .. list-table::
    :header-rows: 1
@@ -186,7 +186,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R35
      - The lattice left out every drop under 2 Ut, while the PMOS forward drop never exceeds 38.6 mV in operation, so none of the PMOS's forward charge was scored. The lattice also stopped at hi 0.30 V and gate 0.25 V, while operation reaches about 0.40 V and 0.375 V.
      - Serious
-     - drain_model also scores each device's forward and reverse charge per link period along seven runs of the extracted core (the three codes, 10 kOhm, 40 MOhm, and 150 and 250 mV into 1.5 MOhm), takes the lattice bounds from the same runs, and reports the larger score. The expressions now sit in model/drain_current.py, which the fit uses too.
+     - drain_model also scores each device's forward and reverse charge per link period along eight runs of the extracted core (the three codes, 1 kOhm since R57, 10 kOhm, 40 MOhm, and 150 and 250 mV into 1.5 MOhm), takes the lattice bounds from the same runs, and reports the larger score. The expressions now sit in model/drain_current.py, which the fit uses too.
      - Row ``drain_current_model`` on drain_model's error_pct (charge_fwd_pct, charge_rev_pct and the lattice), ``tests/test_drain_model.py`` (an expression wrong by 1.5 times only below 2 Ut fails the charge score while the lattice reads 0%), and ``make drain-corners`` (``runs/drain_corners.txt``).
    * - R36
      - With parameters fitted at ff_hot the model read 34.7% off, because the input parasitic was taken from the real part of the coupling ratio while the fast PMOS conducts, and a further 25% came from the ripple on vmid and vout that the model left out.
@@ -273,3 +273,43 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Minor
      - Every kit junction keeps its anode on vss, which every bench ties to ground, and the hazard is described as a silent error.
      - ``tests/test_wells.py`` (each kit junction's anode on vss, the nodes held and the current summed to zero, and a planted copy with the pw2dn between vmid and vout that fails it).
+   * - R53
+     - In the CI system traces buf_en rose on clock edge 8 at every corner, but at tt the strobes came on edges 32, 54, 76 and 98 against the RTL's 33, 55, 77 and 99. A counter flop of the transistor sequencer changed in the first time step of a clock ramp, before the buffered clock had moved, and the count skipped states. The rows that counted strobes and judged the readings still passed.
+     - Serious
+     - benches/system_post.py runs the RTL in Icarus (tb/kash_edges_tb.sv) with the trace's own clock, reset and start, and holds every output event of the transistor sequencer from the rise of buf_en on to the edge that the RTL gives. The system deck sets a time point 100 ns before every clock edge from a source that drives nothing, so ngspice restarts its integration ahead of each ramp. Tolerances, Gear, Sparse, damping and shorter step limits that were tried each failed at some corner.
+     - Project row ``sequencer_edges`` (system's events_off_edge, 0 of 23 events off at tt, ss_cold and ff_hot in the runs of runs/sequencer_edges.txt, 40 on the deck without the source at tt), short tests in ``tests/test_system_post.py`` (a strobe a clock early, a change before the clock crosses, a change between edges, a late buf_en), the recorded study ``runs/sequencer_edges.txt``, and ``make sequencer-alone`` (``runs/sequencer_alone.txt``).
+   * - R54
+     - The row start_synchronizer counted only the flop inputs that test_start reaches, so a copy whose state machine read the first flop, or whose first flop also fed the state machine, still read 1.
+     - Minor
+     - sequencer_tb also follows the line of flops from test_start, each of which must be the only load on the net before it (buffers followed as wire). Two flops in line means the first flop feeds the second flop's D input and nothing else.
+     - Project row ``start_second_flop`` (start_sync_flops at least 2, 2 on the built netlist), the planted fault ``tests/faults/sequencer_start_first_flop.patch`` (the state machine reads the first flop, start_sync_flops 1), and short tests in ``tests/test_sequencer_tb.py``.
+   * - R55
+     - The lattice's 28 forward PMOS points all have 2 Ut or more across them, while in operation at tt the PMOS forward drop stays under 36 mV, so the lattice checks the pass device only where it never conducts.
+     - Minor
+     - The drain-current document says so, and that the charge score covers the range below 2 Ut. It also says that at ss_cold the drop reaches 118 mV and 60% of the PMOS forward charge is carried at 2 Ut or more, so there the lattice does reach operation. The bench prints the largest drop and that share.
+     - drain_model's pmos_fwd_drop_max_mv and pmos_fwd_charge_over_2ut_pct (36.05 mV and 0% at tt), ``make drain-corners`` (``runs/drain_corners.txt``) for the other corners, and doc/drain_current.rst.
+   * - R56
+     - The 1% floor on the NMOS reverse charge (4.11 fC) turned errors of 24.5% at code_075, 77.8% at 10 kOhm and 9.5% at code_150 into printed figures of 0.07%, 0.01% and 1.1%.
+     - Minor
+     - drain_model prints each region's floor and, for every floored figure, the error without the floor. error_pct keeps the floor, because these charges are under 0.04% of the NMOS forward charge of the same run.
+     - drain_model's charge_*_unfloored_pct figures and charge_floored_figures (five at tt, all NMOS reverse), with a short test in ``tests/test_drain_model.py``.
+   * - R57
+     - The drain-current waveforms started at 10 kOhm, while the specification's load sweep starts at 1 kOhm.
+     - Minor
+     - A 1 kOhm run joins the waveforms. At tt it leaves error_pct at 23.11% and moves only the NMOS forward gate bound.
+     - Row ``drain_current_model`` on the eight runs, and ``runs/drain_corners.txt``.
+   * - R58
+     - The datasheet held the model's vmid within 4% at tt and ff_hot, while the record gives −5.5% at ff_hot and 0.75 MOhm.
+     - Minor
+     - The datasheet and the model document give the record's figures (within 3.2% at tt, −5.5% to −1.1% at ff_hot, up to +10.6% at ss_cold).
+     - ``make model-record`` (``runs/model_record.txt``, the three codes at 200 mV at every corner).
+   * - R59
+     - At ss_cold and ff_hot the model was compared at 200 mV only, and it reads more than 10% high at low amplitude at ss_cold.
+     - Minor
+     - ``make model-record`` runs the same 45-point grid at every corner. The misses stay in the record, and the datasheet gives the error over the grid at each corner.
+     - ``runs/model_record.txt`` and ``runs/model_error.txt`` (``make model-error``): 3 points over 10% at tt, 14 at ss_cold (all under 200 mV, up to +60.1%), none at ff_hot.
+   * - R60
+     - The datasheet gave the output against link amplitude at tt only, so an integrator could not size the link for the slow corner.
+     - Minor
+     - A recorded run gives the extracted core's output from 100 to 300 mV at every corner and the least amplitude for 100 mV into 1.5 MOhm and 40 pF. The datasheet draws the three curves and gives those amplitudes.
+     - ``make amplitude-corners`` (``runs/amplitude_corners.txt``): 146.2 mV at tt, 165.8 mV at ss_cold and 134.5 mV at ff_hot.

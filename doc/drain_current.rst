@@ -8,7 +8,7 @@ The expressions follow the reasoning of *Analysis of a CMOS full-wave rectifier 
 Biases in the cell
 ------------------
 
-The drain_model bench takes each device's biases from the extracted core itself, along the last link period of seven steady-state runs at tt (see Bench below). At the 1.5 MOhm code the two inputs of a cell swing in antiphase between about 0.15 V below lo and 0.23 V above it, and hi sits about 0.2 V above lo. Across the seven runs the biases reach the following (rounded out to 25 mV), PMOS voltages from the well and NMOS voltages from lo.
+The drain_model bench takes each device's biases from the extracted core itself, along the last link period of eight steady-state runs at tt (see Bench below). At the 1.5 MOhm code the two inputs of a cell swing in antiphase between about 0.15 V below lo and 0.23 V above it, and hi sits about 0.2 V above lo. Across the eight runs the biases reach the following (rounded out to 25 mV), PMOS voltages from the well and NMOS voltages from lo.
 
 .. list-table::
    :header-rows: 1
@@ -20,10 +20,10 @@ The drain_model bench takes each device's biases from the extracted core itself,
      - rf_p and hi 0.175 to 0.40 V above the well, rf_p above hi by at most 36 mV
      - rf_p from 0.40 V below to 0.35 V above the well, hi from 0.05 V below to 0.35 V above it
    * - MN1
-     - rf_p down to 0.29 V below lo, gate from 0.25 V below to 0.375 V above lo, gate at most 0.40 V above rf_p
+     - rf_p down to 0.29 V below lo, gate from 0.275 V below to 0.375 V above lo, gate at most 0.40 V above rf_p
      - rf_p up to 0.36 V above lo, gate from 0.30 V below to 0.35 V above lo
 
-The pass device carries all of its forward charge with less than 2 Ut across it in all seven runs. That is normal for a weak-inversion rectifier, because a larger drop would be lost from the output. For about a tenth of the period, just after each peak, rf_p has fallen below hi but not yet below its well, and the PMOS conducts backwards with hi up to 0.35 V over the well. The channel is symmetric, so that current is the forward expression with its two ends swapped. The PMOS well is the gate, so every PMOS voltage below is taken from the well. Every NMOS voltage is taken from lo.
+The pass device carries all of its forward charge with less than 2 Ut across it in all eight runs. That is normal for a weak-inversion rectifier, because a larger drop would be lost from the output. For about a tenth of the period, just after each peak, rf_p has fallen below hi but not yet below its well, and the PMOS conducts backwards with hi up to 0.35 V over the well. The channel is symmetric, so that current is the forward expression with its two ends swapped. The PMOS well is the gate, so every PMOS voltage below is taken from the well. Every NMOS voltage is taken from lo.
 
 Expressions
 -----------
@@ -149,14 +149,14 @@ The bench simulates the extracted core (with rectifier_wells beside it, as in re
    * - code_075, code_150, code_300
      - 0.75, 1.5 and 3.0 MOhm
      - 200 mV
-   * - load_10k, load_40meg
-     - 10 kOhm and 40 MOhm
+   * - load_1k, load_10k, load_40meg
+     - 1 kOhm, 10 kOhm and 40 MOhm
      - 200 mV
    * - link_150, link_250
      - 1.5 MOhm
      - 150 and 250 mV
 
-Each run lasts 2 ms and keeps its last 11 link periods. ngspice saves every finger's channel current ([id]) and junction currents ([ibd], [ibs]), which are static currents without the charging of the device capacitances. Note that [id] is the channel current's magnitude, so the bench gives it the direction of the channel voltages, from the high end to the low end. The fingers of a device are summed at its measured terminal (hi for the PMOS, the input for the NMOS), in the same sign as the expressions. As a check, the two cell-2 pass devices deliver 253 nA into vout at the 1.5 MOhm code, which is vout over the load.
+The 1 kOhm run stands for the low end of the specification's load sweep, which starts at 1 kOhm. Each run lasts 2 ms and keeps its last 11 link periods. ngspice saves every finger's channel current ([id]) and junction currents ([ibd], [ibs]), which are static currents without the charging of the device capacitances. Note that [id] is the channel current's magnitude, so the bench gives it the direction of the channel voltages, from the high end to the low end. The fingers of a device are summed at its measured terminal (hi for the PMOS, the input for the NMOS), in the same sign as the expressions. As a check, the two cell-2 pass devices deliver 253 nA into vout at the 1.5 MOhm code, which is vout over the load.
 
 Over the last period each device's forward and reverse charge is the integral of its current while the drop across it is forward (input above hi for the PMOS, input below lo for the NMOS) and while it is reversed, with each time step split where the drop crosses zero. The expressions are evaluated on the same terminal voltages and integrated the same way. The error of a charge is
 
@@ -164,12 +164,12 @@ Over the last period each device's forward and reverse charge is the integral of
 
    e = \frac{|Q_{model} - Q_{sim}|}{\max\left(|Q_{sim}|,\ 0.01 \max_{region} |Q_{sim}|,\ 10\ \mathrm{pA} \cdot T\right)},
 
-where the region is the device kind and direction over all seven runs, and T is the link period. Nothing is left out for a small drop. The worst over the eight devices and seven runs gives charge_fwd_pct and charge_rev_pct. The time step is held to 20 ns, so that a period has at least 500 points. The runs use Gear integration, because with that limit the trapezoidal rule stalls in ngspice at 10 kOhm, where the n-well junctions to the substrate are forward biased by 0.27 V. vout must move by less than 1 mV between the means of the last two sets of five periods, or the bench fails. At tt it moves by under 1 nV in every run.
+where the region is the device kind and direction over all eight runs, and T is the link period. Nothing is left out for a small drop. The worst over the eight devices and eight runs gives charge_fwd_pct and charge_rev_pct. The time step is held to 20 ns, so that a period has at least 500 points. The runs use Gear integration, because with that limit the trapezoidal rule stalls in ngspice at 10 kOhm, where the n-well junctions to the substrate are forward biased by 0.27 V. vout must move by less than 1 mV between the means of the last two sets of five periods, or the bench fails. At tt it moves by under 1 nV in every run.
 
 Lattice
 ~~~~~~~
 
-The bench also sweeps each device alone in ngspice in 25 mV steps, with the cell's own sizes and junction areas (w, l, nf, ad, as, pd, ps) read from the netlist under test and 0 V sources on every terminal, so that each current is read at its own terminal. The parameters come from the named points of that sweep. The lattice spans the biases that the seven runs reach in each region, rounded out to the step, and the extraction points. A forward point lies within the forward bounds, and a reverse point within the reverse bounds. The NMOS is also bounded in its gate over its input, because its gate and input swing in antiphase and never reach their extremes together. The PMOS drop is not bounded, because in steady state it stays under 2 Ut, where the lattice scores nothing. The forward PMOS lattice therefore holds drops of 2 Ut and more within the bounds of its two axes, which the steady state does not reach.
+The bench also sweeps each device alone in ngspice in 25 mV steps, with the cell's own sizes and junction areas (w, l, nf, ad, as, pd, ps) read from the netlist under test and 0 V sources on every terminal, so that each current is read at its own terminal. The parameters come from the named points of that sweep. The lattice spans the biases that the eight runs reach in each region, rounded out to the step, and the extraction points. A forward point lies within the forward bounds, and a reverse point within the reverse bounds. The NMOS is also bounded in its gate over its input, because its gate and input swing in antiphase and never reach their extremes together. The PMOS drop is not bounded, because at tt it stays under 2 Ut in steady state, where the lattice scores nothing.
 
 Every lattice point with :math:`|V_{DS}|` under 2 Ut is left out, where a relative error of the current means little, and a region with fewer than 20 points fails the bench. The error of a point is
 
@@ -177,12 +177,14 @@ Every lattice point with :math:`|V_{DS}|` under 2 Ut is left out, where a relati
 
    e = \frac{|I_{model} - I_{sim}|}{\max\left(|I_{sim}|,\ 0.01 \max_{region} |I_{sim}|,\ 10\ \mathrm{pA}\right)},
 
-and lattice_fwd_pct and lattice_rev_pct are the largest over the forward and reverse regions of both devices. error_fwd_pct and error_rev_pct are the larger of the lattice and charge figures in each direction. The bench also prints every parameter, the bounds, each region's figure, point count and worst bias, and each run's vout, settling and charge errors.
+and lattice_fwd_pct and lattice_rev_pct are the largest over the forward and reverse regions of both devices. error_fwd_pct and error_rev_pct are the larger of the lattice and charge figures in each direction. The bench also prints every parameter, the bounds, each region's figure, point count and worst bias, and each run's vout, settling and charge errors. A floored charge error can hide a large relative error on a small charge, so the bench also prints each region's charge floor (charge_nmos_rev_floor_fc, for example), and for every run's charge figure that holds a charge under its floor the error without the floor (charge_code_075_nmos_rev_unfloored_pct, for example), with their count in charge_floored_figures. error_pct is still taken with the floor.
+
+Note that at tt the lattice scores the PMOS forward region only where the rectifier never operates. On the 25 mV grid the smallest forward PMOS drop that it keeps is 75 mV, so its 28 forward PMOS points all have 2.9 Ut or more across them. Along the eight runs the PMOS forward drop reaches 36 mV at most (1.39 Ut, at the 0.75 MOhm code), and none of the PMOS forward charge is carried with 2 Ut or more across the device. The charge score covers that range, so charge_pmos_fwd_pct is the figure that stands for the pass device in operation, and lattice_pmos_fwd_pct checks the expression beyond it. The same holds at ff_hot, with 32 mV at most, but not at ss_cold. There Ut is 23.5 mV, the PMOS forward drop reaches 118 mV at 10 kOhm and 119 mV at 1 kOhm, and 60% of the PMOS forward charge is carried at 2 Ut or more, so the lattice's forward PMOS points do lie within operation. The bench prints the largest drop as pmos_fwd_drop_max_mv (and in Ut as pmos_fwd_drop_max_ut), and the share of the PMOS forward charge carried at 2 Ut or more as pmos_fwd_charge_over_2ut_pct.
 
 Results
 ~~~~~~~
 
-From ``signoff sim -j 1 signoff/kash.toml drain_model --corner tt --samples 0``, on the extracted core (2.6 minutes of CPU time):
+From ``signoff sim -j 1 signoff/kash.toml drain_model --corner tt --samples 0``, on the extracted core (2.3 minutes of CPU time):
 
 .. list-table::
    :header-rows: 1
@@ -211,6 +213,12 @@ From ``signoff sim -j 1 signoff/kash.toml drain_model --corner tt --samples 0``,
      - 3.4%
      - 13.7%
      - 16.3%
+   * - load_1k
+     - 0.46 mV
+     - 6.2%
+     - 2.1%
+     - 8.2%
+     - 0.0%
    * - load_10k
      - 4.7 mV
      - 6.3%
@@ -236,7 +244,39 @@ From ``signoff sim -j 1 signoff/kash.toml drain_model --corner tt --samples 0``,
      - 19.8%
      - 18.0%
 
-The NMOS reverse charge at 10 kOhm, at 150 mV and at the 0.75 MOhm code is under a femtocoulomb a period, so the floor holds those errors near zero. On the lattice:
+The NMOS reverse charge is floored at 4.11 fC, 1% of the largest (411 fC, at 40 MOhm). Five runs carry far less than that, and their NMOS reverse figures above are floored. Without the floor they read as follows, per device and period.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - NMOS reverse charge
+     - Floored error
+     - Error without the floor
+   * - code_075
+     - 0.010 to 0.011 fC
+     - 0.07%
+     - 24.5%
+   * - code_150
+     - 0.44 to 0.50 fC
+     - 1.1%
+     - 9.5%
+   * - load_1k
+     - 0.0003 to 0.0004 fC
+     - 0.01%
+     - 77.8%
+   * - load_10k
+     - 0.0004 to 0.0005 fC
+     - 0.01%
+     - 77.8%
+   * - link_150
+     - 0.002 fC
+     - 0.03%
+     - 65.4%
+
+In every case the expression is low. These charges are under 0.04% of the NMOS forward charge of the same run (0.037% at the 1.5 MOhm code and far less in the others), so the output does not feel them, and error_pct keeps the floor.
+
+On the lattice:
 
 .. list-table::
    :header-rows: 1
@@ -254,7 +294,7 @@ The NMOS reverse charge at 10 kOhm, at 150 mV and at the 0.75 MOhm code is under
      - 12.6%
      - :math:`V_{in}` = -0.40 V, :math:`V_{hi}` = 0.35 V
    * - NMOS forward
-     - 195
+     - 205
      - 8.8%
      - :math:`V_G` = 0.325 V, :math:`V_{in}` = -0.075 V
    * - NMOS reverse

@@ -316,9 +316,9 @@ Where it drifts
 ---------------
 
 - Heavy loads at low amplitude. The model reads high where the cells pass much charge for their voltage, up to +13% at 150 mV and 47 kOhm. A one-off ngspice run at ff_hot with vmid and vout held by sources (outside the record, not kept under runs/) gave the cells 8 to 11% less charge per period than the model's tables at the same cell voltages, so most of this is in the drain-current expressions in heavy conduction, not in the two-cell solve.
-- vmid. vmid follows the transistors within 4% at tt and ff_hot over the three codes, and reads up to 11% high at ss_cold and 0.75 MOhm. At 47 kOhm the transistors pull vmid below vss at 125 and 150 mV, which the model also shows.
+- vmid. Over the three codes at 200 mV, vmid follows the transistors within 3.2% at tt and within 5.5% at ff_hot (low, at 0.75 MOhm), and reads up to 10.6% high at ss_cold and 0.75 MOhm (runs/model_record.txt). At 47 kOhm the transistors pull vmid below vss at 125 and 150 mV, which the model also shows.
 - Small coupling capacitors. With the planted fault (every MIM unit a tenth of its area) the model reads vout 20% to 22% high over the three codes and vmid within 11%, from one ``signoff sim`` of model_fit at tt on a patched copy (not kept under runs/). Its 1.5 MOhm output, 78 mV, is still far under the 160 mV of the row model_output that the fault is aimed at.
-- Corners. ss_cold and ff_hot have been compared at the three codes and 200 mV only, so the model warns anywhere else with those parameter files.
+- Corners. ``make model-record`` compares ss_cold and ff_hot over the same grid as tt (runs/model_error.txt). ff_hot stays within 7.6% over the whole grid. At ss_cold 14 of the 45 points miss 10%, every one under 200 mV, up to +60% at 100 mV where the output is a few millivolts and falls steeply with amplitude. Their parameter files still name the three codes at 200 mV as the compared range, so the model warns anywhere else at those corners.
 
 Known gaps
 ----------

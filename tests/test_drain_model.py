@@ -403,6 +403,51 @@ def test_charge_floor_is_one_percent_of_the_region_or_ten_picoamps():
     assert drain_model.charge_score(rows, PERIOD)["fwd"] == pytest.approx(40.0)
 
 
+def test_floored_charge_comes_back_with_its_own_error():
+    rows = charge_rows({"a": (0.0, 0.0)})
+    rows.append(("pmos", "fwd", 1e-15, 3e-15, "tiny"))
+    result = drain_model.charge_score(rows, PERIOD)
+    assert result["floor"][("pmos", "fwd")] == pytest.approx(1e-14)
+    assert result["floor"][("pmos", "rev")] == pytest.approx(1e-15)
+    tiny = [entry for entry in result["errors"] if entry[-1] == "tiny"]
+    assert tiny == [("pmos", "fwd", pytest.approx(20.0), pytest.approx(200.0), True, "tiny")]
+    assert not any(entry[4] for entry in result["errors"] if entry[-1] == "a")
+
+
+def test_run_figures_name_the_floored_ones():
+    rows = [
+        ("nmos", "fwd", 1e-12, 1.1e-12, ("nmos_cell1_p", "low")),
+        ("nmos", "fwd", 1e-12, 0.95e-12, ("nmos_cell1_p", "high")),
+        ("nmos", "rev", -1e-16, -0.5e-16, ("nmos_cell1_p", "low")),
+        ("nmos", "rev", -1e-16, -0.9e-16, ("nmos_cell2_p", "low")),
+        ("nmos", "rev", -1e-13, -1.2e-13, ("nmos_cell1_p", "high")),
+    ]
+    figures = drain_model.run_figures(drain_model.charge_score(rows, PERIOD))
+    assert figures[("low", "nmos", "fwd")] == (pytest.approx(10.0), pytest.approx(10.0), False)
+    # 0.05 fC off on 0.1 fC, against a floor of 1 fC
+    assert figures[("low", "nmos", "rev")] == (pytest.approx(5.0), pytest.approx(50.0), True)
+    assert figures[("high", "nmos", "rev")] == (pytest.approx(20.0), pytest.approx(20.0), False)
+
+
+def test_pmos_forward_reach_and_the_charge_past_two_thermal_voltages():
+    time, wave = sine_period()
+    v_hi = 0.20 + 0.12 * wave
+    waveforms = {"synthetic": {"time": time, "devices": {
+        "pmos_cell1_n": (v_hi + 0.03 * wave, v_hi, 1e-6 * wave),
+        "nmos_cell1_p": (0.3 * wave, -0.3 * wave, 1e-6 * wave),
+    }}}
+    largest, where, beyond = drain_model.pmos_forward_reach(waveforms, THERMAL)
+    assert largest == pytest.approx(0.03, rel=1e-4)
+    assert where == "synthetic"
+    assert beyond == 0.0
+    # 0.10 V peak: the drop is over 2 Ut for the middle of each forward half
+    waveforms["synthetic"]["devices"]["pmos_cell1_n"] = (v_hi + 0.10 * wave, v_hi, 1e-6 * wave)
+    largest, _, beyond = drain_model.pmos_forward_reach(waveforms, THERMAL)
+    start = np.arcsin(2.0 * THERMAL / 0.10)
+    assert largest == pytest.approx(0.10, rel=1e-4)
+    assert beyond == pytest.approx(np.cos(start), rel=1e-3)
+
+
 def test_charge_region_missing_fails():
     rows = [row for row in charge_rows({"a": (0.0, 0.0)}) if row[1] == "fwd"]
     with pytest.raises(drain_model.BenchError, match="rev"):

@@ -121,6 +121,77 @@ def test_start_on_a_clock_pin_is_found():
     assert ("_014_", "CLK") in sequencer_tb.flop_inputs(text, "start")
 
 
+SECOND_FLOP = """  sky130_fd_sc_hd__dfrtp_1 _012_ (
+    .CLK(_001_),
+    .D(start_sync[0]),
+    .Q(start_seen),
+    .RESET_B(rst_n)
+  );
+"""
+
+
+def behind_first_flop(cell, pins):
+    """start_sync.v with a cell placed between the synchronizer flops."""
+    text = read("start_sync.v").replace(".D(start_sync[0]),", ".D(_002_),")
+    body = ",\n".join(f"    .{pin}({net})" for pin, net in pins)
+    return text.replace("  wire _001_;", f"  wire _001_;\n  wire _002_;\n  sky130_fd_sc_hd__{cell} _016_ (\n{body}\n  );")
+
+
+def test_start_passes_two_flops_in_line():
+    assert sequencer_tb.synchronizer_flops(read("start_sync.v"), "start") == (["_011_", "_012_"], [])
+
+
+def test_state_machine_on_the_first_flop_gives_one():
+    text = read("start_sync.v").replace(SECOND_FLOP, "").replace(".A1(start_seen)", ".A1(start_sync[0])")
+    assert sequencer_tb.flop_inputs(text, "start") == [("_011_", "D")]
+    assert sequencer_tb.synchronizer_flops(text, "start") == (["_011_"], [])
+
+
+def test_first_flop_also_read_by_the_state_machine_gives_one():
+    text = read("start_sync.v").replace(".A2(rst_n)", ".A2(start_sync[0])")
+    assert sequencer_tb.flop_inputs(text, "start") == [("_011_", "D")]
+    assert sequencer_tb.synchronizer_flops(text, "start")[0] == ["_011_"]
+
+
+def test_buffer_between_the_flops_is_wire():
+    text = behind_first_flop("buf_2", [("A", "start_sync[0]"), ("X", "_002_")])
+    assert sequencer_tb.synchronizer_flops(text, "start") == (["_011_", "_012_"], ["_016_"])
+
+
+def test_buffer_that_also_feeds_logic_gives_one():
+    text = behind_first_flop("buf_2", [("A", "start_sync[0]"), ("X", "_002_")]).replace(".A2(rst_n)", ".A2(_002_)")
+    assert sequencer_tb.synchronizer_flops(text, "start")[0] == ["_011_"]
+
+
+def test_inverter_between_the_flops_is_a_load():
+    text = behind_first_flop("clkinv_1", [("A", "start_sync[0]"), ("Y", "_002_")])
+    assert sequencer_tb.synchronizer_flops(text, "start")[0] == ["_011_"]
+
+
+def test_first_flop_on_an_output_port_gives_one():
+    text = read("start_sync.v").replace("  output busy;", "  output busy;\n  output tap;")
+    text = text.replace("endmodule", "  assign tap = start_sync[0];\nendmodule")
+    assert sequencer_tb.synchronizer_flops(text, "start")[0] == ["_011_"]
+
+
+def test_first_flop_in_an_expression_fails():
+    text = read("start_sync.v").replace("endmodule", "  assign _003_ = {start_sync[0], 1'b0};\nendmodule")
+    with pytest.raises(sequencer_tb.BenchError, match="not a plain connection"):
+        sequencer_tb.synchronizer_flops(text, "start")
+
+
+def test_inverted_output_of_the_first_flop_is_a_load():
+    text = read("start_sync.v").replace("dfrtp_1 _011_", "dfrbp_1 _011_")
+    text = text.replace(".Q(start_sync[0]),", ".Q(start_sync[0]),\n    .Q_N(_002_),")
+    text = text.replace(".A2(rst_n)", ".A2(_002_)")
+    assert sequencer_tb.synchronizer_flops(text, "start")[0] == ["_011_"]
+
+
+def test_start_into_two_flops_gives_none():
+    text = read("start_sync.v").replace(".D(start_sync[0]),", ".D(start),")
+    assert sequencer_tb.synchronizer_flops(text, "start") == ([], [])
+
+
 def test_netlist_without_start_fails():
     with pytest.raises(sequencer_tb.BenchError, match="no input start"):
         sequencer_tb.flop_inputs(read("synchronizer.v").replace("input start;", "wire start;"), "start")

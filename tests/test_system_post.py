@@ -254,3 +254,107 @@ def test_bias_wait_cut_short_fails():
     trace["buf_en"][(time > BIAS_START + 100e-6) & (time < BIAS_START + 110e-6)] = 0.0
     with pytest.raises(system_post.TraceError):
         system_post.measure(trace)
+
+
+# Sequencer events against the RTL
+
+CLOCK = 40e-6
+EDGE = 5e-9
+
+
+def sequence_trace(table, shift=None, early=None, late=None, stop_edges=107):
+    """Clock, reset and start as the system testbench drives them, with each output moving 2 ns
+    after the clock crosses half the rail on the edge where the RTL moves it.
+
+    table: output levels per edge from the edges testbench.
+    shift: (name, edge, edges) moves that output's change at that edge by a number of edges.
+    early: (name, edge) moves that change to 0.1 ns into the clock ramp.
+    late: (name, edge, seconds) moves that change to that long after its edge.
+    """
+    points = [0.0]
+    for edge in range(1, stop_edges + 2):
+        base = edge * CLOCK
+        points += [base - 1e-6, base, base + EDGE / 2, base + EDGE, base + 10e-6,
+                   base + CLOCK / 2, base + CLOCK / 2 + EDGE]
+    time = np.unique(np.concatenate((np.array(points), np.arange(0.0, (stop_edges + 1.5) * CLOCK, 4e-6))))
+    trace = {name: np.zeros_like(time) for name in ["time", "rail", "clk", "rst_n", "start"]
+             + system_post.SEQUENCER_OUTPUTS}
+    trace["time"] = time
+    trace["rail"][:] = RAIL
+    phase = np.mod(time, CLOCK)
+    high = np.clip(phase / EDGE, 0, 1) * (phase < CLOCK / 2) \
+        + np.clip(1 - (phase - CLOCK / 2) / EDGE, 0, 1) * (phase >= CLOCK / 2)
+    trace["clk"] = RAIL * high * (time >= CLOCK - 1e-12)
+    trace["rst_n"] = RAIL * ((time < 50e-6) | (time >= 130e-6))
+    trace["start"] = RAIL * (time >= 210e-6)
+    for name in system_post.SEQUENCER_OUTPUTS:
+        level = np.zeros_like(time)
+        for edge in sorted(table):
+            if table[edge][name] == "x":
+                continue
+            moved = edge
+            if shift and shift[0] == name and shift[1] == edge:
+                moved = edge + shift[2]
+            at = moved * CLOCK + EDGE / 2 + 2e-9
+            if early and early == (name, edge):
+                at = edge * CLOCK + 0.1e-9
+            if late and late[:2] == (name, edge):
+                at = edge * CLOCK + EDGE / 2 + late[2]
+            level[time >= at] = RAIL * int(table[edge][name])
+        trace[name] = level
+    return trace
+
+
+@pytest.fixture(scope="module")
+def rtl_table(tmp_path_factory):
+    run = {"clock": [k * CLOCK + EDGE / 2 for k in range(1, 108)], "period": CLOCK,
+           "reset_fall": 50e-6, "reset_rise": 130e-6, "start_rise": 210e-6}
+    return system_post.rtl_edges(run, tmp_path_factory.mktemp("edges"))
+
+
+def test_rtl_strobes_where_the_sequence_puts_them(rtl_table):
+    strobes = [edge for name, edge, level in system_post.rtl_events(rtl_table, 3)
+               if name == "strobe" and level == 1]
+    assert strobes == [33, 55, 77, 99]
+
+
+def test_sequencer_on_its_edges_passes(rtl_table, tmp_path):
+    figures = system_post.sequencer_edges(sequence_trace(rtl_table), tmp_path, tmp_path / "events.txt")
+    assert figures["events_off_edge"] == 0
+    assert figures["buf_en_edge"] == 8
+    assert figures["sequencer_events"] == 23
+    assert "off_edge 0" in (tmp_path / "events.txt").read_text()
+
+
+def test_strobe_a_clock_early_counts_both_ways(rtl_table, tmp_path):
+    figures = system_post.sequencer_edges(sequence_trace(rtl_table, shift=("strobe", 33, -1)), tmp_path)
+    assert figures["events_off_edge"] == 2
+
+
+def test_change_before_the_clock_crosses_is_off_its_edge(rtl_table, tmp_path):
+    figures = system_post.sequencer_edges(sequence_trace(rtl_table, early=("sel_150", 37)), tmp_path)
+    assert figures["events_off_edge"] == 2
+
+
+def test_change_between_edges_is_off_its_edge(rtl_table, tmp_path):
+    figures = system_post.sequencer_edges(sequence_trace(rtl_table, late=("done", 100, 5e-6)), tmp_path)
+    assert figures["events_off_edge"] == 2
+
+
+def test_late_buf_en_is_caught(rtl_table, tmp_path):
+    figures = system_post.sequencer_edges(sequence_trace(rtl_table, shift=("buf_en", 8, 1)), tmp_path)
+    assert figures["events_off_edge"] == 2
+
+
+def test_unreadable_testbench_line_fails():
+    with pytest.raises(system_post.TraceError):
+        system_post.edge_lines("edge 3 buf_en=1 sel_075=0\n")
+    with pytest.raises(system_post.TraceError):
+        system_post.edge_lines("nothing here\n")
+
+
+def test_trace_without_a_reset_pulse_fails(rtl_table):
+    trace = sequence_trace(rtl_table)
+    trace["rst_n"][:] = RAIL
+    with pytest.raises(system_post.TraceError):
+        system_post.stimulus(trace, RAIL / 2)

@@ -152,7 +152,9 @@ The project needs the SKY130 PDK (sky130A) under `PDK_ROOT`, ngspice, Yosys with
 | `make sequencer-tb` | The sequencer testbench and reset test in Icarus, on the RTL and the cell netlist |
 | `make flow` | Places and routes the synthesized sequencer netlist unchanged with the stock OpenROAD flow on sky130hd, in `build/flow/`, with its netlist changes, violations, listed violators and slack |
 | `make model-params` | Fits the model's parameters at tt, ss_cold and ff_hot and writes `model/kash_params_tt.txt`, `model/kash_params_ss_cold.txt` and `model/kash_params_ff_hot.txt` |
-| `make model-record` | Recorded run: the model against the extracted core from 100 to 300 mV in 25 mV steps at 47 kOhm, 470 kOhm, 1.5, 5 and 20 MOhm at tt, and the three codes at ss_cold and ff_hot, into `runs/model_record.txt`, about 10 minutes on 2 cores |
+| `make model-record` | Recorded run: the model against the extracted core from 100 to 300 mV in 25 mV steps at 47 kOhm, 470 kOhm, 1.5, 5 and 20 MOhm, and the three codes at 200 mV, at tt, ss_cold and ff_hot, into `runs/model_record.txt`, with its error summary in `runs/model_error.txt`, about 26 minutes on 2 cores |
+| `make model-error` | Rewrites `runs/model_error.txt` from the existing model record |
+| `make amplitude-corners` | Recorded run: the extracted core's output into 1.5 MOhm and 40 pF from 100 to 300 mV of link amplitude at tt, ss_cold and ff_hot, with the least amplitude for 100 mV at each, into `runs/amplitude_corners.txt`, about 4 minutes on 2 cores |
 | `make drain-corners` | Recorded run: the drain_model bench at tt, ss_cold and ff_hot, into `runs/drain_corners.txt`, about 7 CPU minutes |
 | `make model-sweep` | The model alone over load and amplitude, into `runs/model_sweep.txt` |
 | `make datasheet-plots` | Redraws the datasheet's curves from the two model records |
@@ -163,6 +165,7 @@ The project needs the SKY130 PDK (sky130A) under `PDK_ROOT`, ngspice, Yosys with
 | `make buffer-mismatch` | Recorded run: buffer error with 100 mismatch samples over 50 to 300 mV and 0.3 to 0.6 V at ss_cold and ff_hot, into `runs/buffer_mismatch.txt`, about 6 minutes on 2 cores |
 | `make bipolar-cost` | Recorded run: the extracted core with the kit's parasitic bipolars at tt and ff_hot, into `runs/bipolar_cost.txt`, about 1 minute |
 | `make bank-tempco` | Recorded run: each bank code with the kit's temperature coefficient applied by hand, and the reading shift it causes, at the three corners, into `runs/bank_tempco.txt`, about 8 minutes |
+| `make sequencer-alone` | Recorded run: the sequencer alone as transistors with the system testbench's tester inputs and options at tt, ss_cold and ff_hot, each output event against the RTL's clock edge, into `runs/sequencer_alone.txt`, about 13 minutes on 3 cores |
 | `make system-planted` | Recorded run: the system bench at tt on two planted copies, into `runs/system_planted_runs.txt`, about 32 minutes on 2 cores |
 
 While designing, one bench runs at one corner with `signoff sim signoff/kash.toml BENCH --corner tt`.
@@ -173,11 +176,11 @@ While designing, one bench runs at one corner with `signoff sim signoff/kash.tom
 |---|---|
 | design/ | One hand-written SPICE subcircuit a block |
 | rtl/ | The sequencer, its synthesis script and the script that writes its cell netlist as SPICE |
-| tb/ | The sequencer's self-checking testbench, its reset test and the real-valued test path around the model |
+| tb/ | The sequencer's self-checking testbench, its reset test, the real-valued test path around the model, and the edges testbench that gives the system bench each output's clock edge from the RTL |
 | model/ | The real-number model, its parameter files for tt, ss_cold and ff_hot, the drain-current expressions (drain_current.py, shared by the drain_model bench and the fit), the parameter fit and the sweep |
 | flow/ | The sequencer's OpenROAD configuration, constraints and flow script |
 | layout/ | The script that draws the core, and the one that plots it |
-| benches/ | ngspice decks, the command benches (drain_model, model_fit, sequencer_tb), the system testbench's measurement script, and records.toml with the decks of the bipolar and bank records |
+| benches/ | ngspice decks, the command benches (drain_model, model_fit, sequencer_tb), the system testbench's measurement script, the scripts behind the amplitude and model-error records, and records.toml with the decks of the bipolar, bank and sequencer-alone records |
 | signoff/ | kash.toml, the locked limits it includes, rectifier_core.toml for the drawn core, and pending |
 | tests/ | Short tests, with the inputs we write in tests/cases/, planted faults in tests/faults/ and the patches of the recorded planted runs in tests/planted/ |
 | runs/ | Recorded results of runs too long for CI |
