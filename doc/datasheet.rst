@@ -145,7 +145,7 @@ Of the ff_hot shift on reading 2, -19.2 mV comes from the coefficient alone and 
 Electrical characteristics
 --------------------------
 
-The figures come from ``signoff run signoff/kash.toml`` in the CI run of commit dd9695d, except for the efficiency at ss_cold and ff_hot, which rectifier_dc prints in the same run without a row, and the 100-sample buffer figures, which come from ``make buffer-mismatch`` (runs/buffer_mismatch.txt). "Extracted" means the rectifier core was its Magic extraction (capacitance only) beside the schematic of its well junctions. "Schematic" means hand-written netlists with junction areas. The system testbench holds the extracted core and the schematics of every other block, with the sequencer as transistors. Mismatch rows give the worst of 30 fixed-seed samples.
+The figures come from ``signoff run signoff/kash.toml`` in the CI run of commit e205b8a, except for the efficiency at ss_cold and ff_hot, which rectifier_dc prints in the same run without a row, and the 100-sample buffer figures, which come from ``make buffer-mismatch`` (runs/buffer_mismatch.txt). "Extracted" means the rectifier core was its Magic extraction (capacitance only) beside the schematic of its well junctions. "Schematic" means hand-written netlists with junction areas. The system testbench holds the extracted core and the schematics of every other block, with the sequencer as transistors. Mismatch rows give the worst of 30 fixed-seed samples.
 
 .. list-table::
    :header-rows: 1
@@ -300,15 +300,15 @@ The figures come from ``signoff run signoff/kash.toml`` in the CI run of commit 
    * - Each reading against its own node
      - within 5
      - 0.024
-     - 0.057
-     - 0.232
+     - 0.058
+     - 0.233
      - mV
      - schematic, extracted core
    * - test_out against vout over the last clock of the bias wait
      - within 5
-     - 2.46
+     - 2.45
      - 4.62
-     - 0.86
+     - 0.85
      - mV
      - schematic, extracted core
 
@@ -407,6 +407,8 @@ Logic
 
 The sequencer's figures come from the same CI run (sequencer_tb and sequencer_flow). The start latency is three rising edges of test_clk from test_start to the bias wait. The testbench runs in Icarus on the RTL and on the synthesized cell netlist, around the model. The flow is the stock OpenROAD flow on sky130hd at a 10 MHz clock, and the slack is taken from its extracted parasitics with one corner loaded at a time and a 5% derate.
 
+The system testbench runs the same cell netlist as transistors. In that run every one of its 23 output events from the rise of buf_en on (buf_en on clock edge 8, the strobes on edges 33, 55, 77 and 99, done on edge 100) fell on the clock edge that the RTL gives, at tt, ss_cold and ff_hot (row sequencer_edges, 0 events off).
+
 .. list-table::
    :header-rows: 1
 
@@ -476,7 +478,7 @@ The curves are drawn by doc/plot_datasheet.py (``make datasheet-plots``) from ru
 Area
 ----
 
-The drawn core measures 367.06 by 173.6 um, which is 63,722 um² (signoff run of signoff/rectifier_core.toml in the CI run of commit dd9695d). Almost all of it is the 50 MIM units of the coupling and reservoir capacitors. The rest of the IP is not drawn yet. The estimate below adds the area of each device (the drawn MIM size for capacitors, 1.6 um of pitch per um of length for the 0.35 um poly resistors) and allows three times the device area for transistors and their wiring. The sequencer's figure is the die of its own OpenROAD run (``make flow``), from the CI run of commit dd9695d.
+The drawn core measures 367.06 by 173.6 um, which is 63,722 um² (signoff run of signoff/rectifier_core.toml in the CI run of commit e205b8a). Almost all of it is the 50 MIM units of the coupling and reservoir capacitors. The rest of the IP is not drawn yet. The estimate below adds the area of each device (the drawn MIM size for capacitors, 1.6 um of pitch per um of length for the 0.35 um poly resistors) and allows three times the device area for transistors and their wiring. The sequencer's figure is the die of its own OpenROAD run (``make flow``), from the CI run of commit e205b8a.
 
 .. list-table::
    :header-rows: 1

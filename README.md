@@ -20,7 +20,7 @@ The datasheet, with the test procedure, every figure at each corner with its sou
 
 ## Results
 
-The table is `spec/table.md` of the whole `signoff run signoff/kash.toml` in the CI run of commit dd9695d (`bash .ci/run` on a fresh clone with ../shared beside it and an empty HOME, 8 cores, 32 minutes of wall time and 105 CPU minutes). The verdict was SIGNOFF PASS: every row is met. A status of "met" means the run simulated the extracted core (rectifier_dc, discharge, drain_model, model_fit) or had no analog netlist (the sequencer's testbench and flow). "met on the schematic" means every other block of that bench was its schematic, with junction areas and estimated wire loads; the system bench holds the extracted core, but signoff names it by its schematic blocks. The same run gave SIGNOFF PASS for `signoff/rectifier_core.toml`, and every planted fault of both configurations was caught. `signoff/pending` lists only the blocks not drawn yet and the IP not yet assembled, which gate no row.
+The table is `spec/table.md` of the whole `signoff run signoff/kash.toml` in the CI run of commit e205b8a (`bash .ci/run` on a fresh clone with ../shared beside it and an empty HOME, 8 cores, 42 minutes of wall time and 126 CPU minutes). The verdict was SIGNOFF PASS: every row is met. A status of "met" means the run simulated the extracted core (rectifier_dc, discharge, drain_model, model_fit) or had no analog netlist (the sequencer's testbench and flow). "met on the schematic" means every other block of that bench was its schematic, with junction areas and estimated wire loads; the system bench holds the extracted core, but signoff names it by its schematic blocks. The same run gave SIGNOFF PASS for `signoff/rectifier_core.toml`, and every planted fault of both configurations was caught. `signoff/pending` lists only the blocks not drawn yet and the IP not yet assembled, which gate no row.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -34,9 +34,9 @@ The table is `spec/table.md` of the whole `signoff run signoff/kash.toml` in the
 | Untrimmed buffer error from VOUT over 50 to 300 mV, every corner and mismatch sample | at most 5 | 2.1059 | mV | ss_cold sample 15 | 0.037026 | 2.1059 | met on the schematic |
 | Buffer phase margin into 100 pF and 1 MOhm | at least 55 | 67.07 | deg | ff_hot vin=0.3 | 67.07 | 77.932 | met on the schematic |
 | Reference current after a test-rail ramp from 0 V | at least 10 | 77.473 | nA | ss_cold ramp_us=1 | 77.473 | 137.06 | met on the schematic |
-| Test-rail current, the largest mean over any reading of the test sequence, typical | at most 15 | 3.839 | uA | tt | 3.839 | 3.839 | met on the schematic |
-| Test pin reading of VOUT at the 1.5 MOhm code, whole circuit, typical | at least 160 | 380.69 | mV | tt | 380.69 | 380.69 | met on the schematic |
-| Test pin reading of VOUT at the 1.5 MOhm code, whole circuit, every corner | at least 100 | 346.81 | mV | ff_hot | 346.81 | 380.69 | met on the schematic |
+| Test-rail current, the largest mean over any reading of the test sequence, typical | at most 15 | 3.8391 | uA | tt | 3.8391 | 3.8391 | met on the schematic |
+| Test pin reading of VOUT at the 1.5 MOhm code, whole circuit, typical | at least 160 | 380.7 | mV | tt | 380.7 | 380.7 | met on the schematic |
+| Test pin reading of VOUT at the 1.5 MOhm code, whole circuit, every corner | at least 100 | 346.78 | mV | ff_hot | 346.78 | 380.7 | met on the schematic |
 | Model against extracted rectifier, DC output at the three load codes | at most 10 | 4.956 | % | tt | 4.956 | 4.956 | met |
 | Sequencer testbench failures around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Checks made by the sequencer testbench | at least 20 | 352 |  | tt | 352 | 352 | met |
@@ -46,16 +46,18 @@ The table is `spec/table.md` of the whole `signoff run signoff/kash.toml` in the
 | Hold slack at the slow corner with a 5% derate | at least 0 | 0.3233 | ns | tt | 0.3233 | 0.3233 | met |
 | Setup slack at the fast corner with a 5% derate | at least 0 | 38.802 | ns | tt | 38.802 | 38.802 | met |
 | Hold slack at the fast corner with a 5% derate | at least 0 | 0.1708 | ns | tt | 0.1708 | 0.1708 | met |
-| Each pin reading against its own node, the largest magnitude | at most 5 | 0.23175 | mV | ff_hot | 0.023957 | 0.23175 | met on the schematic |
-| Each pin reading against the mean over the clock before its strobe, the largest magnitude; 0.3 mV of drift leaves about 1 mV of settling | at most 0.3 | 0.075566 | mV | ss_cold | 0.010184 | 0.075566 | met on the schematic |
-| Voltage on the selected tap of the load bank, the largest over the readings | at most 2 | 0.75259 | mV | ff_hot | 0.59648 | 0.75259 | met on the schematic |
-| Readings rise with the load, the smaller of the two steps | at least 1 | 97.959 | mV | ff_hot | 97.959 | 138.1 | met on the schematic |
-| vmid reading over the 1.5 MOhm reading | at least 0.35, at most 0.65 | 0.576 |  | ff_hot | 0.50811 | 0.576 | met on the schematic |
+| Each pin reading against its own node, the largest magnitude | at most 5 | 0.23276 | mV | ff_hot | 0.023707 | 0.23276 | met on the schematic |
+| Each pin reading against the mean over the clock before its strobe, the largest magnitude; 0.3 mV of drift leaves about 1 mV of settling | at most 0.3 | 0.075846 | mV | ss_cold | 0.018926 | 0.075846 | met on the schematic |
+| Voltage on the selected tap of the load bank, the largest over the readings | at most 2 | 0.75259 | mV | ff_hot | 0.59644 | 0.75259 | met on the schematic |
+| Readings rise with the load, the smaller of the two steps | at least 1 | 97.989 | mV | ff_hot | 97.989 | 138.1 | met on the schematic |
+| vmid reading over the 1.5 MOhm reading | at least 0.35, at most 0.65 | 0.57608 |  | ff_hot | 0.5081 | 0.57608 | met on the schematic |
 | Time with vout and vmid selected together, from an unreset power-up on | at most 0 | 0 | us | tt | 0 | 0 | met on the schematic |
 | Strobes in one test sequence | at least 4, at most 4 | 4 |  | tt | 4 | 4 | met on the schematic |
 | test_done high with every switch open at the end of the sequence | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| test_out against vout over the last clock of the bias wait, the largest magnitude of a mean over one link period; the buffer's own 5 mV, so the first reading starts from vout and not from a rail | at most 5 | 4.6222 | mV | ss_cold | 0.86111 | 4.6222 | met on the schematic |
+| Output events of the transistor sequencer (buf_en, each select, strobe and done) missing, extra or off the clock edge that the RTL gives for the run's own tester inputs, from the rise of buf_en on | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| test_out against vout over the last clock of the bias wait, the largest magnitude of a mean over one link period; the buffer's own 5 mV, so the first reading starts from vout and not from a rail | at most 5 | 4.6237 | mV | ss_cold | 0.84532 | 4.6237 | met on the schematic |
 | Flop inputs that test_start reaches in the cell netlist | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met |
+| Flops in line from test_start in the cell netlist, each the only load on the net before it (buffers followed as wire), so that nothing but the second flop reads the first | at least 2 | 2 |  | tt | 2 | 2 | met |
 | Flops with an asynchronous reset behind sel_out and sel_mid, so that a reset moves one input of the mux decode | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met |
 | Cells and nets of the routed sequencer that differ from the simulated netlist | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Slew, capacitance and fanout violators at both corners outside the listed tester inputs | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -87,9 +89,9 @@ The system testbench runs kash_top with the sequencer as transistors and the ext
 
 | Corner | vpin_075_mv | vpin_150_mv | vpin_300_mv | vpin_mid_mv | rail_ua | bias_error_mv | Run time |
 |---|---|---|---|---|---|---|---|
-| tt | 242.59 | 380.69 | 519.82 | 200.71 | 3.84 | 2.46 | 24 min |
-| ss_cold | 215.80 | 351.76 | 509.16 | 178.73 | 2.85 | 4.62 | 23 min |
-| ff_hot | 220.48 | 346.81 | 444.77 | 199.76 | 5.48 | 0.86 | 30 min |
+| tt | 242.60 | 380.70 | 519.79 | 200.71 | 3.84 | 2.45 | 31 min |
+| ss_cold | 215.79 | 351.76 | 509.16 | 178.73 | 2.85 | 4.62 | 27 min |
+| ff_hot | 220.48 | 346.78 | 444.77 | 199.77 | 5.48 | 0.85 | 40 min |
 
 ## Blocks
 
@@ -120,7 +122,7 @@ The system testbench runs kash_top with the sequencer as transistors and the ext
 
 The rectifier core is drawn by `layout/rectifier_core.tcl` with Magic's sky130 device generators, and `make layout` writes `build/layout/rectifier_core.gds`. Each cell is mirror-symmetric about its own axis, with MN1 against MN2 and MP1 against MP2, and the two cells mirror each other about the middle row. The four 11-unit coupling arrays mirror each other across the core, and the 6-unit reservoir sits in the middle row with its metal3 bottom plate on vss. Each PMOS has its own n-well tapped to its gate. Each NMOS pair sits in a p-well tapped to lo, inside a deep n-well ringed by n-well and tapped to hi. One substrate ring carries vss.
 
-The core measures 367 by 174 um (63,722 um², from `signoff run signoff/rectifier_core.toml` in the CI run of commit dd9695d), almost all of it MIM capacitors. `signoff/rectifier_core.toml` holds the core alone: DRC in the kit's KLayout deck and in Magic, LVS with Netgen, and its DC output on the extracted netlist at the three corners. In `signoff/kash.toml` the core is its extraction (capacitance only) in every bench that holds it. The well junctions, which Magic does not extract, stay beside it in `design/rectifier_wells.spice` with the drawn areas. The four cell inputs are ports of the core, labelled on their metal4 buses, so that the PMOS n-well junctions can reach them.
+The core measures 367 by 174 um (63,722 um², from `signoff run signoff/rectifier_core.toml` in the CI run of commit e205b8a), almost all of it MIM capacitors. `signoff/rectifier_core.toml` holds the core alone: DRC in the kit's KLayout deck and in Magic, LVS with Netgen, and its DC output on the extracted netlist at the three corners. In `signoff/kash.toml` the core is its extraction (capacitance only) in every bench that holds it. The well junctions, which Magic does not extract, stay beside it in `design/rectifier_wells.spice` with the drawn areas. The four cell inputs are ports of the core, labelled on their metal4 buses, so that the PMOS n-well junctions can reach them.
 
 ![Rectifier core layout](doc/rectifier_core_layout.png)
 
@@ -144,7 +146,7 @@ The project needs the SKY130 PDK (sky130A) under `PDK_ROOT`, ngspice, Yosys with
 | Command | What it does |
 |---|---|
 | `make` | Draws the core and prints its main figure, the DC output and efficiency of the extracted core into 1.5 MOhm and 40 pF at tt, ss_cold and ff_hot, in under a minute |
-| `make system` | Synthesizes the sequencer and runs the whole IP through one test sequence at tt (system testbench), printing its readings, about 30 minutes |
+| `make system` | Synthesizes the sequencer and runs the whole IP through one test sequence at tt (system testbench), printing its readings, about 20 to 30 minutes |
 | `make test` | The test command: builds, runs the short tests, runs `signoff run` on every configuration in `signoff/` and prints the open items |
 | `make unit` | The short tests alone |
 | `make layout` | Draws the core with Magic's sky130 device generators into `build/layout/rectifier_core.gds` |
