@@ -310,7 +310,8 @@ def sequencer_edges(trace, work, report=None):
     """Transistor sequencer against the RTL, edge by edge, counted from the rise of buf_en.
 
     Both count edges from the first clock edge of the run, so buf_en itself is held to the
-    edge that the RTL gives. report, when given, is a path that receives every event.
+    edge that the RTL gives. A change that lies on no edge counts from reset release on, before
+    buf_en too. report, when given, is a path that receives every event.
     """
     threshold = 0.5 * float(np.max(trace["rail"]))
     run = stimulus(trace, threshold)

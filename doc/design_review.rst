@@ -276,7 +276,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R53
      - In the CI system traces buf_en rose on clock edge 8 at every corner, but at tt the strobes came on edges 32, 54, 76 and 98 against the RTL's 33, 55, 77 and 99. A counter flop of the transistor sequencer changed in the first time step of a clock ramp, before the buffered clock had moved, and the count skipped states. The rows that counted strobes and judged the readings still passed.
      - Serious
-     - benches/system_post.py runs the RTL in Icarus (tb/kash_edges_tb.sv) with the trace's own clock, reset and start, and holds every output event of the transistor sequencer from the rise of buf_en on to the edge that the RTL gives. The system deck sets a time point 100 ns before every clock edge from a source that drives nothing, so ngspice restarts its integration ahead of each ramp. Tolerances, Gear, Sparse, damping and shorter step limits that were tried each failed at some corner.
+     - benches/system_post.py runs the RTL in Icarus (tb/kash_edges_tb.sv) with the trace's own clock, reset and start, and holds every output event of the transistor sequencer from the rise of buf_en on to the edge that the RTL gives. A change that lies on no clock edge counts from reset release on. The system deck sets a time point 100 ns before every clock edge from a source that drives nothing, so ngspice restarts its integration ahead of each ramp. Tolerances, Gear, Sparse, damping and shorter step limits that were tried each failed at some corner.
      - Project row ``sequencer_edges`` (system's events_off_edge, 0 of 23 events off at tt, ss_cold and ff_hot in the CI run of commit e205b8a and in runs/sequencer_edges.txt, 40 on the deck without the source at tt), short tests in ``tests/test_system_post.py`` (a strobe a clock early, a change before the clock crosses, a change between edges, a late buf_en), the recorded study ``runs/sequencer_edges.txt``, and ``make sequencer-alone`` (``runs/sequencer_alone.txt``).
    * - R54
      - The row start_synchronizer counted only the flop inputs that test_start reaches, so a copy whose state machine read the first flop, or whose first flop also fed the state machine, still read 1.
