@@ -30,12 +30,15 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # Configurations run side by side, because the system testbench alone takes
-# most of the run; each report is printed whole once all have finished.
+# most of the run; each report is printed whole once all have finished. The
+# system testbench is in kash.toml, so the drawn blocks' own configurations
+# run at a lower priority beside it.
 signoff: sequencer
 	@mkdir -p build/logs; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  { $(SIGNOFF) run -j $(JOBS) $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; } & \
+	  priority=10; [ $$name = kash ] && priority=0; \
+	  { nice -n $$priority $(SIGNOFF) run -j $(JOBS) $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; } & \
 	done; wait; \
 	status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -51,12 +54,12 @@ test: sequencer unit signoff pending
 # Recorded runs, outside CI; results are kept under runs/, misses too
 isolation-field: sequencer
 	@mkdir -p runs
-	{ echo "# make isolation-field: isolation at ff_hot with vout at 0.6 V and vmid at 0.3 V, schematic"; \
+	{ echo "# make isolation-field: isolation at ff_hot with vout at 0.6 V and vmid at 0.3 V, every drawn block extracted"; \
 	  $(SIGNOFF) sim signoff/kash.toml isolation --corner ff_hot --at vout_v=0.6 --at vmid_v=0.3; } | tee runs/isolation_field.txt
 
 buffer-sweep: sequencer
 	@mkdir -p runs
-	{ echo "# make buffer-sweep: buffer error from 40 to 720 mV without mismatch, schematic"; \
+	{ echo "# make buffer-sweep: buffer error from 40 to 720 mV without mismatch, every drawn block extracted"; \
 	  for corner in tt ss_cold ff_hot; do \
 	    $(SIGNOFF) sim signoff/kash.toml buffer_dc --corner $$corner --samples 0 --at vlo=0.04 --at vhi=0.72; \
 	  done; } | tee runs/buffer_dc_wide.txt
@@ -73,7 +76,7 @@ STARTUP_PLANTS := startup_never_released reference_resistor_tenth core_diode_ope
 crossings: sequencer layout
 	@mkdir -p runs
 	{ echo "# make crossings: each block's shortest bench at the crossings of benches/crossings.toml"; \
-	  echo "# The rectifier core is its extracted layout (\"Configured netlists\"), every other block its schematic."; \
+	  echo "# Every drawn block is its extraction (\"Configured netlists\"), the sequencer its cell netlist."; \
 	  echo "# The sequencer's only transistor bench is the system testbench (about 35 minutes a run), so it is left out."; \
 	  echo "# buffer_dc runs without mismatch, which leaves out its only row (buffer_error, 5 mV over every sample), so error_mv is printed unjudged."; \
 	  run=0; for crossing in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
@@ -89,16 +92,16 @@ system-planted: sequencer
 	tests/planted/run_copy.sh tests/planted/system_tie_on_inp.patch "system --corner tt" \
 	  > $(PLANTED_ROOT)/system_tie_on_inp.txt 2>&1 & \
 	wait
-	{ echo "# make system-planted: system bench at tt on planted copies, schematic"; echo; \
+	{ echo "# make system-planted: system bench at tt on planted copies of kash_top, every drawn block extracted"; echo; \
 	  cat $(PLANTED_ROOT)/system_selects_swapped.txt $(PLANTED_ROOT)/system_tie_on_inp.txt; } \
 	  | tee runs/system_planted_runs.txt
 
 startup-planted:
 	@mkdir -p runs
-	{ echo "# make startup-planted: startup bench at ramp_us 1 and 100 on planted copies, schematic"; echo; \
+	{ echo "# make startup-planted: startup bench at ramp_us 1 and 100 on planted copies of the reference's schematic (--schematic)"; echo; \
 	  for plant in $(STARTUP_PLANTS); do \
 	    tests/planted/run_copy.sh tests/planted/$$plant.patch \
-	      "startup -j 1 --corner tt,ss_cold,ff_hot --samples 0 --at ramp_us=1,100" 2>&1; \
+	      "startup -j 1 --corner tt,ss_cold,ff_hot --samples 0 --at ramp_us=1,100 --schematic" 2>&1; \
 	  done; } | tee runs/startup_planted_runs.txt
 
 # Buffer error over 100 mismatch samples at the two extreme corners, outside CI
@@ -106,11 +109,27 @@ startup-planted:
 RECORDS_ROOT ?= /tmp/kash-records
 buffer-mismatch: sequencer
 	@mkdir -p runs
-	{ echo "# make buffer-mismatch: buffer error with seeds 1 to 100 over both input ranges at ss_cold and ff_hot, schematic"; \
+	{ echo "# make buffer-mismatch: buffer error with seeds 1 to 100 over both input ranges at ss_cold and ff_hot, every drawn block extracted"; \
 	  for corner in ss_cold ff_hot; do for range in "vlo=0.05 --at vhi=0.3" "vlo=0.3 --at vhi=0.6"; do \
 	    $(SIGNOFF) sim -j 2 signoff/kash.toml buffer_dc --corner $$corner --samples 100 --at $$range \
 	      --out $(RECORDS_ROOT)/buffer 2>&1 || echo "## exit status $$?"; \
 	  done; done; } | tee runs/buffer_mismatch.txt
+
+# The drawn buffer's error spread against its schematic's, outside CI. Each
+# finger of the drawn devices draws its own mismatch, so the samples differ
+# one by one, and only the spread is compared.
+.PHONY: buffer-sigma
+buffer-sigma: sequencer layout
+	@mkdir -p runs
+	rm -rf $(RECORDS_ROOT)/sigma_extracted $(RECORDS_ROOT)/sigma_schematic
+	$(SIGNOFF) sim -j 4 signoff/kash.toml buffer_dc --corner tt --samples 100 --at vlo=0.3 --at vhi=0.6 \
+	  --out $(RECORDS_ROOT)/sigma_extracted > /dev/null
+	$(SIGNOFF) sim -j 4 signoff/kash.toml buffer_dc --corner tt --samples 100 --at vlo=0.3 --at vhi=0.6 --schematic \
+	  --out $(RECORDS_ROOT)/sigma_schematic > /dev/null
+	{ echo "# Generated by make buffer-sigma (benches/buffer_sigma.py): buffer_dc at tt over 0.3 to 0.6 V, mismatch seeds 1 to 100,"; \
+	  echo "# once with every drawn block extracted and once with every block its schematic (--schematic)."; \
+	  echo "# Each figure is the level error of largest magnitude of the eleven in that sample's run, signed (test_out - vout)."; \
+	  $(PYTHON) benches/buffer_sigma.py $(RECORDS_ROOT)/sigma_extracted $(RECORDS_ROOT)/sigma_schematic; } > runs/buffer_sigma.txt
 
 # Parasitic bipolars, the bank's temperature coefficient and the least link
 # amplitude, outside CI; results are kept under runs/
@@ -164,24 +183,30 @@ sequencer-alone: sequencer
 	    --out $(RECORDS_ROOT)/sequencer_alone 2>&1 || echo "## exit status $$?"; \
 	} | tee runs/sequencer_alone.txt
 
-# Drawn rectifier core
+# Drawn blocks, one Magic script each
 .PHONY: layout layout-plot
 MAGIC_RC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+DRAWN := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
 
-layout: build/layout/rectifier_core.gds
+layout: $(DRAWN:%=build/layout/%.gds)
 signoff: layout
 
-build/layout/rectifier_core.gds: layout/rectifier_core.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout; rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/rectifier_core.tcl > build/rectifier_core.magic.log 2>&1 \
-	  || { cat build/rectifier_core.magic.log; exit 1; }
-	@test -s $@ || { cat build/rectifier_core.magic.log; echo "no GDS written"; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< > build/$*.magic.log 2>&1 \
+	  || { cat build/$*.magic.log; exit 1; }
+	@test -s $@ || { cat build/$*.magic.log; echo "no GDS written"; exit 1; }
 
-layout-plot: doc/rectifier_core_layout.png
+TEST_PATH := test_buffer bias_reference load_bank test_mux
+
+layout-plot: doc/rectifier_core_layout.png doc/test_path_layout.png
 
 doc/rectifier_core_layout.png: build/layout/rectifier_core.gds layout/plot_layout.py
-	$(KLAYOUT_PYTHON) layout/plot_layout.py $< $@
+	$(KLAYOUT_PYTHON) layout/plot_layout.py $@ $<
+
+doc/test_path_layout.png: $(TEST_PATH:%=build/layout/%.gds) layout/plot_layout.py
+	$(KLAYOUT_PYTHON) layout/plot_layout.py $@ $(TEST_PATH:%=build/layout/%.gds)
 
 # Rectifier model, outside CI; results are kept under runs/, misses too
 .PHONY: model-params model-record model-error model-sweep

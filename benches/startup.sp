@@ -1,14 +1,18 @@
 Kash bias reference start-up from a rail ramp
 
+* benches/reference_run.py runs this deck, with each probe of a schematic
+* device rewritten to the devices that the simulated netlist has in its place.
+
 .param ramp_us=100
 .csparam tread={ramp_us*1u+200u}
 .csparam tstep={ramp_us*1u/200}
 
 * Reference resistor at the corner from the kit's sheet resistance and the
-* body formula of res_xhigh_po, for w = 0.35 and l = 88 as drawn in
-* bias_reference. Keep the two in step: the ratio then catches a resistor
-* that is off its design value, which a value read back from the run cannot.
-.csparam r_reference={sw_sky130_fd_pr__res_xhigh_po_rs*(88-0.0592)/(0.35-0.056-0.0672*(0.69-0.35))}
+* body formula of res_xhigh_po, for w = 0.35 and the four 22 um strips in
+* series that layout/bias_reference.tcl draws for l = 88. Keep the two in
+* step: the ratio then catches a resistor that is off its design value,
+* which a value read back from the run cannot.
+.csparam r_reference={sw_sky130_fd_pr__res_xhigh_po_rs*4*(22-0.0592)/(0.35-0.056-0.0672*(0.69-0.35))}
 
 Vrail vdd 0 pwl(0 0 {ramp_us*1u} {vdd})
 .include reference_fixture.spice
@@ -18,11 +22,14 @@ set num_threads=1
 save v(thermal) @r.xreference.xr.rend1[i]
 + @m.xreference.xkick.msky130_fd_pr__pfet_01v8[id] @m.xreference.xsense.msky130_fd_pr__pfet_01v8[id]
 tran $&tstep $&tread
+let iref_t = @r.xreference.xr.rend1[i]
+let ikick_t = @m.xreference.xkick.msky130_fd_pr__pfet_01v8[id]
+let isense_t = @m.xreference.xsense.msky130_fd_pr__pfet_01v8[id]
 
 * Reading 200 us after the ramp ends
-meas tran iref find @r.xreference.xr.rend1[i] at=$&tread
-meas tran ikick find @m.xreference.xkick.msky130_fd_pr__pfet_01v8[id] at=$&tread
-meas tran isense find @m.xreference.xsense.msky130_fd_pr__pfet_01v8[id] at=$&tread
+meas tran iref find iref_t at=$&tread
+meas tran ikick find ikick_t at=$&tread
+meas tran isense find isense_t at=$&tread
 meas tran ut find v(thermal) at=$&tread
 
 * Both core NMOS bodies sit on vss, so the expected current is Ut*ln(8)/R

@@ -17,7 +17,7 @@ xm2g pg ng src vss sky130_fd_pr__nfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40
 xm2h pg ng src vss sky130_fd_pr__nfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
 
 * about 7.4 kOhm a um at w = 0.35, for 100 nA at 27 C
-xr src vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=88
+xr src vss vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=88
 
 * PMOS mirror and output
 * W/L = 4 keeps Vsg near 1 V at 100 nA, leaving the core 0.6 V at 1.62 V.
@@ -35,12 +35,5 @@ xkick ng kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd
 xsense kick pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xleak kick vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xhold kick vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-
-* wire loads
-cw_ng ng vss 10f
-cw_pg pg vss 10f
-cw_src src vss 5f
-cw_kick kick vss 5f
-cw_ibias ibias vss 10f
 
 .ends bias_reference

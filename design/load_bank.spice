@@ -17,9 +17,4 @@ xsw_075 tap_075 sel_075 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.2
 xsw_150 tap_150 sel_150 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xsw_300 tap_300 sel_300 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* estimated wire loads
-cw_075 tap_075 vss 2f
-cw_150 tap_150 vss 2f
-cw_300 tap_300 vss 2f
-
 .ends load_bank

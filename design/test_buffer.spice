@@ -49,11 +49,4 @@ xpoff pb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 p
 xnfirst first enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xnout out enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* wire loads
-cw_pb pb vss 10f
-cw_tail tail vss 10f
-cw_mirror mirror vss 5f
-cw_first first vss 10f
-cw_out out vss 20f
-
 .ends test_buffer

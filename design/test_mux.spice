@@ -23,11 +23,4 @@ xser_mid vmid sel_mid inner_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.122 
 xtg_mid_n inner_mid sel_mid bufin vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xtg_mid_p inner_mid sel_mid_b bufin inner_mid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
-* estimated wire loads
-cw_out inner_out vss 2f
-cw_mid inner_mid vss 2f
-cw_bufin bufin vss 3f
-cw_sel_out_b sel_out_b vss 1f
-cw_sel_mid_b sel_mid_b vss 1f
-
 .ends test_mux

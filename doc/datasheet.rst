@@ -478,43 +478,47 @@ The curves are drawn by doc/plot_datasheet.py (``make datasheet-plots``) from ru
 Area
 ----
 
-The drawn core measures 367.06 by 173.6 um, which is 63,722 um² (signoff run of signoff/rectifier_core.toml in the CI run of commit e205b8a). Almost all of it is the 50 MIM units of the coupling and reservoir capacitors. The rest of the IP is not drawn yet. The estimate below adds the area of each device (the drawn MIM size for capacitors, 1.6 um of pitch per um of length for the 0.35 um poly resistors) and allows three times the device area for transistors and their wiring. The sequencer's figure is the die of its own OpenROAD run (``make flow``), from the CI run of commit e205b8a.
+Every analog block is drawn. Each area below is the drawn bounding box that ``signoff run`` reports for the block's own configuration (signoff/rectifier_core.toml, signoff/test_buffer.toml, signoff/bias_reference.toml, signoff/load_bank.toml and signoff/test_mux.toml) in the CI run of commit CIRUN. The sequencer's figure is the die of its own OpenROAD run (``make flow``) in the same CI run. The blocks are not assembled yet, so the whole IP's figure adds the blocks and leaves out the wiring between them.
 
 .. list-table::
    :header-rows: 1
 
    * - Block
      - Largest items
+     - Width by height, um
      - Area, um²
-     - Source
    * - rectifier_core
      - 50 MIM units of 30 by 30 um
+     - 367.06 by 173.6
      - 63,722
-     - drawn
    * - test_buffer
-     - Miller capacitor 60 by 60 um, output and input devices
-     - 6,500
-     - estimate
+     - Miller capacitor 60 by 60 um, output stage, input pair and mirror rows
+     - 130.3 by 71.3
+     - 9,290
    * - bias_reference
-     - 88 um resistor, 10 by 10 um hold capacitor, K = 8 array
-     - 1,500
-     - estimate
+     - 5 by 5 array of the core devices and dummies, resistor strips, PMOS row, hold capacitor
+     - 62.6 by 49.6
+     - 3,105
    * - load_bank
-     - four 102 um res_xhigh_po segments and three switches
-     - 1,000
-     - estimate
+     - six 102 um res_xhigh_po strips (two of them dummies) and three switches
+     - 17.6 by 117.0
+     - 2,059
    * - test_mux
      - two series NMOS (l = 4 um) and two transmission gates
-     - 100
-     - estimate
+     - 27.6 by 14.6
+     - 403
    * - kash_sequencer
      - 103 sky130_fd_sc_hd cells, 22 of them flops
-     - 4,122
      - die of the OpenROAD flow
-   * - Whole IP
+     - 4,122
+   * - Sum of the blocks
      -
-     - 76,900, before the wiring between blocks
-     - estimate
+     -
+     - 82,701
+
+.. figure:: test_path_layout.png
+
+   The four drawn blocks of the test path, side by side at one scale: test_buffer, bias_reference, load_bank and test_mux.
 
 Caveats
 -------

@@ -144,6 +144,33 @@ DRC misses while drawing the core
 A layout helper shadowed a Magic command
    A script procedure named ``port`` hid Magic's own command of that name, which the script needs to mark its ports. The procedure is now ``pin``.
 
+Small pads on the buffer's switches and via stacks
+   The unused gate contacts of the buffer's minimum-size switches were under the metal1 minimum area (met1.6), and the metal3 landings of the stacked via2 and via3 under the metal3 minimum area (met3.6). Each now has a pad of its own. Both were found by Magic's check before the first sign-off run.
+
+Dummies of the buffer's input pair
+   The input pair sits in its own n-well on tail, so a dummy at either end of its row has its body on tail. A dummy is dropped by LVS only with every terminal on one net, so the pair's dummies are tied wholly to tail rather than to a rail.
+
+The reference's core array was too far from a tap
+   The 5 by 5 array of the reference's core (M1, the eight M2 and 16 dummies, 35 um across) was tapped only by the substrate ring around it, which left its middle columns more than 15 um from a tap, and Magic's deck marked 77 latch-up errors (LU.2). Two p-tap strips now run up from the bottom of the ring in the column gaps either side of M1.
+
+Via1 on the generators' narrow strips
+   A 0.26 um via1 on the generators' 0.23 um source and drain strips and gate pads left no metal beyond the via across its width (via.5a, met2.5). Every via1 of the reference now sits on its own metal1 and metal2 landing pads.
+
+The reference's top-plate via stack beside its MIM
+   The metal3 of the via stack that feeds xhold's top plate was 0.9 um from the capacitor (capm.11, capm.2b_a). It was moved 2.3 um away.
+
+The reference resistor's model name
+   Magic extracts a res_xhigh_po of width 0.35 um as sky130_fd_pr__res_xhigh_po_0p35, and Netgen would not match it to the schematic's width-parameter form. The schematic now names the 0p35 device, which the kit defines as the same model at that width, so the schematic's current is unchanged (100.67 nA at tt).
+
+Start-up probes on an extracted reference
+   The start-up and restart benches probed the kick and sense devices and the resistor by their schematic names, which an extraction renumbers. Each now runs through ``benches/reference_run.py``, which finds the devices on the same nets in the simulated netlist (the drawn sense device is two halves, and the resistor four strips in series, of which it reads the one on src) and rewrites the probes. On the schematic at tt, with and without mismatch (two samples), it printed the plain deck's figures to the last digit.
+
+Short gates of the mux under the metal1 minimum area
+   Each short-channel gate of the mux is wired at one contact only, and the generator's other contact pad (0.29 by 0.23 um) was under the metal1 minimum area (met1.6). Dropping that contact moved the source and drain strips and broke metal1 spacing, so the pad was kept and stretched away from the device.
+
+A short bank segment also fails LVS
+   With one segment drawn 10% short, Netgen reported its length (101.71 um in the schematic against 91.54 um in the layout), so LVS compares the drawn length of a res_xhigh_po. The planted fault's entry judges the ratio row alone, which reads 5.15% at ff_hot against its 1% limit, so the fault is caught by both checks.
+
 Sequencer flow
 --------------
 

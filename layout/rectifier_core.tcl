@@ -2,19 +2,7 @@
 
 set output build/layout/rectifier_core.gds
 
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc place {name x y {orient 0}} {
-    box ${x}um ${y}um ${x}um ${y}um
-    getcell $name $orient child 0 0
-}
-
-proc device {type args} {
-    magic::gencell_makecell sky130::sky130_fd_pr__$type {*}$args
-}
+source layout/draw.tcl
 
 # Devices, w per finger
 set nfet [device nfet_01v8_lvt w 10 l 2 nf 6]
@@ -189,18 +177,7 @@ place rectifier_cell 0 [mirror -3] v
 
 # Substrate ring on vss around both cells
 set ring_top [mirror -19]
-box -${ring_x}um -19um ${ring_x}um ${ring_top}um
-sky130::subconn_guard_draw
-foreach {x1 y1 x2 y2} [list -$ring_x -19 $ring_x -19  -$ring_x $ring_top $ring_x $ring_top \
-                            -$ring_x -19 -$ring_x $ring_top  $ring_x -19 $ring_x $ring_top] {
-    rect li [expr {$x1 - 0.3}] [expr {$y1 - 0.3}] [expr {$x2 + 0.3}] [expr {$y2 + 0.3}]
-    rect m1 [expr {$x1 - 0.3}] [expr {$y1 - 0.3}] [expr {$x2 + 0.3}] [expr {$y2 + 0.3}]
-    if {$y1 == $y2} {
-        rect mcon [expr {$x1 + 1}] [expr {$y1 - 0.1}] [expr {$x2 - 1}] [expr {$y2 + 0.1}]
-    } else {
-        rect mcon [expr {$x1 - 0.1}] [expr {$y1 + 1}] [expr {$x2 + 0.1}] [expr {$y2 - 1}]
-    }
-}
+substrate_ring -$ring_x -19 $ring_x $ring_top
 
 # cell 1 lo on vss
 rect m2 -0.3 -19.5 0.3 -15
@@ -223,11 +200,6 @@ rect m2 -0.3 [expr {$middle + 19}] 0.3 [mirror 21]
 rect m2 -0.3 [expr {$middle + 19}] 14 [expr {$middle + 20}]
 
 # Ports
-proc pin {name layer x y} {
-    box ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-    port make
-}
 pin rf_p m3 [expr {[column_x 0 -1] - 10}] [expr {3 * $pitch}]
 pin rf_n m3 [expr {[column_x 0 1] + 10}] [expr {3 * $pitch}]
 pin vmid m4 0 [expr {$middle + 24}]
@@ -240,6 +212,4 @@ foreach side {-1 1} polarity {p n} {
     pin cell2_$polarity m4 [expr {$side * 30}] [mirror -20]
 }
 
-file mkdir [file dirname $output]
-gds write $output
-quit -noprompt
+write_layout $output

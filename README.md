@@ -100,10 +100,10 @@ The system testbench runs kash_top with the sequencer as transistors and the ext
 | rectifier_cell | design/rectifier_cell.spice | Cross-coupled nfet_01v8_lvt clamp pair (W/L 60/2) in a p-well on lo, cross-coupled pfet_01v8_lvt pass pair (W/L 10/0.35), each PMOS in an n-well on its gate |
 | rectifier_core | design/rectifier_core.spice, layout/rectifier_core.tcl | Two cells, four 20 pF coupling capacitors with their bottom plates toward the link, an 11 pF reservoir on vmid. This is the drawn core, simulated as its extraction |
 | rectifier_wells | design/rectifier_wells.spice | The deep n-well junctions of both cells and the n-well junction of each PMOS, which extraction does not produce, kept beside the core on its vmid, vout and cell-input ports |
-| bias_reference | design/bias_reference.spice | Weak-inversion beta multiplier (K = 8) with a res_xhigh_po resistor and a start-up that works at DC and releases to pA. About 100 nA into ibias |
-| test_buffer | design/test_buffer.spice | Two-stage Miller op-amp with a PMOS input pair, biased from ibias, parked low when disabled |
-| test_mux | design/test_mux.spice | A long series nfet_01v8 on vout and on vmid, each followed by a transmission gate whose PMOS well sits on the inner node |
-| load_bank | design/load_bank.spice | Four 0.75 MOhm res_xhigh_po segments with taps switched to vss by nfet_01v8 |
+| bias_reference | design/bias_reference.spice, layout/bias_reference.tcl | Weak-inversion beta multiplier (K = 8) with a res_xhigh_po resistor and a start-up that works at DC and releases to pA. About 100 nA into ibias |
+| test_buffer | design/test_buffer.spice, layout/test_buffer.tcl | Two-stage Miller op-amp with a PMOS input pair, biased from ibias, parked low when disabled |
+| test_mux | design/test_mux.spice, layout/test_mux.tcl | A long series nfet_01v8 on vout and on vmid, each followed by a transmission gate whose PMOS well sits on the inner node |
+| load_bank | design/load_bank.spice, layout/load_bank.tcl | Four 0.75 MOhm res_xhigh_po segments with taps switched to vss by nfet_01v8 |
 | kash_sequencer | rtl/kash_sequencer.sv | The test sequence, synthesized once to sky130_fd_sc_hd cells. That one cell netlist is checked in Icarus by tb/, placed and routed unchanged by flow/, and simulated as transistors |
 | kash_rectifier | model/kash_rectifier.sv | Real-number model of the rectifier core, DC output against amplitude and load, with a parameter file fitted at each corner (doc/model.rst) |
 | kash_top | design/kash_top.spice | The whole IP |
@@ -118,13 +118,26 @@ The system testbench runs kash_top with the sequencer as transistors and the ext
 | test_out | out | Buffered reading, for a load of 100 pF and 1 MOhm |
 | test_strobe, test_done | out | A reading is valid, the sequence is done |
 
-## Drawn core
+## Drawn blocks
 
 The rectifier core is drawn by `layout/rectifier_core.tcl` with Magic's sky130 device generators, and `make layout` writes `build/layout/rectifier_core.gds`. Each cell is mirror-symmetric about its own axis, with MN1 against MN2 and MP1 against MP2, and the two cells mirror each other about the middle row. The four 11-unit coupling arrays mirror each other across the core, and the 6-unit reservoir sits in the middle row with its metal3 bottom plate on vss. Each PMOS has its own n-well tapped to its gate. Each NMOS pair sits in a p-well tapped to lo, inside a deep n-well ringed by n-well and tapped to hi. One substrate ring carries vss.
 
 The core measures 367 by 174 um (63,722 um², from `signoff run signoff/rectifier_core.toml` in the CI run of commit e205b8a), almost all of it MIM capacitors. `signoff/rectifier_core.toml` holds the core alone: DRC in the kit's KLayout deck and in Magic, LVS with Netgen, and its DC output on the extracted netlist at the three corners. In `signoff/kash.toml` the core is its extraction (capacitance only) in every bench that holds it. The well junctions, which Magic does not extract, stay beside it in `design/rectifier_wells.spice` with the drawn areas. The four cell inputs are ports of the core, labelled on their metal4 buses, so that the PMOS n-well junctions can reach them.
 
 ![Rectifier core layout](doc/rectifier_core_layout.png)
+
+The four blocks of the test path are drawn the same way, each by its own script in `layout/`, and every bench simulates their extractions too. Each script draws every device of its schematic as its own instance, split into fingers where that helps the matching, so that each keeps its own mismatch draw. Dummies have every terminal on one net, and LVS drops them.
+
+| Block | Matching as drawn |
+|---|---|
+| test_buffer | The input pair and the NMOS mirror each in one row of six fingers, dummy, A, B, B, A, dummy, with a common centroid on the block's axis. The pair sits in its own n-well on tail, and its dummies are tied to tail. The 60 by 60 um Miller MIM and the nulling resistor sit beside the output stage |
+| bias_reference | M1 in the centre of a 3 by 3 array of the core devices, each w = 20 um in four fingers, ringed by 16 dummies. The resistor is four 22 um strips of res_xhigh_po in series between two dummy strips. The PMOS mirror and sense devices, each in two halves, share one row and one centroid, with a dummy at each end |
+| load_bank | The four segments side by side in one orientation, current upward in each, with a dummy segment at each end. Each tap switch sits over the top of its own segment |
+| test_mux | The vout and vmid legs are mirror images. Each series NMOS is the only device on its input, and each transmission-gate PMOS has its own n-well tapped to its inner node |
+
+Each block has its own configuration in `signoff/` (test_buffer.toml, bias_reference.toml, load_bank.toml, test_mux.toml) with DRC in both decks, LVS and one row on the block alone at every corner: the buffer's phase margin (benches/buffer_margin.sp, with an ideal 100 nA bias), the reference's start-up, its current after a rail ramp (benches/reference_startup.sp), the codes' ratios through their switches (benches/bank_ratio.sp) and the mux's leakage with the rail at 0 V (benches/mux_leakage.sp). The bank's ratio bench measures each code's resistance through its switch and holds the 1.5 and 3.0 MOhm codes within 1% of 2 and 4 times the 0.75 MOhm code. A planted layout fault, one segment drawn 10% short, must fail it, and LVS reports that fault too.
+
+![Test-path blocks as drawn](doc/test_path_layout.png)
 
 ## Test procedure
 
@@ -145,12 +158,12 @@ The project needs the SKY130 PDK (sky130A) under `PDK_ROOT`, ngspice, Yosys with
 
 | Command | What it does |
 |---|---|
-| `make` | Draws the core and prints its main figure, the DC output and efficiency of the extracted core into 1.5 MOhm and 40 pF at tt, ss_cold and ff_hot, in under a minute |
+| `make` | Draws every block and prints the IP's main figure, the DC output and efficiency of the extracted core into 1.5 MOhm and 40 pF at tt, ss_cold and ff_hot, in under a minute |
 | `make system` | Synthesizes the sequencer and runs the whole IP through one test sequence at tt (system testbench), printing its readings, about 20 to 30 minutes |
 | `make test` | The test command: builds, runs the short tests, runs `signoff run` on every configuration in `signoff/` and prints the open items |
 | `make unit` | The short tests alone |
-| `make layout` | Draws the core with Magic's sky130 device generators into `build/layout/rectifier_core.gds` |
-| `make layout-plot` | Redraws `doc/rectifier_core_layout.png` from the built layout |
+| `make layout` | Draws the core and the four test-path blocks with Magic's sky130 device generators into `build/layout/` |
+| `make layout-plot` | Redraws `doc/rectifier_core_layout.png` and `doc/test_path_layout.png` from the built layouts |
 | `make sequencer-tb` | The sequencer testbench and reset test in Icarus, on the RTL and the cell netlist |
 | `make flow` | Places and routes the synthesized sequencer netlist unchanged with the stock OpenROAD flow on sky130hd, in `build/flow/`, with its netlist changes, violations, listed violators and slack |
 | `make model-params` | Fits the model's parameters at tt, ss_cold and ff_hot and writes `model/kash_params_tt.txt`, `model/kash_params_ss_cold.txt` and `model/kash_params_ff_hot.txt` |
@@ -164,6 +177,7 @@ The project needs the SKY130 PDK (sky130A) under `PDK_ROOT`, ngspice, Yosys with
 | `make buffer-sweep` | Recorded run: buffer error from 40 to 720 mV at every corner, into `runs/buffer_dc_wide.txt` |
 | `make crossings` | Recorded run: each block's shortest bench at five crossings of process, rail, temperature and passives (`benches/crossings.toml`), into `runs/crossings.txt`, about 3 minutes |
 | `make startup-planted` | Recorded run: the startup bench on three planted copies, into `runs/startup_planted_runs.txt`, about 1 minute |
+| `make buffer-sigma` | Recorded run: the buffer error over 100 mismatch samples at tt with every drawn block extracted and with every block its schematic, into `runs/buffer_sigma.txt`, about 7 minutes on 4 cores |
 | `make buffer-mismatch` | Recorded run: buffer error with 100 mismatch samples over 50 to 300 mV and 0.3 to 0.6 V at ss_cold and ff_hot, into `runs/buffer_mismatch.txt`, about 6 minutes on 2 cores |
 | `make bipolar-cost` | Recorded run: the extracted core with the kit's parasitic bipolars at tt and ff_hot, into `runs/bipolar_cost.txt`, about 1 minute |
 | `make bank-tempco` | Recorded run: each bank code with the kit's temperature coefficient applied by hand, and the reading shift it causes, at the three corners, into `runs/bank_tempco.txt`, about 8 minutes |
@@ -181,9 +195,9 @@ While designing, one bench runs at one corner with `signoff sim signoff/kash.tom
 | tb/ | The sequencer's self-checking testbench, its reset test, the real-valued test path around the model, and the edges testbench that gives the system bench each output's clock edge from the RTL |
 | model/ | The real-number model, its parameter files for tt, ss_cold and ff_hot, the drain-current expressions (drain_current.py, shared by the drain_model bench and the fit), the parameter fit and the sweep |
 | flow/ | The sequencer's OpenROAD configuration, constraints and flow script |
-| layout/ | The script that draws the core, and the one that plots it |
-| benches/ | ngspice decks, the command benches (drain_model, model_fit, sequencer_tb), the system testbench's measurement script, the scripts behind the amplitude and model-error records, and records.toml with the decks of the bipolar, bank and sequencer-alone records |
-| signoff/ | kash.toml, the locked limits it includes, rectifier_core.toml for the drawn core, and pending |
+| layout/ | One script a drawn block, the procedures they share (draw.tcl), and the script that plots them |
+| benches/ | ngspice decks, the command benches (drain_model, model_fit, sequencer_tb, and reference_run, which runs the start-up and restart decks on any netlist), the system testbench's measurement script, the scripts behind the amplitude and model-error records, and records.toml with the decks of the bipolar, bank and sequencer-alone records |
+| signoff/ | kash.toml, the locked limits it includes, one configuration for each drawn block, and pending |
 | tests/ | Short tests, with the inputs we write in tests/cases/, planted faults in tests/faults/ and the patches of the recorded planted runs in tests/planted/ |
 | runs/ | Recorded results of runs too long for CI |
 | doc/ | Datasheet, model, drain-current expressions, design review table, design notes, and the plots with their script |
