@@ -49,7 +49,11 @@ signoff: sequencer
 pending:
 	@echo "Open items (signoff/pending):"; cat signoff/pending
 
-test: sequencer unit signoff pending
+# The short tests run beside the sign-off, so that the system testbench, the
+# longest run, starts without waiting for them.
+test: sequencer
+	$(MAKE) --no-print-directory -j2 unit signoff
+	$(MAKE) --no-print-directory pending
 
 # Recorded runs, outside CI; results are kept under runs/, misses too
 isolation-field: sequencer

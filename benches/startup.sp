@@ -6,6 +6,11 @@ Kash bias reference start-up from a rail ramp
 .param ramp_us=100
 .csparam tread={ramp_us*1u+200u}
 .csparam tstep={ramp_us*1u/200}
+* Step cap: a two-hundredth of the ramp or a two-thousandth of the run,
+* whichever is longer. Ramps of 100 us and more keep 200 steps on the ramp;
+* the 1 us ramp keeps ten, with the solver's error control between them,
+* and the 200 us wait after it takes 2,000 steps instead of 40,000.
+.csparam tmax={max(ramp_us*1u/200, (ramp_us*1u+200u)/2000)}
 
 * Reference resistor at the corner from the kit's sheet resistance and the
 * body formula of res_xhigh_po, for w = 0.35 and the four 22 um strips in
@@ -21,7 +26,7 @@ Vrail vdd 0 pwl(0 0 {ramp_us*1u} {vdd})
 set num_threads=1
 save v(thermal) @r.xreference.xr.rend1[i]
 + @m.xreference.xkick.msky130_fd_pr__pfet_01v8[id] @m.xreference.xsense.msky130_fd_pr__pfet_01v8[id]
-tran $&tstep $&tread
+tran $&tstep $&tread 0 $&tmax
 let iref_t = @r.xreference.xr.rend1[i]
 let ikick_t = @m.xreference.xkick.msky130_fd_pr__pfet_01v8[id]
 let isense_t = @m.xreference.xsense.msky130_fd_pr__pfet_01v8[id]

@@ -478,7 +478,7 @@ The curves are drawn by doc/plot_datasheet.py (``make datasheet-plots``) from ru
 Area
 ----
 
-Every analog block is drawn. Each area below is the drawn bounding box that ``signoff run`` reports for the block's own configuration (signoff/rectifier_core.toml, signoff/test_buffer.toml, signoff/bias_reference.toml, signoff/load_bank.toml and signoff/test_mux.toml) in the CI run of commit CIRUN. The sequencer's figure is the die of its own OpenROAD run (``make flow``) in the same CI run. The blocks are not assembled yet, so the whole IP's figure adds the blocks and leaves out the wiring between them.
+Every analog block is drawn. Each area below is the drawn bounding box that ``signoff run`` reports for the block's own configuration (signoff/rectifier_core.toml, signoff/test_buffer.toml, signoff/bias_reference.toml, signoff/load_bank.toml and signoff/test_mux.toml) in the CI run of commit 34ffe5b. The sequencer's figure is the die of its own OpenROAD run (``make flow``) in the same CI run. The blocks are not assembled yet, so the whole IP's figure adds the blocks and leaves out the wiring between them.
 
 .. list-table::
    :header-rows: 1

@@ -169,7 +169,7 @@ Short gates of the mux under the metal1 minimum area
    Each short-channel gate of the mux is wired at one contact only, and the generator's other contact pad (0.29 by 0.23 um) was under the metal1 minimum area (met1.6). Dropping that contact moved the source and drain strips and broke metal1 spacing, so the pad was kept and stretched away from the device.
 
 A short bank segment also fails LVS
-   With one segment drawn 10% short, Netgen reported its length (101.71 um in the schematic against 91.54 um in the layout), so LVS compares the drawn length of a res_xhigh_po. The planted fault's entry judges the ratio row alone, which reads 5.15% at ff_hot against its 1% limit, so the fault is caught by both checks.
+   With one segment drawn 10% short, Netgen reported its length (101.71 um in the schematic against 91.54 um in the layout), so LVS compares the drawn length of a res_xhigh_po. The planted fault's entry judges the ratio row alone, which read 5.15% at ff_hot against its 1% limit in the CI run of commit 34ffe5b, so the fault is caught by both checks.
 
 Sequencer flow
 --------------
@@ -198,6 +198,9 @@ Simulator
 The transistor sequencer lost clocks in the system testbench
    At tt the whole-IP run strobed on edges 32, 54, 76 and 98, a clock ahead of the RTL's 33, 55, 77 and 99, while every row then on the bench passed. A counter flop changed in the first time step of a clock ramp, 0.2 ns in, with the clock pin under 0.1 V, and the count skipped states. The sequencer alone showed the same with the system options. Tighter tolerances, Gear, Sparse, a damped trapezoidal rule and a 0.1 us step limit each passed at one corner and failed at another (runs/sequencer_edges.txt). A 50 ns step limit passed, at 1.5 times the run time. The fix is a source that drives nothing and sets a time point 100 ns before every clock edge, so ngspice restarts its integration just ahead of the ramp. No flop has flipped since at any corner, alone or in the whole IP. The row sequencer_edges now holds every output event to the RTL's edge, so a lost clock fails.
 
+
+The start-up bench took nearly a third of CI's CPU time on the extracted reference
+   In the CI run of commit 34ffe5b the start-up bench's 97 runs took 6,848 s of the 21,571 s of CPU time, 70 to 130 s each. Its step cap was a two-hundredth of the ramp, 5 ns for the 1 us ramp, so each such run took 40,211 time points through the 200 us wait after the ramp, and the extracted reference has 119 devices (68 of them dummies, the rest fingers) where the schematic has 17. The cap in benches/startup.sp and benches/reference_startup.sp is now a two-hundredth of the ramp or a two-thousandth of the run, whichever is longer, which changes the 1 us ramp alone: its tt run takes 2,048 points and 3.6 s. ``signoff sim signoff/kash.toml startup --corner tt,ss_cold,ff_hot`` on the changed deck gave, for each of the CI run's 97 runs, the same reference current and ratio to the last digit and a start-up branch current within 0.8% (a few pA against the 1 nA limit).
 
 A subcircuit parameter named ``ln``
    ngspice reads it as the logarithm function and the netlist breaks. We use other names.
