@@ -145,7 +145,9 @@ Of the ff_hot shift on reading 2, -19.2 mV comes from the coefficient alone and 
 Electrical characteristics
 --------------------------
 
-The figures come from ``signoff run signoff/kash.toml`` in the CI run of commit e205b8a, except for the efficiency at ss_cold and ff_hot, which rectifier_dc prints in the same run without a row, and the 100-sample buffer figures, which come from ``make buffer-mismatch`` (runs/buffer_mismatch.txt). "Extracted" means the rectifier core was its Magic extraction (capacitance only) beside the schematic of its well junctions. "Schematic" means hand-written netlists with junction areas. The system testbench holds the extracted core and the schematics of every other block, with the sequencer as transistors. Mismatch rows give the worst of 30 fixed-seed samples.
+The figures come from ``signoff run signoff/kash.toml`` in the CI run of commit c798798, except for the efficiency at ss_cold and ff_hot, which rectifier_dc prints in the same run without a row, and the 100-sample buffer figures, which come from ``make buffer-mismatch`` (runs/buffer_mismatch.txt). "Extracted" means that every drawn block in the bench was its Magic extraction (capacitance only): the rectifier core, with the schematic of its well junctions beside it, the buffer, the reference, the load bank and the mux. In the system testbench ("extracted, wiring estimated") the sequencer is its cell netlist as transistors, and kash_top's estimated wire loads between the blocks stay until the IP is assembled. Mismatch rows give the worst of 30 fixed-seed samples.
+
+Each device of the drawn buffer is its own instance in the extraction, so each draws its own mismatch. ``make buffer-sigma`` (runs/buffer_sigma.txt) runs the buffer over 0.3 to 0.6 V at tt with 100 samples: the largest level error of each sample has a sigma of 0.90 mV with every drawn block extracted and 0.92 mV with every block its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -191,126 +193,126 @@ The figures come from ``signoff run signoff/kash.toml`` in the CI run of commit 
      -
      - 0.0079
      - nA
-     - schematic
+     - extracted
    * - Test-path leakage into vmid at 150 mV, test rail at 0 V
      - at most 0.5 at ff_hot
      -
      -
      - 0.00042
      - nA
-     - schematic
+     - extracted
    * - Buffer error from vout over 50 to 300 mV, worst of 30 mismatch samples
      - within 5
      - 2.09
      - 2.11
      - 2.08
      - mV
-     - schematic
+     - extracted
    * - Buffer error from vout over 0.3 to 0.6 V, worst of 30 mismatch samples
      - within 5
      - 2.03
      - 2.04
      - 2.00
      - mV
-     - schematic
+     - extracted
    * - Buffer error, worst of 100 samples over 50 to 300 mV and 0.3 to 0.6 V
      -
      -
      - 2.72
      - 2.70
      - mV
-     - schematic
+     - extracted
    * - Buffer error, sigma over 100 samples and every input level
      -
      -
      - 0.91
      - 0.89
      - mV
-     - schematic
+     - extracted
    * - Buffer phase margin into 100 pF and 1 MOhm, input 50 and 300 mV
      - at least 55
      - 77.5, 69.2
      - 77.6, 70.7
      - 77.9, 67.1
      - deg
-     - schematic
+     - extracted
    * - Buffer phase margin, input 520 and 720 mV
      - at least 55
      - 67.9, 66.6
      - 69.1, 79.9
      - 66.0, 65.1
      - deg
-     - schematic
+     - extracted
    * - Reference current 200 us after a 1 us or 100 us rail ramp
      - at least 10
      - 100.0
      - 77.5
      - 137.1
      - nA
-     - schematic
+     - extracted
    * - Reference current, worst mismatch sample (1 us ramp)
      - at least 10
      - 95.8
      - 73.9
      - 132.0
      - nA
-     - schematic
+     - extracted
    * - Start-up branch current after the ramp, worst mismatch sample
      - at most 1
      - 0.003
      - 0.0016
      - 0.082
      - nA
-     - schematic
+     - extracted
    * - Test-rail current, largest mean over any reading
      - at most 15 at tt
      - 3.84
      -
      -
      - uA
-     - schematic, extracted core
+     - extracted, wiring estimated
    * - Test pin, reading 1 (vout at 0.75 MOhm)
      -
      - 242.6
      - 215.8
      - 220.5
      - mV
-     - schematic, extracted core
+     - extracted, wiring estimated
    * - Test pin, reading 2 (vout at 1.5 MOhm)
      - at least 160 at tt, 100 at every corner
      - 380.7
      - 351.8
      - 346.8
      - mV
-     - schematic, extracted core
+     - extracted, wiring estimated
    * - Test pin, reading 3 (vout at 3.0 MOhm)
      -
      - 519.8
      - 509.2
      - 444.8
      - mV
-     - schematic, extracted core
+     - extracted, wiring estimated
    * - Test pin, reading 4 (vmid at 1.5 MOhm)
      - 0.35 to 0.65 of reading 2
      - 200.7
      - 178.7
      - 199.8
      - mV
-     - schematic, extracted core
+     - extracted, wiring estimated
    * - Each reading against its own node
      - within 5
      - 0.024
      - 0.058
      - 0.233
      - mV
-     - schematic, extracted core
+     - extracted, wiring estimated
    * - test_out against vout over the last clock of the bias wait
      - within 5
      - 2.45
      - 4.62
      - 0.85
      - mV
-     - schematic, extracted core
+     - extracted, wiring estimated
 
 Least link amplitude
 ~~~~~~~~~~~~~~~~~~~~
@@ -478,7 +480,7 @@ The curves are drawn by doc/plot_datasheet.py (``make datasheet-plots``) from ru
 Area
 ----
 
-Every analog block is drawn. Each area below is the drawn bounding box that ``signoff run`` reports for the block's own configuration (signoff/rectifier_core.toml, signoff/test_buffer.toml, signoff/bias_reference.toml, signoff/load_bank.toml and signoff/test_mux.toml) in the CI run of commit 34ffe5b. The sequencer's figure is the die of its own OpenROAD run (``make flow``) in the same CI run. The blocks are not assembled yet, so the whole IP's figure adds the blocks and leaves out the wiring between them.
+Every analog block is drawn. Each area below is the drawn bounding box that ``signoff run`` reports for the block's own configuration (signoff/rectifier_core.toml, signoff/test_buffer.toml, signoff/bias_reference.toml, signoff/load_bank.toml and signoff/test_mux.toml) in the CI run of commit c798798. The sequencer's figure is the die of its own OpenROAD run (``make flow``) in the same CI run. The blocks are not assembled yet, so the whole IP's figure adds the blocks and leaves out the wiring between them.
 
 .. list-table::
    :header-rows: 1

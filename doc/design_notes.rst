@@ -192,6 +192,9 @@ strobe and done drove 1 pF from a flop
 A second buffer on the clock
    insbuf put a buf_2 between the clk port and the clkbuf_4, on an alias that clkbufmap left behind. A clean step before insbuf removes it.
 
+The flow raced under the test command's job server
+   With ``make test`` running the short tests beside the sign-off through ``make -j2``, the flow's own make inherited the job server from MAKEFLAGS and ran its steps side by side: in the CI run of commit c798798 it stopped with no rule for 2_1_floorplan.sdc, and the seven flow rows gave no value. flow/run_flow.py now drops the caller's make variables, and ``make -j2 flow`` ran the flow through with the figures of the earlier runs.
+
 Simulator
 ---------
 

@@ -257,6 +257,10 @@ def main():
 
     # Yosys's abc hangs under a long TMPDIR when TERM is unset or dumb.
     env = dict(os.environ, TMPDIR="/tmp", NUM_CORES=os.environ.get("NUM_CORES", "2"))
+    # The flow's Makefile runs its steps one at a time: a caller's make flags,
+    # such as -j2 and its job server, would run them side by side and race.
+    for variable in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES"):
+        env.pop(variable, None)
 
     start = time.monotonic()
     make = ["make", "-f", str(Path(env["FLOW_HOME"]) / "Makefile"),

@@ -122,7 +122,7 @@ The system testbench runs kash_top with the sequencer as transistors and the ext
 
 The rectifier core is drawn by `layout/rectifier_core.tcl` with Magic's sky130 device generators, and `make layout` writes `build/layout/rectifier_core.gds`. Each cell is mirror-symmetric about its own axis, with MN1 against MN2 and MP1 against MP2, and the two cells mirror each other about the middle row. The four 11-unit coupling arrays mirror each other across the core, and the 6-unit reservoir sits in the middle row with its metal3 bottom plate on vss. Each PMOS has its own n-well tapped to its gate. Each NMOS pair sits in a p-well tapped to lo, inside a deep n-well ringed by n-well and tapped to hi. One substrate ring carries vss.
 
-The core measures 367 by 174 um (63,722 um², from `signoff run signoff/rectifier_core.toml` in the CI run of commit e205b8a), almost all of it MIM capacitors. `signoff/rectifier_core.toml` holds the core alone: DRC in the kit's KLayout deck and in Magic, LVS with Netgen, and its DC output on the extracted netlist at the three corners. In `signoff/kash.toml` the core is its extraction (capacitance only) in every bench that holds it. The well junctions, which Magic does not extract, stay beside it in `design/rectifier_wells.spice` with the drawn areas. The four cell inputs are ports of the core, labelled on their metal4 buses, so that the PMOS n-well junctions can reach them.
+The core measures 367 by 174 um (63,722 um², from `signoff run signoff/rectifier_core.toml` in the CI run of commit c798798), almost all of it MIM capacitors. `signoff/rectifier_core.toml` holds the core alone: DRC in the kit's KLayout deck and in Magic, LVS with Netgen, and its DC output on the extracted netlist at the three corners. In `signoff/kash.toml` the core is its extraction (capacitance only) in every bench that holds it. The well junctions, which Magic does not extract, stay beside it in `design/rectifier_wells.spice` with the drawn areas. The four cell inputs are ports of the core, labelled on their metal4 buses, so that the PMOS n-well junctions can reach them.
 
 ![Rectifier core layout](doc/rectifier_core_layout.png)
 
@@ -136,6 +136,18 @@ The four blocks of the test path are drawn the same way, each by its own script 
 | test_mux | The vout and vmid legs are mirror images. Each series NMOS is the only device on its input, and each transmission-gate PMOS has its own n-well tapped to its inner node |
 
 Each block has its own configuration in `signoff/` (test_buffer.toml, bias_reference.toml, load_bank.toml, test_mux.toml) with DRC in both decks, LVS and one row on the block alone at every corner: the buffer's phase margin (benches/buffer_margin.sp, with an ideal 100 nA bias), the reference's start-up, its current after a rail ramp (benches/reference_startup.sp), the codes' ratios through their switches (benches/bank_ratio.sp) and the mux's leakage with the rail at 0 V (benches/mux_leakage.sp). The bank's ratio bench measures each code's resistance through its switch and holds the 1.5 and 3.0 MOhm codes within 1% of 2 and 4 times the 0.75 MOhm code. A planted layout fault, one segment drawn 10% short, must fail it, and LVS reports that fault too.
+
+Each block's row in the CI run of commit c798798, on its extraction at tt, ss_cold and ff_hot, with the drawn area that the same run reports:
+
+| Configuration | Row | Limit | Worst | Where | Area, um² |
+|---|---|---|---|---|---|
+| rectifier_core | DC output into 1.5 MOhm and 40 pF | at least 100 mV | 320.73 mV | ss_cold | 63,722 |
+| test_buffer | Phase margin into 100 pF and 1 MOhm, 100 nA bias, input at 50, 300, 520 and 720 mV | at least 55 deg | 64.84 deg | ff_hot, 720 mV | 9,290 |
+| bias_reference | Output current into the buffer's diode load, 200 us after 1 us and 100 us rail ramps | at least 10 nA | 77.98 nA | ss_cold, 100 us ramp | 3,105 |
+| load_bank | Largest error of the 1.5 and 3.0 MOhm codes against 2 and 4 times the 0.75 MOhm code | at most 1% | 0.25% | ff_hot | 2,059 |
+| test_mux | Current drawn from vout with the test rail at 0 V, vout at 300 mV and vmid at 150 mV | at most 0.1 nA | 0.00059 nA | ff_hot | 403 |
+
+In the same run the planted short segment read 5.15% at ff_hot and failed the bank's row, and the core's planted open n-well failed its LVS.
 
 ![Test-path blocks as drawn](doc/test_path_layout.png)
 
