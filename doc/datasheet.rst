@@ -145,7 +145,7 @@ Of the ff_hot shift on reading 2, -19.2 mV comes from the coefficient alone and 
 Electrical characteristics
 --------------------------
 
-The figures come from ``signoff run signoff/kash.toml`` in the CI run of commit c798798, except for the efficiency at ss_cold and ff_hot, which rectifier_dc prints in the same run without a row, and the 100-sample buffer figures, which come from ``make buffer-mismatch`` (runs/buffer_mismatch.txt). "Extracted" means that every drawn block in the bench was its Magic extraction (capacitance only): the rectifier core, with the schematic of its well junctions beside it, the buffer, the reference, the load bank and the mux. In the system testbench ("extracted, wiring estimated") the sequencer is its cell netlist as transistors, and kash_top's estimated wire loads between the blocks stay until the IP is assembled. Mismatch rows give the worst of 30 fixed-seed samples.
+The figures come from ``signoff run signoff/kash.toml`` in the CI run of commit bf2a82a, except for the efficiency at ss_cold and ff_hot, which rectifier_dc prints in the same run without a row, and the 100-sample buffer figures, which come from ``make buffer-mismatch`` (runs/buffer_mismatch.txt). "Extracted" means that every drawn block in the bench was its Magic extraction (capacitance only): the rectifier core, with the schematic of its well junctions beside it, the buffer, the reference, the load bank and the mux. In the system testbench ("extracted, wiring estimated") the sequencer is its cell netlist as transistors, and kash_top's estimated wire loads between the blocks stay until the IP is assembled. Mismatch rows give the worst of 30 fixed-seed samples.
 
 Each device of the drawn buffer is its own instance in the extraction, so each draws its own mismatch. ``make buffer-sigma`` (runs/buffer_sigma.txt) runs the buffer over 0.3 to 0.6 V at tt with 100 samples: the largest level error of each sample has a sigma of 0.90 mV with every drawn block extracted and 0.92 mV with every block its schematic.
 
@@ -203,114 +203,114 @@ Each device of the drawn buffer is its own instance in the extraction, so each d
      - extracted
    * - Buffer error from vout over 50 to 300 mV, worst of 30 mismatch samples
      - within 5
-     - 2.09
-     - 2.11
-     - 2.08
+     - 1.72
+     - 1.74
+     - 1.70
      - mV
      - extracted
    * - Buffer error from vout over 0.3 to 0.6 V, worst of 30 mismatch samples
      - within 5
-     - 2.03
-     - 2.04
-     - 2.00
+     - 1.66
+     - 1.70
+     - 1.62
      - mV
      - extracted
    * - Buffer error, worst of 100 samples over 50 to 300 mV and 0.3 to 0.6 V
      -
      -
-     - 2.72
-     - 2.70
+     - 2.41
+     - 2.35
      - mV
      - extracted
    * - Buffer error, sigma over 100 samples and every input level
      -
      -
-     - 0.91
      - 0.89
+     - 0.87
      - mV
      - extracted
    * - Buffer phase margin into 100 pF and 1 MOhm, input 50 and 300 mV
      - at least 55
-     - 77.5, 69.2
-     - 77.6, 70.7
-     - 77.9, 67.1
+     - 78.6, 70.9
+     - 78.6, 72.2
+     - 79.1, 68.9
      - deg
      - extracted
    * - Buffer phase margin, input 520 and 720 mV
      - at least 55
-     - 67.9, 66.6
-     - 69.1, 79.9
-     - 66.0, 65.1
+     - 69.6, 68.6
+     - 70.7, 80.3
+     - 67.9, 67.1
      - deg
      - extracted
    * - Reference current 200 us after a 1 us or 100 us rail ramp
      - at least 10
-     - 100.0
-     - 77.5
-     - 137.1
+     - 100.7
+     - 77.8
+     - 138.3
      - nA
      - extracted
    * - Reference current, worst mismatch sample (1 us ramp)
      - at least 10
-     - 95.8
-     - 73.9
-     - 132.0
+     - 95.6
+     - 73.7
+     - 131.6
      - nA
      - extracted
    * - Start-up branch current after the ramp, worst mismatch sample
      - at most 1
-     - 0.003
+     - 0.0027
      - 0.0016
-     - 0.082
+     - 0.067
      - nA
      - extracted
    * - Test-rail current, largest mean over any reading
      - at most 15 at tt
-     - 3.84
+     - 4.05
      -
      -
      - uA
      - extracted, wiring estimated
    * - Test pin, reading 1 (vout at 0.75 MOhm)
      -
-     - 242.6
+     - 242.5
      - 215.8
-     - 220.5
+     - 220.4
      - mV
      - extracted, wiring estimated
    * - Test pin, reading 2 (vout at 1.5 MOhm)
      - at least 160 at tt, 100 at every corner
-     - 380.7
-     - 351.8
-     - 346.8
+     - 380.6
+     - 351.7
+     - 346.7
      - mV
      - extracted, wiring estimated
    * - Test pin, reading 3 (vout at 3.0 MOhm)
      -
      - 519.8
-     - 509.2
-     - 444.8
+     - 509.1
+     - 444.7
      - mV
      - extracted, wiring estimated
    * - Test pin, reading 4 (vmid at 1.5 MOhm)
      - 0.35 to 0.65 of reading 2
-     - 200.7
+     - 200.6
      - 178.7
-     - 199.8
+     - 199.6
      - mV
      - extracted, wiring estimated
    * - Each reading against its own node
      - within 5
-     - 0.024
-     - 0.058
-     - 0.233
+     - 0.022
+     - 0.043
+     - 0.152
      - mV
      - extracted, wiring estimated
    * - test_out against vout over the last clock of the bias wait
      - within 5
-     - 2.45
-     - 4.62
-     - 0.85
+     - 2.52
+     - 4.77
+     - 0.86
      - mV
      - extracted, wiring estimated
 
@@ -480,7 +480,7 @@ The curves are drawn by doc/plot_datasheet.py (``make datasheet-plots``) from ru
 Area
 ----
 
-Every analog block is drawn. Each area below is the drawn bounding box that ``signoff run`` reports for the block's own configuration (signoff/rectifier_core.toml, signoff/test_buffer.toml, signoff/bias_reference.toml, signoff/load_bank.toml and signoff/test_mux.toml) in the CI run of commit c798798. The sequencer's figure is the die of its own OpenROAD run (``make flow``) in the same CI run. The blocks are not assembled yet, so the whole IP's figure adds the blocks and leaves out the wiring between them.
+Every analog block is drawn. Each area below is the drawn bounding box that ``signoff run`` reports for the block's own configuration (signoff/rectifier_core.toml, signoff/test_buffer.toml, signoff/bias_reference.toml, signoff/load_bank.toml and signoff/test_mux.toml) in the CI run of commit bf2a82a. The sequencer's figure is the die of its own OpenROAD run (``make flow``) in the same CI run. The blocks are not assembled yet, so the whole IP's figure adds the blocks and leaves out the wiring between them.
 
 .. list-table::
    :header-rows: 1

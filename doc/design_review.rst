@@ -232,7 +232,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The buffer's error was quoted from 30 samples over 50 to 300 mV only, while readings 2 and 3 sit at 347 to 520 mV, and the comments credited the pair alone with the offset.
      - Minor
      - A project row holds the error over 0.3 to 0.6 V with 30 samples at every corner, a recorded run gives the worst and sigma over 100 samples, and the buffer's comments give the mirror its share.
-     - Row ``buffer_error_high``, and ``make buffer-mismatch`` (``runs/buffer_mismatch.txt``, 2.72 mV worst, 0.91 mV sigma).
+     - Row ``buffer_error_high``, and ``make buffer-mismatch`` (``runs/buffer_mismatch.txt``, every drawn block extracted: 2.41 mV worst, 0.89 mV sigma).
    * - R45
      - R6 put the ff_hot code's cost at 13 mV, while the code with the coefficient that ngspice drops is about 23% off at ss_cold and ff_hot.
      - Minor
@@ -252,7 +252,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - During the bias wait the buffer ran with the mux open, so test_out sat at the rail for about 0.3 ms.
      - Minor
      - The mux selects vout during the bias wait, keeping break-before-make.
-     - Row ``bias_wait_pin`` (system's bias_error_mv, test_out against vout over the last clock of the bias wait, at most 5 mV: 2.46, 4.62 and 0.86 mV at tt, ss_cold and ff_hot in the CI run of commit dd9695d), with short tests in ``tests/test_system_post.py``.
+     - Row ``bias_wait_pin`` (system's bias_error_mv, test_out against vout over the last clock of the bias wait, at most 5 mV: 2.52, 4.77 and 0.86 mV at tt, ss_cold and ff_hot in the CI run of commit bf2a82a), with short tests in ``tests/test_system_post.py``.
    * - R49
      - With rectifier_wells inside kash_top, LVS of the whole IP cannot match: Magic extracts none of the well junctions, so the eight wells elements are unmatched (a reduced pair in Netgen with the kit's setup gave "Netlists do not match"). The bare capacitor for cell 2's junction also sits inside the IP's netlist.
      - Serious
@@ -277,7 +277,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - In the CI system traces buf_en rose on clock edge 8 at every corner, but at tt the strobes came on edges 32, 54, 76 and 98 against the RTL's 33, 55, 77 and 99. A counter flop of the transistor sequencer changed in the first time step of a clock ramp, before the buffered clock had moved, and the count skipped states. The rows that counted strobes and judged the readings still passed.
      - Serious
      - benches/system_post.py runs the RTL in Icarus (tb/kash_edges_tb.sv) with the trace's own clock, reset and start, and holds every output event of the transistor sequencer from the rise of buf_en on to the edge that the RTL gives. A change that lies on no clock edge counts from reset release on. The system deck sets a time point 100 ns before every clock edge from a source that drives nothing, so ngspice restarts its integration ahead of each ramp. Tolerances, Gear, Sparse, damping and shorter step limits that were tried each failed at some corner.
-     - Project row ``sequencer_edges`` (system's events_off_edge, 0 of 23 events off at tt, ss_cold and ff_hot in the CI run of commit e205b8a and in runs/sequencer_edges.txt, 40 on the deck without the source at tt), short tests in ``tests/test_system_post.py`` (a strobe a clock early, a change before the clock crosses, a change between edges, a late buf_en), the recorded study ``runs/sequencer_edges.txt``, and ``make sequencer-alone`` (``runs/sequencer_alone.txt``).
+     - Project row ``sequencer_edges`` (system's events_off_edge, 0 of 23 events off at tt, ss_cold and ff_hot in the CI run of commit bf2a82a and in runs/sequencer_edges.txt, 40 on the deck without the source at tt), short tests in ``tests/test_system_post.py`` (a strobe a clock early, a change before the clock crosses, a change between edges, a late buf_en), the recorded study ``runs/sequencer_edges.txt``, and ``make sequencer-alone`` (``runs/sequencer_alone.txt``).
    * - R54
      - The row start_synchronizer counted only the flop inputs that test_start reaches, so a copy whose state machine read the first flop, or whose first flop also fed the state machine, still read 1.
      - Minor

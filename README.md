@@ -20,7 +20,7 @@ The datasheet, with the test procedure, every figure at each corner with its sou
 
 ## Results
 
-The table is `spec/table.md` of the whole `signoff run signoff/kash.toml` in the CI run of commit e205b8a (`bash .ci/run` on a fresh clone with ../shared beside it and an empty HOME, 8 cores, 42 minutes of wall time and 126 CPU minutes). The verdict was SIGNOFF PASS: every row is met. A status of "met" means the run simulated the extracted core (rectifier_dc, discharge, drain_model, model_fit) or had no analog netlist (the sequencer's testbench and flow). "met on the schematic" means every other block of that bench was its schematic, with junction areas and estimated wire loads; the system bench holds the extracted core, but signoff names it by its schematic blocks. The same run gave SIGNOFF PASS for `signoff/rectifier_core.toml`, and every planted fault of both configurations was caught. `signoff/pending` lists only the blocks not drawn yet and the IP not yet assembled, which gate no row.
+The table is `spec/table.md` of the whole `signoff run signoff/kash.toml` in the CI run of commit bf2a82a (`bash .ci/run` on a fresh clone with ../shared beside it and an empty HOME, 8 cores, 72 minutes of wall time and 220 CPU minutes, on a host slower than that of earlier runs: there the system bench of commit e205b8a, run with `signoff sim` beside other work, took 54 minutes at tt and 63 at ff_hot, against 31 and 40 in that commit's own CI run). The verdict was SIGNOFF PASS: every row is met. Every drawn block is its Magic extraction (capacitance only) in every bench that holds it: the core, with the schematic of its well junctions beside it, the buffer, the reference, the load bank and the mux. A status of "met on the schematic" marks the benches that also hold the sequencer, whose cells signoff simulates from the kit's SPICE netlists with no layout (isolation and the system bench), and kash_top's estimated wire loads between the blocks stay until the IP is assembled. A plain "met" means every block of the bench was extracted, or the bench had no analog netlist (the sequencer's testbench and flow). The same run gave SIGNOFF PASS for each drawn block's own configuration, and every planted fault of every configuration was caught. `signoff/pending` lists only the IP not yet assembled, which gates no row.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -31,12 +31,12 @@ The table is `spec/table.md` of the whole `signoff run signoff/kash.toml` in the
 | Rectifier discharge from VOUT at 160 mV, load removed, sources at 0 V | at most 10 | 4.2966 | nA | ff_hot | 4.2966 | 4.2966 | met |
 | Forward and reverse drain-current expressions against ngspice over the operating range | at most 25 | 23.11 | % | tt | 23.11 | 23.11 | met |
 | Test-path leakage into VOUT at test rail 0 V and VOUT 300 mV | at most 0.5 | 0.0078784 | nA | ff_hot | 0.0078784 | 0.0078784 | met on the schematic |
-| Untrimmed buffer error from VOUT over 50 to 300 mV, every corner and mismatch sample | at most 5 | 2.1059 | mV | ss_cold sample 15 | 0.037026 | 2.1059 | met on the schematic |
-| Buffer phase margin into 100 pF and 1 MOhm | at least 55 | 67.07 | deg | ff_hot vin=0.3 | 67.07 | 77.932 | met on the schematic |
-| Reference current after a test-rail ramp from 0 V | at least 10 | 77.473 | nA | ss_cold ramp_us=1 | 77.473 | 137.06 | met on the schematic |
-| Test-rail current, the largest mean over any reading of the test sequence, typical | at most 15 | 3.8391 | uA | tt | 3.8391 | 3.8391 | met on the schematic |
-| Test pin reading of VOUT at the 1.5 MOhm code, whole circuit, typical | at least 160 | 380.7 | mV | tt | 380.7 | 380.7 | met on the schematic |
-| Test pin reading of VOUT at the 1.5 MOhm code, whole circuit, every corner | at least 100 | 346.78 | mV | ff_hot | 346.78 | 380.7 | met on the schematic |
+| Untrimmed buffer error from VOUT over 50 to 300 mV, every corner and mismatch sample | at most 5 | 1.7366 | mV | ss_cold sample 12 | 0.041713 | 1.7366 | met |
+| Buffer phase margin into 100 pF and 1 MOhm | at least 55 | 68.869 | deg | ff_hot vin=0.3 | 68.869 | 79.106 | met |
+| Reference current after a test-rail ramp from 0 V | at least 10 | 77.787 | nA | ss_cold ramp_us=1 | 77.787 | 138.31 | met |
+| Test-rail current, the largest mean over any reading of the test sequence, typical | at most 15 | 4.0537 | uA | tt | 4.0537 | 4.0537 | met on the schematic |
+| Test pin reading of VOUT at the 1.5 MOhm code, whole circuit, typical | at least 160 | 380.64 | mV | tt | 380.64 | 380.64 | met on the schematic |
+| Test pin reading of VOUT at the 1.5 MOhm code, whole circuit, every corner | at least 100 | 346.73 | mV | ff_hot | 346.73 | 380.64 | met on the schematic |
 | Model against extracted rectifier, DC output at the three load codes | at most 10 | 4.956 | % | tt | 4.956 | 4.956 | met |
 | Sequencer testbench failures around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Checks made by the sequencer testbench | at least 20 | 352 |  | tt | 352 | 352 | met |
@@ -46,33 +46,33 @@ The table is `spec/table.md` of the whole `signoff run signoff/kash.toml` in the
 | Hold slack at the slow corner with a 5% derate | at least 0 | 0.3233 | ns | tt | 0.3233 | 0.3233 | met |
 | Setup slack at the fast corner with a 5% derate | at least 0 | 38.802 | ns | tt | 38.802 | 38.802 | met |
 | Hold slack at the fast corner with a 5% derate | at least 0 | 0.1708 | ns | tt | 0.1708 | 0.1708 | met |
-| Each pin reading against its own node, the largest magnitude | at most 5 | 0.23276 | mV | ff_hot | 0.023707 | 0.23276 | met on the schematic |
-| Each pin reading against the mean over the clock before its strobe, the largest magnitude; 0.3 mV of drift leaves about 1 mV of settling | at most 0.3 | 0.075846 | mV | ss_cold | 0.018926 | 0.075846 | met on the schematic |
-| Voltage on the selected tap of the load bank, the largest over the readings | at most 2 | 0.75259 | mV | ff_hot | 0.59644 | 0.75259 | met on the schematic |
-| Readings rise with the load, the smaller of the two steps | at least 1 | 97.989 | mV | ff_hot | 97.989 | 138.1 | met on the schematic |
-| vmid reading over the 1.5 MOhm reading | at least 0.35, at most 0.65 | 0.57608 |  | ff_hot | 0.5081 | 0.57608 | met on the schematic |
+| Each pin reading against its own node, the largest magnitude | at most 5 | 0.15206 | mV | ff_hot | 0.022119 | 0.15206 | met on the schematic |
+| Each pin reading against the mean over the clock before its strobe, the largest magnitude; 0.3 mV of drift leaves about 1 mV of settling | at most 0.3 | 0.074199 | mV | ss_cold | 0.014821 | 0.074199 | met on the schematic |
+| Voltage on the selected tap of the load bank, the largest over the readings | at most 2 | 0.75256 | mV | ff_hot | 0.59649 | 0.75256 | met on the schematic |
+| Readings rise with the load, the smaller of the two steps | at least 1 | 97.993 | mV | ff_hot | 97.993 | 138.1 | met on the schematic |
+| vmid reading over the 1.5 MOhm reading | at least 0.35, at most 0.65 | 0.57578 |  | ff_hot | 0.50809 | 0.57578 | met on the schematic |
 | Time with vout and vmid selected together, from an unreset power-up on | at most 0 | 0 | us | tt | 0 | 0 | met on the schematic |
 | Strobes in one test sequence | at least 4, at most 4 | 4 |  | tt | 4 | 4 | met on the schematic |
 | test_done high with every switch open at the end of the sequence | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Output events of the transistor sequencer (buf_en, each select, strobe and done) missing, extra or off the clock edge that the RTL gives for the run's own tester inputs, from the rise of buf_en on | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| test_out against vout over the last clock of the bias wait, the largest magnitude of a mean over one link period; the buffer's own 5 mV, so the first reading starts from vout and not from a rail | at most 5 | 4.6237 | mV | ss_cold | 0.84532 | 4.6237 | met on the schematic |
+| Output events of the transistor sequencer (buf_en, each select, strobe and done) missing, extra or off the clock edge that the RTL gives for the run's own tester inputs, from the rise of buf_en on, and any output change after reset release that lies on no clock edge | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| test_out against vout over the last clock of the bias wait, the largest magnitude of a mean over one link period; the buffer's own 5 mV, so the first reading starts from vout and not from a rail | at most 5 | 4.7665 | mV | ss_cold | 0.85591 | 4.7665 | met on the schematic |
 | Flop inputs that test_start reaches in the cell netlist | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met |
 | Flops in line from test_start in the cell netlist, each the only load on the net before it (buffers followed as wire), so that nothing but the second flop reads the first | at least 2 | 2 |  | tt | 2 | 2 | met |
 | Flops with an asynchronous reset behind sel_out and sel_mid, so that a reset moves one input of the mux decode | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met |
 | Cells and nets of the routed sequencer that differ from the simulated netlist | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Slew, capacitance and fanout violators at both corners outside the listed tester inputs | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Test-path leakage into vmid at test rail 0 V | at most 0.5 | 0.00042456 | nA | ff_hot | 0.00042456 | 0.00042456 | met on the schematic |
-| Buffer DC loop gain, beside the phase margin | at least 40 | 51.855 | dB | ff_hot vin=0.05 | 51.855 | 79.51 | met on the schematic |
-| Buffer loop phase at low frequency, which shows the probe's sign | at least -10, at most 10 | -0.12753 | deg | ss_cold vin=0.3 | -0.12753 | -0.005896 | met on the schematic |
-| Start-up branch current 200 us after the rail ramp | at most 1 | 0.024857 | nA | ff_hot ramp_us=100 | 0.001622 | 0.024857 | met on the schematic |
-| Reference current over n Ut ln(K) / R at the corner | at least 0.7, at most 1.4 | 1.229 |  | ff_hot ramp_us=1 | 1.1807 | 1.229 | met on the schematic |
-| Reference current after a 10 ms rail ramp | at least 10 | 77.472 | nA | ss_cold ramp_us=10000 | 77.472 | 77.472 | met on the schematic |
-| Reference current after the rail drops to 0 V for 1 ms and returns | at least 10 | 77.473 | nA | ss_cold | 77.473 | 137.06 | met on the schematic |
-| Start-up branch current after the restart | at most 1 | 0.024857 | nA | ff_hot | 0.0016221 | 0.024857 | met on the schematic |
-| Buffer phase margin into 100 pF and 1 MOhm with the input at the 3.0 MOhm reading and in the open gap | at least 55 | 65.104 | deg | ff_hot vin=0.72 | 65.104 | 79.895 | met on the schematic |
-| Untrimmed buffer error over 0.3 to 0.6 V, where the 1.5 and 3.0 MOhm readings sit, every corner and mismatch sample | at most 5 | 2.04 | mV | ss_cold vhi=0.6 vlo=0.3 sample 15 | 0.045274 | 2.04 | met on the schematic |
-| Reference current after a test-rail ramp from 0 V, every mismatch sample | at least 10 | 73.874 | nA | ss_cold ramp_us=1 sample 19 | 73.874 | 141.83 | met on the schematic |
-| Start-up branch current 200 us after the rail ramp, every mismatch sample | at most 1 | 0.082287 | nA | ff_hot ramp_us=1 sample 1 | 0.0016204 | 0.082287 | met on the schematic |
+| Test-path leakage into vmid at test rail 0 V | at most 0.5 | 0.00042448 | nA | ff_hot | 0.00042448 | 0.00042448 | met on the schematic |
+| Buffer DC loop gain, beside the phase margin | at least 40 | 51.967 | dB | ff_hot vin=0.05 | 51.967 | 80.201 | met |
+| Buffer loop phase at low frequency, which shows the probe's sign | at least -10, at most 10 | -0.1453 | deg | ss_cold vin=0.3 | -0.1453 | -0.0062403 | met |
+| Start-up branch current 200 us after the rail ramp | at most 1 | 0.02489 | nA | ff_hot ramp_us=1 | 0.0016219 | 0.02489 | met |
+| Reference current over n Ut ln(K) / R at the corner | at least 0.7, at most 1.4 | 1.2376 |  | ff_hot ramp_us=1 | 1.1831 | 1.2376 | met |
+| Reference current after a 10 ms rail ramp | at least 10 | 77.788 | nA | ss_cold ramp_us=10000 | 77.788 | 77.788 | met |
+| Reference current after the rail drops to 0 V for 1 ms and returns | at least 10 | 77.787 | nA | ss_cold | 77.787 | 138.31 | met |
+| Start-up branch current after the restart | at most 1 | 0.024857 | nA | ff_hot | 0.0016219 | 0.024857 | met |
+| Buffer phase margin into 100 pF and 1 MOhm with the input at the 3.0 MOhm reading and in the open gap | at least 55 | 67.099 | deg | ff_hot vin=0.72 | 67.099 | 80.341 | met |
+| Untrimmed buffer error over 0.3 to 0.6 V, where the 1.5 and 3.0 MOhm readings sit, every corner and mismatch sample | at most 5 | 1.6961 | mV | ss_cold vhi=0.6 vlo=0.3 sample 12 | 0.017616 | 1.6961 | met |
+| Reference current after a test-rail ramp from 0 V, every mismatch sample | at least 10 | 73.696 | nA | ss_cold ramp_us=1 sample 4 | 73.696 | 142.32 | met |
+| Start-up branch current 200 us after the rail ramp, every mismatch sample | at most 1 | 0.067136 | nA | ff_hot ramp_us=1 sample 20 | 0.0016197 | 0.067136 | met |
 | DC output into 1.5 MOhm and 40 pF, every mismatch sample | at least 100 | 316.06 | mV | ss_cold sample 25 | 316.06 | 385.54 | met |
 | The model's own DC output into 1.5 MOhm and 40 pF, parameters from the extracted core | at least 160 | 390.61 | mV | tt | 390.61 | 390.61 | met |
 | Model against extracted rectifier, DC output at the three load codes, slow cold and fast hot, parameters fitted at the corner | at most 10 | 6.845 | % | ss_cold | 1.563 | 6.845 | met |
@@ -85,13 +85,13 @@ The DC output into 1.5 MOhm and 40 pF at each corner, from rectifier_dc on the e
 | ss_cold | 320.75 | 163.25 | 44.42 |
 | ff_hot | 375.15 | 209.96 | 37.24 |
 
-The system testbench runs kash_top with the sequencer as transistors and the extracted core through one whole test sequence. Its four readings in the same CI run, with test_out against vout over the last clock of the bias wait and the time each corner took:
+The system testbench runs kash_top with the sequencer as transistors and every drawn block extracted through one whole test sequence. Its four readings in the same CI run, with test_out against vout over the last clock of the bias wait and the time each corner took:
 
 | Corner | vpin_075_mv | vpin_150_mv | vpin_300_mv | vpin_mid_mv | rail_ua | bias_error_mv | Run time |
 |---|---|---|---|---|---|---|---|
-| tt | 242.60 | 380.70 | 519.79 | 200.71 | 3.84 | 2.45 | 31 min |
-| ss_cold | 215.79 | 351.76 | 509.16 | 178.73 | 2.85 | 4.62 | 27 min |
-| ff_hot | 220.48 | 346.78 | 444.77 | 199.77 | 5.48 | 0.85 | 40 min |
+| tt | 242.54 | 380.64 | 519.78 | 200.65 | 4.05 | 2.52 | 61 min |
+| ss_cold | 215.77 | 351.73 | 509.13 | 178.71 | 3.00 | 4.77 | 50 min |
+| ff_hot | 220.43 | 346.73 | 444.72 | 199.64 | 5.80 | 0.86 | 69 min |
 
 ## Blocks
 
@@ -122,7 +122,7 @@ The system testbench runs kash_top with the sequencer as transistors and the ext
 
 The rectifier core is drawn by `layout/rectifier_core.tcl` with Magic's sky130 device generators, and `make layout` writes `build/layout/rectifier_core.gds`. Each cell is mirror-symmetric about its own axis, with MN1 against MN2 and MP1 against MP2, and the two cells mirror each other about the middle row. The four 11-unit coupling arrays mirror each other across the core, and the 6-unit reservoir sits in the middle row with its metal3 bottom plate on vss. Each PMOS has its own n-well tapped to its gate. Each NMOS pair sits in a p-well tapped to lo, inside a deep n-well ringed by n-well and tapped to hi. One substrate ring carries vss.
 
-The core measures 367 by 174 um (63,722 um², from `signoff run signoff/rectifier_core.toml` in the CI run of commit c798798), almost all of it MIM capacitors. `signoff/rectifier_core.toml` holds the core alone: DRC in the kit's KLayout deck and in Magic, LVS with Netgen, and its DC output on the extracted netlist at the three corners. In `signoff/kash.toml` the core is its extraction (capacitance only) in every bench that holds it. The well junctions, which Magic does not extract, stay beside it in `design/rectifier_wells.spice` with the drawn areas. The four cell inputs are ports of the core, labelled on their metal4 buses, so that the PMOS n-well junctions can reach them.
+The core measures 367 by 174 um (63,722 um², from `signoff run signoff/rectifier_core.toml` in the CI run of commit bf2a82a), almost all of it MIM capacitors. `signoff/rectifier_core.toml` holds the core alone: DRC in the kit's KLayout deck and in Magic, LVS with Netgen, and its DC output on the extracted netlist at the three corners. In `signoff/kash.toml` the core is its extraction (capacitance only) in every bench that holds it. The well junctions, which Magic does not extract, stay beside it in `design/rectifier_wells.spice` with the drawn areas. The four cell inputs are ports of the core, labelled on their metal4 buses, so that the PMOS n-well junctions can reach them.
 
 ![Rectifier core layout](doc/rectifier_core_layout.png)
 
@@ -137,7 +137,7 @@ The four blocks of the test path are drawn the same way, each by its own script 
 
 Each block has its own configuration in `signoff/` (test_buffer.toml, bias_reference.toml, load_bank.toml, test_mux.toml) with DRC in both decks, LVS and one row on the block alone at every corner: the buffer's phase margin (benches/buffer_margin.sp, with an ideal 100 nA bias), the reference's start-up, its current after a rail ramp (benches/reference_startup.sp), the codes' ratios through their switches (benches/bank_ratio.sp) and the mux's leakage with the rail at 0 V (benches/mux_leakage.sp). The bank's ratio bench measures each code's resistance through its switch and holds the 1.5 and 3.0 MOhm codes within 1% of 2 and 4 times the 0.75 MOhm code. A planted layout fault, one segment drawn 10% short, must fail it, and LVS reports that fault too.
 
-Each block's row in the CI run of commit c798798, on its extraction at tt, ss_cold and ff_hot, with the drawn area that the same run reports:
+Each block's row in the CI run of commit bf2a82a, on its extraction at tt, ss_cold and ff_hot, with the drawn area that the same run reports:
 
 | Configuration | Row | Limit | Worst | Where | Area, um² |
 |---|---|---|---|---|---|
@@ -171,7 +171,7 @@ The project needs the SKY130 PDK (sky130A) under `PDK_ROOT`, ngspice, Yosys with
 | Command | What it does |
 |---|---|
 | `make` | Draws every block and prints the IP's main figure, the DC output and efficiency of the extracted core into 1.5 MOhm and 40 pF at tt, ss_cold and ff_hot, in under a minute |
-| `make system` | Synthesizes the sequencer and runs the whole IP through one test sequence at tt (system testbench), printing its readings, about 20 to 30 minutes |
+| `make system` | Synthesizes the sequencer and runs the whole IP through one test sequence at tt (system testbench), printing its readings, about 35 to 60 minutes by host |
 | `make test` | The test command: builds, runs the short tests, runs `signoff run` on every configuration in `signoff/` and prints the open items |
 | `make unit` | The short tests alone |
 | `make layout` | Draws the core and the four test-path blocks with Magic's sky130 device generators into `build/layout/` |
@@ -187,7 +187,7 @@ The project needs the SKY130 PDK (sky130A) under `PDK_ROOT`, ngspice, Yosys with
 | `make datasheet-plots` | Redraws the datasheet's curves from the two model records |
 | `make isolation-field` | Recorded run: isolation at ff_hot with vout at 0.6 V and vmid at 0.3 V, into `runs/isolation_field.txt` |
 | `make buffer-sweep` | Recorded run: buffer error from 40 to 720 mV at every corner, into `runs/buffer_dc_wide.txt` |
-| `make crossings` | Recorded run: each block's shortest bench at five crossings of process, rail, temperature and passives (`benches/crossings.toml`), into `runs/crossings.txt`, about 3 minutes |
+| `make crossings` | Recorded run: each block's shortest bench at five crossings of process, rail, temperature and passives (`benches/crossings.toml`), into `runs/crossings.txt`, about 7 minutes on one core |
 | `make startup-planted` | Recorded run: the startup bench on three planted copies, into `runs/startup_planted_runs.txt`, about 1 minute |
 | `make buffer-sigma` | Recorded run: the buffer error over 100 mismatch samples at tt with every drawn block extracted and with every block its schematic, into `runs/buffer_sigma.txt`, about 7 minutes on 4 cores |
 | `make buffer-mismatch` | Recorded run: buffer error with 100 mismatch samples over 50 to 300 mV and 0.3 to 0.6 V at ss_cold and ff_hot, into `runs/buffer_mismatch.txt`, about 6 minutes on 2 cores |
