@@ -203,7 +203,7 @@ The transistor sequencer lost clocks in the system testbench
 
 
 The start-up bench took nearly a third of CI's CPU time on the extracted reference
-   In the CI run of commit 34ffe5b the start-up bench's 97 runs took 6,848 s of the 21,571 s of CPU time, 70 to 130 s each. Its step cap was a two-hundredth of the ramp, 5 ns for the 1 us ramp, so each such run took 40,211 time points through the 200 us wait after the ramp, and the extracted reference has 119 devices (68 of them dummies, the rest fingers) where the schematic has 17. The cap in benches/startup.sp and benches/reference_startup.sp is now a two-hundredth of the ramp or a two-thousandth of the run, whichever is longer, which changes the 1 us ramp alone: its tt run takes 2,048 points and 3.6 s. ``signoff sim signoff/kash.toml startup --corner tt,ss_cold,ff_hot`` on the changed deck gave, for each of the CI run's 97 runs, the same reference current and ratio to the last digit and a start-up branch current within 0.8% (a few pA against the 1 nA limit).
+   In the CI run of commit 34ffe5b the start-up bench's 97 runs took 6,848 s summed over their own wall times (70 to 130 s each, one thread a run), against 21,571 s of CPU time for the whole of CI. Its step cap was a two-hundredth of the ramp, 5 ns for the 1 us ramp, so each such run took 40,211 time points through the 200 us wait after the ramp, and the extracted reference has 119 devices (68 of them dummies, and each real device split into fingers) where the schematic has 17. The cap in benches/startup.sp and benches/reference_startup.sp is now a two-hundredth of the ramp or a two-thousandth of the run, whichever is longer, which changes the 1 us ramp alone: its tt run takes 2,048 points and 3.6 s. ``signoff sim signoff/kash.toml startup --corner tt,ss_cold,ff_hot`` on the changed deck gave, for each of the CI run's 97 runs, the same reference current and ratio to the last digit and a start-up branch current within 0.8% (a few pA against the 1 nA limit).
 
 A subcircuit parameter named ``ln``
    ngspice reads it as the logarithm function and the netlist breaks. We use other names.
