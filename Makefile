@@ -23,6 +23,13 @@ build/kash_sequencer.spice: rtl/kash_sequencer.sv rtl/synth.tcl rtl/cells_to_spi
 	$(PYTHON) rtl/cells_to_spice.py build/kash_sequencer.json $@ --instance design/kash_top.spice \
 	  --ports "vdd vss clk rst_n start sel_075 sel_150 sel_300 sel_out sel_mid buf_en strobe done"
 
+# kash_top for simulation, with the core's wells and the straps between blocks
+build/kash_top_sim.spice: design/kash_top.spice design/kash_top_wires.spice design/rectifier_wells.spice benches/kash_top_sim.py
+	@mkdir -p build
+	$(PYTHON) benches/kash_top_sim.py $< $@ --wires
+
+sequencer: build/kash_top_sim.spice
+
 system: sequencer
 	$(SIGNOFF) sim signoff/kash.toml system --corner tt
 
@@ -32,22 +39,26 @@ unit:
 # Configurations run side by side, because the system testbench alone takes
 # most of the run; each report is printed whole once all have finished. The
 # system testbench is in kash.toml, so the drawn blocks' own configurations
-# run at a lower priority beside it.
+# run at a lower priority beside it. The assembled IP waits for its layout,
+# which needs the sequencer's flow, and kash.toml starts without waiting.
 signoff: sequencer
 	@mkdir -p build/logs; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  priority=10; [ $$name = kash ] && priority=0; \
-	  { nice -n $$priority $(SIGNOFF) run -j $(JOBS) $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; } & \
+	  build=true; [ $$name = kash_top ] && build="$(MAKE) --no-print-directory layout-top"; \
+	  { $$build > build/logs/$$name.build.log 2>&1 && \
+	    nice -n $$priority $(SIGNOFF) run -j $(JOBS) $$config > build/logs/$$name.log 2>&1; \
+	    echo $$? > build/logs/$$name.status; } & \
 	done; wait; \
 	status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  echo "== signoff run $$config"; cat build/logs/$$name.log; \
+	  echo "== signoff run $$config"; cat build/logs/$$name.log 2>/dev/null || cat build/logs/$$name.build.log; \
 	  [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || { echo "signoff run $$config failed"; status=1; }; \
 	done; exit $$status
 
 pending:
-	@echo "Open items (signoff/pending):"; cat signoff/pending
+	@echo "Open items (signoff/pending):"; if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi
 
 # The short tests run beside the sign-off, so that the system testbench, the
 # longest run, starts without waiting for them.
@@ -58,8 +69,8 @@ test: sequencer
 # Recorded runs, outside CI; results are kept under runs/, misses too
 isolation-field: sequencer
 	@mkdir -p runs
-	{ echo "# make isolation-field: isolation at ff_hot with vout at 0.6 V and vmid at 0.3 V, every drawn block extracted"; \
-	  $(SIGNOFF) sim signoff/kash.toml isolation --corner ff_hot --at vout_v=0.6 --at vmid_v=0.3; } | tee runs/isolation_field.txt
+	{ echo "# make isolation-field: isolation at ff_hot with vout at 0.75 V, above the open-load level at every corner, and vmid at 0.375 V, every drawn block extracted"; \
+	  $(SIGNOFF) sim signoff/kash.toml isolation --corner ff_hot --at vout_v=0.75 --at vmid_v=0.375; } | tee runs/isolation_field.txt
 
 buffer-sweep: sequencer
 	@mkdir -p runs
@@ -192,6 +203,8 @@ sequencer-alone: sequencer
 MAGIC_RC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 DRAWN := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
+# kash_top needs the sequencer's flow first, so it has its own target, layout-top
+DRAWN := $(filter-out kash_top,$(DRAWN))
 
 layout: $(DRAWN:%=build/layout/%.gds)
 signoff: layout
@@ -211,6 +224,34 @@ doc/rectifier_core_layout.png: build/layout/rectifier_core.gds layout/plot_layou
 
 doc/test_path_layout.png: $(TEST_PATH:%=build/layout/%.gds) layout/plot_layout.py
 	$(KLAYOUT_PYTHON) layout/plot_layout.py $@ $(TEST_PATH:%=build/layout/%.gds)
+
+# The whole IP as one hard block: the drawn blocks as make layout writes
+# them and the sequencer as its flow routed it. The flow's GDS carries its
+# pins on datatype 16 only, so the script draws them again as metal.
+.PHONY: layout-top layout-density
+SEQUENCER_GDS := build/flow/results/sky130hd/kash_sequencer/base/6_final.gds
+
+layout-top: build/layout/kash_top.gds build/layout/kash_top.lef
+
+$(SEQUENCER_GDS): build/kash_sequencer.spice
+	$(PYTHON) flow/run_flow.py
+
+build/layout/kash_top.gds: layout/kash_top.tcl layout/draw.tcl $(DRAWN:%=build/layout/%.gds) $(SEQUENCER_GDS)
+	@mkdir -p build/layout; rm -f $@ build/layout/kash_top.lef
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< > build/kash_top.magic.log 2>&1 \
+	  || { cat build/kash_top.magic.log; exit 1; }
+	@test -s $@ && test -s build/layout/kash_top.lef || { cat build/kash_top.magic.log; echo "no GDS or LEF written"; exit 1; }
+
+build/layout/kash_top.lef: build/layout/kash_top.gds
+
+layout-density: build/layout/kash_top.gds layout/density.py
+	$(KLAYOUT_PYTHON) layout/density.py $< kash_top
+
+# The standard cells' name texts (83/44) are left out of the picture.
+doc/kash_top_layout.png: build/layout/kash_top.gds layout/plot_layout.py
+	$(KLAYOUT_PYTHON) -c "import klayout.db as db; layout = db.Layout(); layout.read('$<'); \
+	  layout.clear_layer(layout.layer(83, 44)); layout.write('build/layout/kash_top_plot.gds')"
+	$(KLAYOUT_PYTHON) layout/plot_layout.py $@ build/layout/kash_top_plot.gds
 
 # Rectifier model, outside CI; results are kept under runs/, misses too
 .PHONY: model-params model-record model-error model-sweep
@@ -282,3 +323,50 @@ flow: sequencer
 
 clean:
 	rm -rf build
+
+# Integrator's views of the hard block in one folder
+.PHONY: views
+VIEWS := build/views
+
+views: layout-top
+	rm -rf $(VIEWS); mkdir -p $(VIEWS)/model
+	$(SIGNOFF) extract signoff/kash_top.toml kash_top
+	cp build/layout/kash_top.gds build/layout/kash_top.lef build/extracted/kash_top.spice design/rectifier_wells.spice $(VIEWS)/
+	$(PYTHON) benches/kash_top_sim.py build/extracted/kash_top.spice $(VIEWS)/kash_top_wells.spice
+	cp rtl/kash_top.bb.v $(VIEWS)/
+	cp model/kash_rectifier.sv model/kash_params_*.txt $(VIEWS)/model/
+	cp doc/datasheet.rst doc/datasheet_*.png doc/kash_top_layout.png $(VIEWS)/
+	@echo "views written to $(VIEWS)"; ls -l $(VIEWS) $(VIEWS)/model
+
+# Discharge screen on the whole circuit: the clock stopped in the fifth strobe
+# and the link switched to 0 V, test_out against vout over 2 ms, outside CI
+.PHONY: discharge-screen
+discharge-screen: sequencer layout
+	@mkdir -p runs
+	{ echo "# make discharge-screen: system testbench to the fifth strobe, clock held high there, link at 0 V from 100 us later, 2 ms; every drawn block extracted, the sequencer as transistors"; \
+	  $(SIGNOFF) sim -j 2 benches/records.toml discharge_screen --corner tt,ff_hot --samples 0 \
+	    --out $(RECORDS_ROOT)/discharge_screen 2>&1 || echo "## exit status $$?"; \
+	  for corner in tt ff_hot; do \
+	    echo "## $$corner, every figure the deck printed"; \
+	    grep -E '^[a-z0-9_]+ += ' $(RECORDS_ROOT)/discharge_screen/spec/discharge_screen/$$corner/run.log; \
+	  done; } | tee runs/discharge_screen.txt
+
+# Open-load settling after the vmid reading, at every corner, outside CI
+.PHONY: open-settle
+open-settle: sequencer layout
+	@mkdir -p runs
+	{ echo "# make open-settle: vout from the vmid reading at 1.5 MOhm to every load open, the mux closing on vout two clocks after the loads open;"; \
+	  echo "# the IP wired as in kash_top with the selects from sources in place of the sequencer, every drawn block extracted, 40 pF"; \
+	  echo "# settle_clocks counts the clocks after the mux closes before every later clock's mean stays within 1 mV of the last clock's"; \
+	  $(SIGNOFF) sim -j 3 benches/records.toml open_settle --corner tt,ss_cold,ff_hot --samples 0 \
+	    --out $(RECORDS_ROOT)/open_settle 2>&1 || echo "## exit status $$?"; } | tee runs/open_settle.txt
+
+# Strap capacitances between the blocks, from the assembled extraction, into
+# design/kash_top_wires.spice; run after a layout change, outside CI
+.PHONY: strap-caps
+strap-caps: layout layout-top
+	for config in rectifier_core test_buffer bias_reference load_bank test_mux kash_top; do \
+	  $(SIGNOFF) extract signoff/$$config.toml > /dev/null || exit 1; \
+	done
+	$(PYTHON) layout/strap_caps.py build/extracted --write design/kash_top_wires.spice \
+	  --source "signoff extract of the assembled layout and of each drawn block, as committed with this file"

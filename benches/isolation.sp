@@ -1,6 +1,7 @@
 * isolation: test path with the test rail at 0 V, leakage from vout and vmid
 
 .include ../build/kash_sequencer.spice
+.include ../design/kash_top_wires.spice
 .param vout_v=0.3 vmid_v=0.15
 
 * field conditions
@@ -23,12 +24,8 @@ xbuffer vdd_test 0 bufin test_out test_out ibias buf_en test_buffer
 xreference vdd_test 0 ibias bias_reference
 xsequencer vdd_test 0 test_clk test_rst_n test_start sel_075 sel_150 sel_300 sel_out sel_mid buf_en test_strobe test_done kash_sequencer
 
-* wire loads as in kash_top
-cw_vout vout 0 15f
-cw_vmid vmid 0 10f
-cw_bufin bufin 0 5f
-cw_ibias ibias 0 5f
-cw_out test_out 0 10f
+* straps as in kash_top
+xwires vout vmid bufin ibias test_out sel_075 sel_150 sel_300 sel_out sel_mid buf_en 0 kash_top_wires
 
 * tester load
 cload test_out 0 100p

@@ -4,11 +4,11 @@ Kash sequencer alone as transistors, with the system testbench's tester pins and
 
 .param tclk=40u
 .param trail=20u
-.param tstop=4.3m
+.param tstop=4.882m
 .csparam tstop={tstop}
 
 * the system testbench's options, step limit and tester inputs
-.option reltol=1e-4 chgtol=1e-17 klu bypass=1
+.option reltol=1e-4 chgtol=1e-17 klu
 
 vrail vdd_test 0 pwl(0 0 {trail} {vdd})
 vclk clk_source 0 pulse(0 {vdd} {tclk} 5n 5n {tclk/2-5n} {tclk})

@@ -1,6 +1,6 @@
 Kash system testbench, the whole IP at the tester's pins
 
-.include ../design/kash_top.spice
+.include ../build/kash_top_sim.spice
 
 .param amplitude=0.2
 .param frequency=100k
@@ -10,10 +10,10 @@ Kash system testbench, the whole IP at the tester's pins
 * The flops of the kit's cells carry too little charge for ngspice's default
 * charge tolerance, and at looser settings they capture on the wrong side of
 * a clock edge. Of the settings tried, only these two held the sequence.
-* KLU and device bypass cut the run time by 17 to 39%. Without them
-* the ff_hot run with the extracted core strobed its first reading twice
+* KLU cuts the run time. Device bypass is left off: on the drawn IP it made
+* ngspice reject about twice as many steps, and a run took 1.5 times as long
 * (runs/system_solver_options.txt).
-.option reltol=1e-4 chgtol=1e-17 klu bypass=1
+.option reltol=1e-4 chgtol=1e-17 klu
 
 * link, antiphase, 1 kOhm a side
 vlinkp link_p 0 sin(0 {amplitude} {frequency})
@@ -50,7 +50,7 @@ cload vout 0 40p
 ctester test_out 0 100p
 rtester test_out 0 1meg
 
-.tran 0.1u 4.3m 0 0.2u
+.tran 0.1u 4.882m 0 0.2u
 
 .control
 set num_threads=1

@@ -14,12 +14,15 @@ LINK_PERIOD = 10e-6
 # four clocks of the 25 kHz tester clock; test_out is judged over the last one
 BIAS_WAIT = 160e-6
 BIAS_JUDGED = 40e-6
+# readings by node and load, None being every load switch open
 READINGS = {
     ("out", "075"): "075",
     ("out", "150"): "150",
     ("out", "300"): "300",
     ("mid", "150"): "mid",
+    ("out", None): "open",
 }
+LOADS = ("075", "150", "300")
 COLUMNS = ["time", "rail", "pin", "vout", "vmid", "strobe", "done", "buf_en",
            "sel_out", "sel_mid", "sel_075", "sel_150", "sel_300",
            "tap_075", "tap_150", "tap_300", "i_rail", "clk", "rst_n", "start"]
@@ -110,6 +113,13 @@ def logic_level(trace, name, at, threshold):
     return float(np.interp(at, trace["time"], trace[name])) > threshold
 
 
+def selected(trace, at, threshold):
+    """The mux nodes and the load switches closed at a time."""
+    mux = [name for name in ("out", "mid") if logic_level(trace, "sel_" + name, at, threshold)]
+    loads = [name for name in LOADS if logic_level(trace, "sel_" + name, at, threshold)]
+    return mux, loads
+
+
 def bias_wait_error(trace, first_strobe, threshold, period=LINK_PERIOD):
     """Largest |test_out - vout| over the last clock of the bias wait, each a mean over one link period."""
     time = trace["time"]
@@ -142,27 +152,29 @@ def measure(trace, period=LINK_PERIOD):
     readings = {}
     for rise, fall in strobes:
         start, stop = whole_periods(rise, fall, period)
-        if stop > time[-1]:
+        if fall >= time[-1] or stop > time[-1]:
             raise TraceError(f"strobe at {rise * 1e6:.2f} us runs past the end of the trace")
         middle = 0.5 * (start + stop)
-        mux = [name for name in ("out", "mid") if logic_level(trace, "sel_" + name, middle, threshold)]
-        loads = [name for name in ("075", "150", "300") if logic_level(trace, "sel_" + name, middle, threshold)]
-        if len(mux) != 1 or len(loads) != 1:
-            raise TraceError(f"strobe at {rise * 1e6:.2f} us has mux {mux} and loads {loads}, not one of each")
-        key = READINGS.get((mux[0], loads[0]))
+        mux, loads = selected(trace, middle, threshold)
+        if len(mux) != 1 or len(loads) > 1:
+            raise TraceError(f"strobe at {rise * 1e6:.2f} us has mux {mux} and loads {loads}, "
+                             "not one node and at most one load")
+        load = loads[0] if loads else None
+        key = READINGS.get((mux[0], load))
         if key is None:
-            raise TraceError(f"strobe at {rise * 1e6:.2f} us reads {mux[0]} at {loads[0]}, which is no reading")
+            raise TraceError(f"strobe at {rise * 1e6:.2f} us reads {mux[0]} at {load or 'no load'}, which is no reading")
         if key in readings:
             raise TraceError(f"reading {key} is strobed twice")
         node = "vout" if mux[0] == "out" else "vmid"
         before = start - (stop - start)
-        if before < time[0] or not logic_level(trace, "sel_" + loads[0], before, threshold):
+        if before < time[0] or selected(trace, before, threshold) != (mux, loads):
             raise TraceError(f"strobe at {rise * 1e6:.2f} us follows a code change too closely to judge its settling")
         readings[key] = {
             "pin": window_mean(time, trace["pin"], start, stop),
             "drift": window_mean(time, trace["pin"], start, stop) - window_mean(time, trace["pin"], before, start),
             "node": window_mean(time, trace[node], start, stop),
-            "tap": window_mean(time, trace["tap_" + loads[0]], start, stop),
+            # the open-load reading selects no tap
+            "tap": window_mean(time, trace["tap_" + load], start, stop) if load else None,
             # ngspice gives a delivering source a negative current
             "rail": -window_mean(time, trace["i_rail"], start, stop),
         }
@@ -177,9 +189,10 @@ def measure(trace, period=LINK_PERIOD):
     errors = [reading["pin"] - reading["node"] for reading in readings.values()]
     figures["pin_error_mv"] = max(abs(error) for error in errors) * 1e3
     figures["settle_drift_mv"] = max(abs(reading["drift"]) for reading in readings.values()) * 1e3
-    figures["tap_mv"] = max(reading["tap"] for reading in readings.values()) * 1e3
+    figures["tap_mv"] = max(reading["tap"] for reading in readings.values() if reading["tap"] is not None) * 1e3
     figures["load_step_mv"] = min(readings["150"]["pin"] - readings["075"]["pin"],
                                   readings["300"]["pin"] - readings["150"]["pin"]) * 1e3
+    figures["open_step_mv"] = (readings["open"]["pin"] - readings["300"]["pin"]) * 1e3
     figures["mid_ratio"] = readings["mid"]["pin"] / readings["150"]["pin"]
     figures["rail_ua"] = max(reading["rail"] for reading in readings.values()) * 1e6
     figures["strobes"] = len(strobes)

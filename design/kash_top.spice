@@ -1,7 +1,8 @@
-* kash_top: rectifier core with its production test path
+* kash_top: rectifier core with its production test path, as drawn
+* For simulation benches/kash_top_sim.py adds the core's well junctions,
+* which Magic does not extract, and on the schematic the straps between blocks.
 
 .include rectifier_core.spice
-.include rectifier_wells.spice
 .include load_bank.spice
 .include test_mux.spice
 .include test_buffer.spice
@@ -12,7 +13,6 @@
 
 * rectifier, supplied by the link alone
 xcore rf_p rf_n vmid vout vss cell1_p cell1_n cell2_p cell2_n rectifier_core
-xwells vmid vout vss cell1_p cell1_n cell2_p cell2_n rectifier_wells
 
 * test path on the test rail
 xbank vout vss sel_075 sel_150 sel_300 load_bank
@@ -20,13 +20,5 @@ xmux vdd_test vss vout vmid sel_out sel_mid bufin test_mux
 xbuffer vdd_test vss bufin test_out test_out ibias buf_en test_buffer
 xreference vdd_test vss ibias bias_reference
 xsequencer vdd_test vss test_clk test_rst_n test_start sel_075 sel_150 sel_300 sel_out sel_mid buf_en test_strobe test_done kash_sequencer
-
-* estimated wire loads between blocks
-* vout runs from the core past the bank to the mux, about 150 um of metal 2
-cw_vout vout vss 15f
-cw_vmid vmid vss 10f
-cw_bufin bufin vss 5f
-cw_ibias ibias vss 5f
-cw_out test_out vss 10f
 
 .ends kash_top

@@ -3,7 +3,7 @@ Kash datasheet
 
 Kash is the wireless-power front end of a battery-less sensor node on SKY130. It rectifies a 100 kHz inductive link of 200 mV peak per terminal, in antiphase, into a DC output that holds 1.5 MOhm and 40 pF. Two full-wave CMOS cells are stacked and AC-coupled to the link through MIM capacitors. Every rectifier device runs in weak inversion. Each PMOS pass device sits in its own n-well tied to its gate, which lowers its threshold while it conducts and raises it while it blocks, and each cell's NMOS clamp pair sits in an isolated p-well on the cell's lower node.
 
-A test path on its own 1.8 V rail lets a production tester with a 100 kHz generator and DC meters screen the block. A sequencer clocked by the tester steps a resistor bank through three loads, routes vout and then vmid through a mux to a unity-gain buffer, and raises a strobe for each reading. In the field the test rail is at 0 V, and the test path neither loads nor leaks.
+A test path on its own 1.8 V rail lets a production tester with a 100 kHz generator and DC meters screen the block. A sequencer clocked by the tester steps a resistor bank through three loads, routes vout and then vmid through a mux to a unity-gain buffer, reads vout once more with every load open, and raises a strobe for each reading. The whole IP is one hard block with a LEF, for the tester and for integration. In the field the test rail is at 0 V, and the test path neither loads nor leaks.
 
 Block diagram
 -------------
@@ -94,7 +94,7 @@ Test procedure
 
 The tester drives the link at 200 mV peak per terminal, raises the test rail and pulls test_rst_n low. Reset acts at once, without a clock. At least three clocks after test_rst_n rises, the tester raises test_start and holds it high until test_done. The nominal clock is 25 kHz, which is four link periods a clock.
 
-The sequencer takes test_start through a two-flop synchronizer. On the third rising edge of test_clk after test_start rises, it enables the buffer, closes the 0.75 MOhm code and selects vout on the mux, for a bias wait of 4 clocks, so vout is near its loaded level before the first reading and test_out follows it. A test_start that changes within a few ns of a rising edge may be taken one clock earlier or later. It then takes four readings. Before each one, every switch that the new code does not keep opens one clock before the new code closes. The new code settles for 18 clocks (720 us at 25 kHz), and test_strobe is then high for one clock. After the fourth reading every switch opens, the buffer is disabled and test_done goes high until the next reset. A second pulse on test_start during the sequence, or test_start held high after it, starts nothing.
+The sequencer takes test_start through a two-flop synchronizer. On the third rising edge of test_clk after test_start rises, it enables the buffer, closes the 0.75 MOhm code and selects vout on the mux, for a bias wait of 4 clocks, so vout is near its loaded level before the first reading and test_out follows it. A test_start that changes within a few ns of a rising edge may be taken one clock earlier or later. It then takes five readings. Before each one, every switch that the new code does not keep opens one clock before the new code closes. The new code settles for 18 clocks (720 us at 25 kHz), and test_strobe is then high for one clock. After the fifth reading every switch opens, the buffer is disabled and test_done goes high until the next reset. A second pulse on test_start during the sequence, or test_start held high after it, starts nothing.
 
 .. list-table::
    :header-rows: 1
@@ -114,13 +114,16 @@ The sequencer takes test_start through a two-flop synchronizer. On the third ris
    * - 4
      - sel_150, sel_mid
      - vmid at 1.5 MOhm
+   * - 5
+     - sel_out
+     - vout with every load open (only the mux and the buffer's input load it)
 
 The tester stops test_clk while test_strobe is high, either high or low, for as long as its DC meter needs (1 to 20 ms is typical), and reads test_out in that time. The sequencer is fully synchronous, so every select and the strobe hold while the clock is stopped. test_out carries a few mV of 200 kHz ripple, so the meter's aperture must be a whole number of 10 us link periods, or at least 150 us.
 
 Test limits
 ~~~~~~~~~~~
 
-A part passes when reading 2 is at least 100 mV, reading 1 is below reading 2 and reading 2 below reading 3, and reading 4 lies between 0.35 and 0.65 of reading 2.
+A part passes when reading 2 is at least 100 mV, each of readings 1, 2, 3 and 5 lies above the one before it in that order, and reading 4 lies between 0.35 and 0.65 of reading 2. Reading 5 is the open-circuit output. It moves only about 0.5 mV for each nA drawn from vout, so on its own it screens gross leaks only, and the discharge screen below gives the discharge limit.
 
 The bank's codes carry the res_xhigh_po sheet spread and its temperature coefficient, which ngspice drops. ``make bank-tempco`` (runs/bank_tempco.txt) measures each code through its switch at the corner and applies the kit's body coefficient by hand, then runs the extracted core into the corrected code and into the exact code. The shift is the reading into the corrected code less the reading into the exact one.
 

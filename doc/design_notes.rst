@@ -84,6 +84,15 @@ vout and vmid swapped on one edge from an unreset power-up state
 Sequencer testbench too slow with the model following every load
    Each of the 16,384 power-up states drives the selects to new codes, and each change of load costs the model a solve of a few milliseconds, so with the model following the load the testbench took 7 minutes. The sweep judges only the logic (overlaps, swaps and reset), so the model is given no load while it runs, and the whole bench takes 24 s.
 
+A stopped-clock reset case that never stopped the clock high
+   The testbench sampled its strobe count on falling clock edges, which come after a high stop has ended, so the case named "reset with the clock stopped high" reset with the clock low. It now also wakes at each stop, and runs high and low for the third and the fifth reading.
+
+The open code gave the model 0 Ohm
+   With every load switch open, the testbench passed a load of 0 Ohm to the model, which refuses it. The testbench now gives the model's open load (1e30 Ohm).
+
+A strobe still high at the end of the trace
+   benches/system_post.py measured such a strobe over the link periods that the trace held. With the run now ending 2 us after test_done, that is an error.
+
 Drain-current expressions
 -------------------------
 
@@ -171,6 +180,24 @@ Short gates of the mux under the metal1 minimum area
 A short bank segment also fails LVS
    With one segment drawn 10% short, Netgen reported its length (101.71 um in the schematic against 91.54 um in the layout), so LVS compares the drawn length of a res_xhigh_po. The planted fault's entry judges the ratio row alone, which read 5.15% at ff_hot against its 1% limit in the CI run of commit 34ffe5b, so the fault is caught by both checks.
 
+Assembly
+--------
+
+The flow's pins on datatype 16 only
+   The routed sequencer carries its pin shapes on the pin datatype alone, and signoff's LVS reads drawn metal only, so every strap that ended on a sequencer pin was open. layout/kash_top.tcl paints each pin box again as metal in the top cell and starts each strap at the sequencer's die edge.
+
+The sequencer's die box kept the grid of its first reading
+   The die size is a property of the cell that Magic reads, and a later change of grid would not rescale it. The script reads and measures the sequencer before any leaf block.
+
+The same transistor cells in several leaf layouts
+   Four generated transistor cells appear under one name in more than one leaf GDS. They are identical, so ``gds noduplicates true`` keeps the first copy and the assembled layout holds each once.
+
+The core's well junctions inside the netlist that LVS compares
+   design/kash_top.spice held rectifier_wells and five estimated wire capacitors, none of which Magic extracts, so LVS of the whole IP could not match. The IP's netlist now holds only what is drawn. benches/kash_top_sim.py adds the wells inside kash_top for simulation, and for the schematic also the straps, whose capacitances layout/strap_caps.py takes from the assembled extraction (``make strap-caps``, design/kash_top_wires.spice). The field-output bench adds the wells inside the extracted IP in the same way. The straps came out larger than the estimates on the selects and on vout (15 to 26 fF against 5 fF, 23.9 fF against 15 fF) and smaller on vmid and ibias.
+
+The area is above the plan's estimate
+   The assembled tile is 375 by 279 um (104,620 um²) against the plan's 0.08 to 0.1 mm². The strip above the core is as tall as the load bank, the select straps and the sequencer stacked, which leaves about 50 um unused beside the buffer and 40 um between the reference and the sequencer. A different bank position would win some of it back.
+
 Sequencer flow
 --------------
 
@@ -204,6 +231,12 @@ The transistor sequencer lost clocks in the system testbench
 
 The start-up bench took nearly a third of CI's CPU time on the extracted reference
    In the CI run of commit 34ffe5b the start-up bench's 97 runs took 6,848 s summed over their own wall times (70 to 130 s each, one thread a run), against 21,571 s of CPU time for the whole of CI. Its step cap was a two-hundredth of the ramp, 5 ns for the 1 us ramp, so each such run took 40,211 time points through the 200 us wait after the ramp, and the extracted reference has 119 devices (68 of them dummies, and each real device split into fingers) where the schematic has 17. The cap in benches/startup.sp and benches/reference_startup.sp is now a two-hundredth of the ramp or a two-thousandth of the run, whichever is longer, which changes the 1 us ramp alone: its tt run takes 2,048 points and 3.6 s. ``signoff sim signoff/kash.toml startup --corner tt,ss_cold,ff_hot`` on the changed deck gave, for each of the CI run's 97 runs, the same reference current and ratio to the last digit and a start-up branch current within 0.8% (a few pA against the 1 nA limit).
+
+The fifth reading made the longest run longer
+   The open-load reading adds 22 clocks (880 us) to the 4.3 ms system testbench, about a fifth, on the run that sets CI's wall time (69 min at ff_hot in the CI run of commit bf2a82a). Three changes win it back, and none touches a tolerance, the step limit or a count. Device bypass is off: on the drawn IP it made ngspice reject about twice as many steps, and the whole four-reading run took 49 to 50 min at each corner without it, against 50 to 69 min with it, with the same events on the same clock edges and readings within 0.5 mV (runs/system_solver_options.txt). The run ends 2 us after test_done rather than 300 us. The settle count stays at 18 clocks, which the open-load reading needs only 9 of at ss_cold (``make open-settle``, runs/open_settle.txt).
+
+``>`` in a control section
+   ngspice reads it as output redirection, so ``let flag = x > 0.9`` wrote a file named 0.9 and left the flag unset. The decks compare with ``gt``.
 
 A subcircuit parameter named ``ln``
    ngspice reads it as the logarithm function and the netlist breaks. We use other names.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each case below was worked by hand, the plan was changed, and no limit was eased. A second reading of the plan added R16 and R17. Moving each cell's NMOS pair into an isolated p-well changed the plan, and that change was reviewed in the same way, which added R18 to R23. Slowing the nominal tester clock from 100 kHz to 25 kHz was reviewed too, which added R24 to R28. A reading of the first landed circuit, its benches and its CI run added R29 to R34. A review of the built specification, with its own runs, added R35 to R48. Exposing the cell inputs as ports of the core for their n-well junctions changed the plan, and the review of that change added R49 to R52. A review of the repairs, with its own runs and a CI run read clock by clock, added R53 to R60. R1's exclusion of small drops was itself a fault of the plan, which R35 mends. The last column names the test or run that covers each case.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each case below was worked by hand, the plan was changed, and no limit was eased. A second reading of the plan added R16 and R17. Moving each cell's NMOS pair into an isolated p-well changed the plan, and that change was reviewed in the same way, which added R18 to R23. Slowing the nominal tester clock from 100 kHz to 25 kHz was reviewed too, which added R24 to R28. A reading of the first landed circuit, its benches and its CI run added R29 to R34. A review of the built specification, with its own runs, added R35 to R48. Exposing the cell inputs as ports of the core for their n-well junctions changed the plan, and the review of that change added R49 to R52. A review of the repairs, with its own runs and a CI run read clock by clock, added R53 to R60. Adding the open-load reading and assembling the IP as one block changed the plan, and the review of that change, with hand calculations and small decks of its own, added R61 to R66. R1's exclusion of small drops was itself a fault of the plan, which R35 mends. The last column names the test or run that covers each case.
 
 .. list-table::
    :header-rows: 1
@@ -313,3 +313,33 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Minor
      - A recorded run gives the extracted core's output from 100 to 300 mV at every corner and the least amplitude for 100 mV into 1.5 MOhm and 40 pF. The datasheet draws the three curves and gives those amplitudes.
      - ``make amplitude-corners`` (``runs/amplitude_corners.txt``): 146.2 mV at tt, 165.8 mV at ss_cold and 134.5 mV at ff_hot.
+   * - R61
+     - At zero load vout nears its open level at a rate set by leakage alone, so an 18-clock settle might leave the fifth reading short of it at ss_cold. A reduced rectifier deck of the review's own was still rising 11.8 mV/ms after 150 clocks.
+     - Serious
+     - Measured on the drawn IP, the fifth reading keeps the 18-clock count. With every drawn block extracted, vout's mean over each clock stays within 1 mV of its final value from 9 clocks after the mux closes at ss_cold (716.5 mV), 4 at tt (638.8 mV) and 2 at ff_hot (522.9 mV), because the drawn IP leaks far more at 0.7 V than the review's deck.
+     - ``make open-settle`` (``runs/open_settle.txt``), and the project row ``settle_drift`` on the fifth reading at every corner in the system testbench.
+   * - R62
+     - The PMOS input pair might lose its tail current with its input at the open level, 0.72 V at ss_cold on a 1.62 V rail, where the buffer was shown only to 0.6 V.
+     - Serious
+     - Measured, the drawn buffer follows it. A project row holds the buffer error over 0.5 to 0.75 V at every corner over 30 mismatch samples, and the system testbench holds the fifth reading within 5 mV of vout.
+     - Project row ``buffer_error_open`` (2.06 mV worst at ss_cold in a run with ``signoff sim``), ``pin_error`` on the fifth reading, and ``runs/open_settle.txt`` (0.27 mV at ss_cold without mismatch).
+   * - R63
+     - Discharge rises steeply with vout (4.3 nA at 160 mV, 14.6 nA at 250 mV and 144 nA at 450 mV at ff_hot, an e-fold per about 77 mV), so vout falls fast from the open level once the link stops. A limit taken as 10 nA times the wait over 40 pF (250 mV in 1 ms) rejects good parts.
+     - Serious
+     - The datasheet's screen reads test_out a set time after the link stops and holds it above the level that a part drawing 10 nA at 160 mV would reach, from the discharge law at ff_hot and the capacitance on vout. The recorded run gives the curve on the whole circuit.
+     - ``make discharge-screen`` (``runs/discharge_screen.txt``) at tt and ff_hot, and the discharge bench at 160 to 550 mV at ff_hot in the datasheet.
+   * - R64
+     - With the rail up and the mux on vout, the screen also sees the bank's off switches, the mux's off vmid leg and the buffer's input, which the discharge row leaves out.
+     - Minor
+     - The screen's limit is held against the whole circuit's curve, which includes them. They are small against the rectifier's own discharge (0.010 nA at 0.75 V with the rail at 0 V, and the mux's vmid leg open in test).
+     - ``runs/discharge_screen.txt`` and ``runs/isolation_field.txt``.
+   * - R65
+     - The MIM arrays put metal3 and metal4 at about 80% over the core, which is more than the 60% that the kit's 40% clear-area rule allows over the tile.
+     - Minor
+     - Density is measured over the assembled tile and stated in the datasheet for each metal, with its margin against the kit's rule, so that an integrator can plan the area around it.
+     - ``layout/density.py`` on the assembled GDS, and the datasheet's density table.
+   * - R66
+     - With no load in the field vout rises to its open level, up to 0.72 V at ss_cold, above the 0.6 V at which field isolation was recorded.
+     - Minor
+     - Field isolation is recorded at 0.75 V on vout and 0.375 V on vmid.
+     - ``make isolation-field`` (``runs/isolation_field.txt``: 0.0104 nA into vout and 0.00065 nA into vmid at ff_hot).

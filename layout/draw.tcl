@@ -51,3 +51,30 @@ proc write_layout {output} {
     gds write $output
     quit -noprompt
 }
+
+# Straps between blocks: horizontal and vertical runs of a given width
+proc hstrap {layer x1 x2 y {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+}
+
+proc vstrap {layer x y1 y2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+# Vias from metal low to metal high at (x, y), with pads on every metal but
+# metal1, which is always a block's own wire
+proc via_stack {x y low high} {
+    set cut {1 0.26 2 0.4 3 0.4}
+    for {set level $low} {$level < $high} {incr level} {
+        set half [expr {[dict get $cut $level] / 2.0}]
+        rect via$level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+        set pad [expr {$half + 0.1}]
+        foreach metal [list $level [expr {$level + 1}]] {
+            if {$metal > 1} {
+                rect m$metal [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+            }
+        }
+    }
+}

@@ -1,10 +1,11 @@
 // Test sequencer for the Kash rectifier.
 // After start it enables the buffer, selects vout on the mux and loads vout with 0.75 MOhm for a
-// bias wait, then takes four readings (vout at 0.75, 1.5 and 3.0 MOhm, then vmid at 1.5 MOhm), each
-// a settle wait followed by a strobe, and ends with every switch open and done high until the next
-// reset. Every switch that leaves the code opens at least one clock before a new one closes, and
-// every output comes from a flop or from a decode of flops, so all outputs hold while the tester
-// stops clk. start reaches the state machine through a two-flop synchronizer.
+// bias wait, then takes five readings (vout at 0.75, 1.5 and 3.0 MOhm, vmid at 1.5 MOhm, then vout
+// with every load open), each a settle wait followed by a strobe, and ends with every switch open
+// and done high until the next reset. Every switch that leaves the code opens at least one clock
+// before a new one closes, and every output comes from a flop or from a decode of flops, so all
+// outputs hold while the tester stops clk. start reaches the state machine through a two-flop
+// synchronizer.
 
 module kash_sequencer #(
     parameter int BIAS_WAIT = 4,
@@ -27,7 +28,7 @@ module kash_sequencer #(
     localparam int LONGEST = (BIAS_WAIT > SETTLE) ? ((BIAS_WAIT > STROBE) ? BIAS_WAIT : STROBE)
                                                   : ((SETTLE > STROBE) ? SETTLE : STROBE);
     localparam int COUNT_BITS = $clog2(LONGEST + 1);
-    localparam int READINGS = 4;
+    localparam int READINGS = 5;
 
     typedef enum logic [2:0] {
         IDLE,
@@ -42,7 +43,7 @@ module kash_sequencer #(
 
     state_t state;
     logic [COUNT_BITS-1:0] count;
-    logic [1:0] reading;
+    logic [2:0] reading;
     logic mux_enable;
     logic mux_select;
 
@@ -73,13 +74,15 @@ module kash_sequencer #(
     assign start_seen = start_sync[1];
 
     // code of each reading
+    // The last reading (4) closes no load, so only the mux and the buffer's
+    // input load vout.
     logic next_075, next_150, next_300, next_select;
 
     always_comb begin
-        next_075 = (reading == 2'd0);
-        next_150 = (reading == 2'd1) || (reading == 2'd3);
-        next_300 = (reading == 2'd2);
-        next_select = (reading == 2'd3);
+        next_075 = (reading == 3'd0);
+        next_150 = (reading == 3'd1) || (reading == 3'd3);
+        next_300 = (reading == 3'd2);
+        next_select = (reading == 3'd3);
     end
 
     // mux decode
@@ -171,7 +174,7 @@ module kash_sequencer #(
                 READING: begin
                     if (count == '0) begin
                         strobe <= 1'b0;
-                        if (reading == 2'(READINGS - 1)) begin
+                        if (reading == 3'(READINGS - 1)) begin
                             state <= FINISHED;
                             sel_075 <= 1'b0;
                             sel_150 <= 1'b0;

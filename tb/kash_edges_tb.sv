@@ -8,7 +8,7 @@ module kash_edges_tb;
     real reset_fall_ns = 50_000.0;
     real reset_rise_ns = 130_000.0;
     real start_rise_ns = 210_000.0;
-    int edges = 107;
+    int edges = 122;
 
     logic clk = 1'b0;
     logic rst_n = 1'b1;

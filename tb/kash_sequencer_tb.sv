@@ -13,7 +13,7 @@ module kash_sequencer_tb;
     localparam int SETTLE = 18;
     localparam int BIAS_WAIT = 4;
     localparam int START_LATENCY = 3;
-    localparam int READINGS = 4;
+    localparam int READINGS = 5;
     localparam int MAX_STROBES = 16;
     localparam int SEQUENCE_CLOCKS = 400;
     localparam int AFTER_DONE_CLOCKS = 30;
@@ -26,7 +26,8 @@ module kash_sequencer_tb;
             0: return 3'b001;
             1: return 3'b010;
             2: return 3'b100;
-            default: return 3'b010;
+            3: return 3'b010;
+            default: return 3'b000;
         endcase
     endfunction
 
@@ -35,7 +36,7 @@ module kash_sequencer_tb;
     endfunction
 
     // run settings
-    int powerup_states = 16384;
+    int powerup_states = 32768;
     integer seed = 20261224;
 
     function automatic logic random_bit();
@@ -128,7 +129,7 @@ module kash_sequencer_tb;
         if (code[0]) return SEGMENT_OHM;
         if (code[1]) return 2.0 * SEGMENT_OHM;
         if (code[2]) return 4.0 * SEGMENT_OHM;
-        return 0.0;
+        return OPEN_OHM;
     endfunction
 
     // tester clock
@@ -373,8 +374,10 @@ module kash_sequencer_tb;
     // whole sequence
     task automatic check_sequence(input string name);
         int relative [READINGS];
+        int spacing_errors;
+        string spacing = "";
 
-        check(strobe_count == READINGS, $sformatf("%s: %0d strobes, 4 expected", name, strobe_count));
+        check(strobe_count == READINGS, $sformatf("%s: %0d strobes, %0d expected", name, strobe_count, READINGS));
         check(done_cycle >= 0, $sformatf("%s: done raised", name));
         check(idle_errors == 0, $sformatf("%s: every output low before the sequence starts", name));
         check(buffer_cycle == start_cycle + START_LATENCY,
@@ -412,13 +415,16 @@ module kash_sequencer_tb;
                         name, done_errors));
 
         // Each reading takes its open, select and close steps, the settle wait and the strobe.
-        check(relative[0] == BIAS_WAIT + 3 + SETTLE && relative[1] == relative[0] + SETTLE + 4
-              && relative[2] == relative[1] + SETTLE + 4 && relative[3] == relative[2] + SETTLE + 4,
-              $sformatf("%s: strobes at clocks %0d %0d %0d %0d after buf_en", name,
-                        relative[0], relative[1], relative[2], relative[3]));
+        spacing_errors = 0;
+        for (int k = 0; k < READINGS; k++) begin
+            if (relative[k] != BIAS_WAIT + 3 + SETTLE + k * (SETTLE + 4)) spacing_errors++;
+            spacing = {spacing, $sformatf(" %0d", relative[k])};
+        end
+        check(spacing_errors == 0, $sformatf("%s: strobes at clocks%s after buf_en", name, spacing));
     endtask
 
-    typedef enum {HELD, PULSED, RESET_IN_BIAS, RESET_IN_SETTLE, RESET_IN_STOPPED_STROBE, RESET_IN_READING} start_mode_t;
+    typedef enum {HELD, PULSED, RESET_IN_BIAS, RESET_IN_SETTLE, RESET_IN_STOP_HIGH, RESET_IN_STOP_LOW,
+                  RESET_IN_READING} start_mode_t;
 
     task automatic run_sequence(input string name, input start_mode_t mode, input int reset_reading = 0);
         int overlaps_before = overlaps;
@@ -460,19 +466,38 @@ module kash_sequencer_tb;
                 reset_now({name, ", in the bias wait"});
             end
 
+            // five clocks after the reading's code closes
             RESET_IN_SETTLE: begin
-                for (int n = 0; n < SEQUENCE_CLOCKS && !(strobe_count == 2 && sel_300 === 1'b1); n++)
+                for (int n = 0; n < SEQUENCE_CLOCKS && !(strobe_count == reset_reading
+                     && {load_code, mux_code} === {reading_load(reset_reading), reading_mux(reset_reading)}); n++)
                     @(negedge clk);
                 at_falling_edge(5);
+                check(strobe_count == reset_reading && strobe === 1'b0
+                      && {load_code, mux_code} === {reading_load(reset_reading), reading_mux(reset_reading)},
+                      $sformatf("%s: settle wait and code of reading %0d before the reset", name, reset_reading));
                 between_edges();
-                reset_now({name, ", in the settle wait of the third reading"});
+                reset_now($sformatf("%s, in the settle wait of reading %0d", name, reset_reading));
             end
 
-            RESET_IN_STOPPED_STROBE: begin
-                for (int n = 0; n < SEQUENCE_CLOCKS && strobe_count < 3; n++) @(negedge clk);
-                if (strobe_count >= 3) wait (clock_stopped == 1);
+            // We wake at each stop as well as at each falling edge, because the
+            // high stop is over before the strobe's first falling edge. A reset
+            // in the high stop also cancels the low stop planned for that strobe.
+            RESET_IN_STOP_HIGH, RESET_IN_STOP_LOW: begin
+                logic level;
+                string where;
+                level = mode == RESET_IN_STOP_HIGH;
+                where = level ? "high" : "low";
+                for (int n = 0; n < SEQUENCE_CLOCKS
+                     && !(strobe_count > reset_reading && clock_stopped && clk === level); n++)
+                    @(negedge clk or posedge clock_stopped);
                 #(STOP_NS / 2.0);
-                reset_now({name, ", in the third strobe with the clock stopped high"});
+                check(clock_stopped && clk === level && strobe === 1'b1
+                      && {load_code, mux_code} === {reading_load(reset_reading), reading_mux(reset_reading)},
+                      $sformatf("%s: clock stopped %s in the strobe of reading %0d before the reset",
+                                name, where, reset_reading));
+                reset_now($sformatf("%s, in the strobe of reading %0d with the clock stopped %s",
+                                    name, reset_reading, where));
+                stop_low = 0;
             end
 
             // halfway through the strobe clock, with the reading's code closed
@@ -658,17 +683,17 @@ module kash_sequencer_tb;
         #1 depositing = 0;
     endtask
 `else
-    // Bits 0 to 13 hold reset_sync, state, count, reading, mux_enable and
+    // Bits 0 to 14 hold reset_sync, state, count, reading, mux_enable and
     // mux_select in turn and take every value; the output flops and the start
     // synchronizer are random.
     task automatic count_flops();
-        flop_count = 22;
+        flop_count = 23;
     endtask
 
     task automatic draw_powerup_state(input int index);
         powerup_bits = '0;
-        powerup_bits[13:0] = index[13:0];
-        for (int bit_index = 14; bit_index < 22; bit_index++) powerup_bits[bit_index] = random_bit();
+        powerup_bits[14:0] = index[14:0];
+        for (int bit_index = 15; bit_index < 23; bit_index++) powerup_bits[bit_index] = random_bit();
     endtask
 
     task automatic deposit_powerup_state();
@@ -685,17 +710,17 @@ module kash_sequencer_tb;
             3'd7: dut.state = dut.FINISHED;
         endcase
         dut.count = powerup_bits[9:5];
-        dut.reading = powerup_bits[11:10];
-        dut.mux_enable = powerup_bits[12];
-        dut.mux_select = powerup_bits[13];
-        dut.sel_075 = powerup_bits[14];
-        dut.sel_150 = powerup_bits[15];
-        dut.sel_300 = powerup_bits[16];
-        dut.buf_en = powerup_bits[17];
-        dut.strobe = powerup_bits[18];
-        dut.done = powerup_bits[19];
-        dut.start_sync = powerup_bits[21:20];
-        if ({dut.mux_select, dut.mux_enable, dut.reading, dut.count, dut.state, dut.reset_sync} !== powerup_bits[13:0])
+        dut.reading = powerup_bits[12:10];
+        dut.mux_enable = powerup_bits[13];
+        dut.mux_select = powerup_bits[14];
+        dut.sel_075 = powerup_bits[15];
+        dut.sel_150 = powerup_bits[16];
+        dut.sel_300 = powerup_bits[17];
+        dut.buf_en = powerup_bits[18];
+        dut.strobe = powerup_bits[19];
+        dut.done = powerup_bits[20];
+        dut.start_sync = powerup_bits[22:21];
+        if ({dut.mux_select, dut.mux_enable, dut.reading, dut.count, dut.state, dut.reset_sync} !== powerup_bits[14:0])
             deposit_misses++;
         #1 depositing = 0;
     endtask
@@ -788,9 +813,13 @@ module kash_sequencer_tb;
         run_sequence("start held", HELD);
         run_sequence("start pulsed twice", PULSED);
         run_sequence("reset", RESET_IN_BIAS);
-        run_sequence("reset", RESET_IN_SETTLE);
+        run_sequence("reset", RESET_IN_SETTLE, 2);
+        run_sequence("reset", RESET_IN_SETTLE, READINGS - 1);
         stop_in_strobes = 1;
-        run_sequence("reset", RESET_IN_STOPPED_STROBE);
+        run_sequence("reset", RESET_IN_STOP_HIGH, 2);
+        run_sequence("reset", RESET_IN_STOP_LOW, 2);
+        run_sequence("reset", RESET_IN_STOP_HIGH, READINGS - 1);
+        run_sequence("reset", RESET_IN_STOP_LOW, READINGS - 1);
         stop_in_strobes = 0;
         for (int k = 0; k < READINGS; k++) run_sequence("reset", RESET_IN_READING, k);
         start_sweep();

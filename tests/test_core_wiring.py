@@ -2,6 +2,7 @@
 
 import glob
 import os
+import sys
 
 import pytest
 
@@ -58,14 +59,33 @@ def wiring_faults(path):
     return faults
 
 
+# kash_top is compared with its layout, so it holds the core alone, and its
+# simulation copy from benches/kash_top_sim.py holds the wells
+AS_DRAWN = os.path.join(ROOT, "design", "kash_top.spice")
 DECKS = [path for path in sorted(glob.glob(os.path.join(ROOT, "benches", "*.sp"))
                                  + glob.glob(os.path.join(ROOT, "design", "*.spice")))
-         if instances(path, "rectifier_core")]
+         if instances(path, "rectifier_core") and os.path.abspath(path) != os.path.abspath(AS_DRAWN)]
 
 
 def test_decks_found():
     names = {os.path.basename(path) for path in DECKS}
-    assert {"rectifier_dc.sp", "discharge.sp", "kash_top.spice"} <= names
+    assert {"rectifier_dc.sp", "discharge.sp"} <= names
+
+
+def test_kash_top_as_drawn_has_no_wells():
+    assert wiring_faults(AS_DRAWN) == ["1 cores against 0 wells"]
+
+
+@pytest.mark.parametrize("wires", [False, True])
+def test_kash_top_simulation_copy(tmp_path, wires):
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    from kash_top_sim import simulation_netlist
+    with open(AS_DRAWN) as handle:
+        text = simulation_netlist(handle.read(), os.path.dirname(AS_DRAWN), wires)
+    copy = tmp_path / "kash_top_sim.spice"
+    copy.write_text(text)
+    assert wiring_faults(str(copy)) == []
+    assert ("kash_top_wires" in text) == wires
 
 
 @pytest.mark.parametrize("path", DECKS, ids=os.path.basename)

@@ -38,7 +38,7 @@ def require_ngspice():
         pytest.fail("ngspice is not installed")
 
 
-ISOLATION_DUT = r"^\s*(x(bank|mux|buffer|reference|sequencer)\b|\.include\b)"
+ISOLATION_DUT = r"^\s*(x(bank|mux|buffer|reference|sequencer|wires)\b|\.include\b)"
 
 # nodes of the test path that nothing else holds once it is removed
 ISOLATION_NODES = "".join(

@@ -1,5 +1,7 @@
 import os
+import re
 import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -9,6 +11,8 @@ import system_post  # noqa: E402
 
 PERIOD = 10e-6
 RAIL = 1.8
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "system_post"
 
 
 BIAS_START = 20e-6
@@ -17,9 +21,10 @@ LEAD = 200e-6
 
 def synthetic(readings, ripple=0.01, phase=0.3, rail_idle=-0.5e-6, overlap=None, step=0.05e-6, slopes=None,
               bias_offsets=None, bias_mux="out"):
-    """A bias wait, then four strobes of four periods each, each reading with its own levels.
+    """A bias wait, then one strobe of four periods for each reading, each with its own levels.
 
-    readings: list of (mux, load, pin, node, tap, rail current) in strobe order.
+    readings: list of (mux, load, pin, node, tap, rail current) in strobe order, load None
+    for every load switch open, whose tap is then left at 0 V.
     The nodes carry a 200 kHz ripple, so only a mean over whole periods is exact.
     bias_offsets: test_out minus vout in each of the bias wait's 16 link periods.
     """
@@ -51,10 +56,11 @@ def synthetic(readings, ripple=0.01, phase=0.3, rail_idle=-0.5e-6, overlap=None,
         columns["pin"][selected] = pin + 0.5 * ripple_wave[selected]
         if slopes is not None:
             columns["pin"][selected] += slopes[index] * (time[selected] - (start + 7 * PERIOD))
-        columns["tap_" + load][selected] = tap
         columns["i_rail"][strobe] = rail
         columns["sel_" + mux][selected] = RAIL
-        columns["sel_" + load][selected] = RAIL
+        if load is not None:
+            columns["tap_" + load][selected] = tap
+            columns["sel_" + load][selected] = RAIL
         columns["strobe"][strobe] = RAIL
     columns["done"][time > LEAD + slot * len(readings)] = RAIL
     columns["buf_en"][time > LEAD + slot * len(readings)] = 0.0
@@ -71,6 +77,7 @@ NOMINAL = [
     ("out", "150", 0.2480, 0.2500, 0.0008, -9e-6),
     ("out", "300", 0.3020, 0.3000, 0.0005, -7e-6),
     ("mid", "150", 0.1200, 0.1230, 0.0008, -6e-6),
+    ("out", None, 0.6380, 0.6390, 0.0, -5e-6),
 ]
 
 
@@ -82,7 +89,10 @@ def test_known_means():
     assert figures["vpin_mid_mv"] == pytest.approx(120.0, abs=0.02)
     assert figures["vnode_150_mv"] == pytest.approx(250.0, abs=0.02)
     assert figures["vnode_mid_mv"] == pytest.approx(123.0, abs=0.02)
-    assert figures["strobes"] == 4
+    assert figures["vpin_open_mv"] == pytest.approx(638.0, abs=0.02)
+    assert figures["vnode_open_mv"] == pytest.approx(639.0, abs=0.02)
+    assert figures["open_step_mv"] == pytest.approx(336.0, abs=0.02)
+    assert figures["strobes"] == 5
     assert figures["done_ok"] == 1
     assert figures["sel_overlap_us"] == pytest.approx(0.0)
 
@@ -100,10 +110,16 @@ def test_ripple_cancels_only_over_whole_periods():
 def test_worst_pin_error_in_both_orders():
     figures = system_post.measure(synthetic(NOMINAL))
     assert figures["pin_error_mv"] == pytest.approx(3.0, abs=0.02)
-    swapped = [NOMINAL[3], NOMINAL[1], NOMINAL[2], NOMINAL[0]]
-    swapped[3] = ("out", "075", 0.2000, 0.2040, 0.0012, -8e-6)
+    swapped = [NOMINAL[3], NOMINAL[4], NOMINAL[1], NOMINAL[2], NOMINAL[0]]
+    swapped[4] = ("out", "075", 0.2000, 0.2040, 0.0012, -8e-6)
     figures = system_post.measure(synthetic(swapped))
     assert figures["pin_error_mv"] == pytest.approx(4.0, abs=0.02)
+
+
+def test_open_reading_counts_in_the_pin_error():
+    readings = NOMINAL[:4] + [("out", None, 0.6300, 0.6390, 0.0, -5e-6)]
+    figures = system_post.measure(synthetic(readings))
+    assert figures["pin_error_mv"] == pytest.approx(9.0, abs=0.02)
 
 
 def test_rail_current_is_positive_when_delivered():
@@ -115,8 +131,8 @@ def test_rail_current_is_positive_when_delivered():
 def test_rail_current_takes_the_largest_strobe_in_both_orders():
     figures = system_post.measure(synthetic(NOMINAL, rail_idle=-1e-6))
     assert figures["rail_ua"] == pytest.approx(9.0, abs=0.01)
-    reordered = [NOMINAL[1], NOMINAL[0], NOMINAL[3], NOMINAL[2]]
-    reordered[3] = ("out", "300", 0.3020, 0.3000, 0.0005, -12e-6)
+    reordered = [NOMINAL[1], NOMINAL[0], NOMINAL[4], NOMINAL[3], NOMINAL[2]]
+    reordered[4] = ("out", "300", 0.3020, 0.3000, 0.0005, -12e-6)
     figures = system_post.measure(synthetic(reordered, rail_idle=-1e-6))
     assert figures["rail_ua"] == pytest.approx(12.0, abs=0.01)
 
@@ -128,11 +144,26 @@ def test_largest_tap_and_ratios():
     assert figures["mid_ratio"] == pytest.approx(120.0 / 248.0, abs=1e-4)
 
 
+def test_open_reading_reads_no_tap():
+    # every tap at 5 mV through the open-load strobe, none of them selected
+    trace = synthetic(NOMINAL)
+    rise, fall = system_post.high_intervals(trace["time"], trace["strobe"], RAIL / 2)[4]
+    inside = (trace["time"] > rise - 5 * PERIOD) & (trace["time"] < fall)
+    for load in system_post.LOADS:
+        trace["tap_" + load][inside] = 0.005
+    assert system_post.measure(trace)["tap_mv"] == pytest.approx(1.2, abs=1e-3)
+
+
+def test_open_reading_below_the_300_reading_gives_a_falling_step():
+    readings = NOMINAL[:4] + [("out", None, 0.2900, 0.2910, 0.0, -5e-6)]
+    assert system_post.measure(synthetic(readings))["open_step_mv"] == pytest.approx(-12.0, abs=0.02)
+
+
 def test_swapped_loads_give_a_falling_step():
     swapped = [NOMINAL[0],
                ("out", "150", 0.3020, 0.3000, 0.0005, -7e-6),
                ("out", "300", 0.2480, 0.2500, 0.0008, -9e-6),
-               NOMINAL[3]]
+               NOMINAL[3], NOMINAL[4]]
     figures = system_post.measure(synthetic(swapped))
     assert figures["load_step_mv"] < -40
 
@@ -144,14 +175,48 @@ def test_overlap_of_the_mux_selects_is_timed():
 
 def test_missing_reading_fails():
     with pytest.raises(system_post.TraceError, match="no strobe for the readings mid"):
-        system_post.measure(synthetic(NOMINAL[:3]))
+        system_post.measure(synthetic(NOMINAL[:3] + NOMINAL[4:]))
+
+
+def test_missing_open_reading_fails():
+    with pytest.raises(system_post.TraceError, match="no strobe for the readings open"):
+        system_post.measure(synthetic(NOMINAL[:4]))
 
 
 def test_strobe_with_two_loads_fails():
     trace = synthetic(NOMINAL)
     trace["sel_300"][:] = RAIL
-    with pytest.raises(system_post.TraceError, match="not one of each"):
+    with pytest.raises(system_post.TraceError, match="not one node and at most one load"):
         system_post.measure(trace)
+
+
+def test_fifth_reading_on_a_load_fails():
+    readings = NOMINAL[:4] + [("out", "150", 0.2480, 0.2500, 0.0008, -9e-6)]
+    with pytest.raises(system_post.TraceError, match="reading 150 is strobed twice"):
+        system_post.measure(synthetic(readings))
+
+
+def test_fifth_reading_on_vmid_without_a_load_fails():
+    readings = NOMINAL[:4] + [("mid", None, 0.3100, 0.3110, 0.0, -5e-6)]
+    with pytest.raises(system_post.TraceError, match="reads mid at no load, which is no reading"):
+        system_post.measure(synthetic(readings))
+
+
+def test_load_opened_just_before_the_open_strobe_fails():
+    # the fourth reading's 1.5 MOhm left closed until two link periods before the fifth strobe
+    trace = synthetic(NOMINAL)
+    rise, _ = system_post.high_intervals(trace["time"], trace["strobe"], RAIL / 2)[4]
+    trace["sel_150"][(trace["time"] > rise - 6 * PERIOD) & (trace["time"] < rise - 2 * PERIOD)] = RAIL
+    with pytest.raises(system_post.TraceError, match="follows a code change too closely"):
+        system_post.measure(trace)
+
+
+def test_trace_ending_in_the_open_strobe_fails():
+    trace = synthetic(NOMINAL)
+    rise, _ = system_post.high_intervals(trace["time"], trace["strobe"], RAIL / 2)[4]
+    keep = trace["time"] < rise + 2.5 * PERIOD
+    with pytest.raises(system_post.TraceError, match="runs past the end of the trace"):
+        system_post.measure({name: values[keep] for name, values in trace.items()})
 
 
 def write_trace(path, trace):
@@ -199,11 +264,13 @@ def test_main_reports_a_clear_error(tmp_path, monkeypatch, capsys):
 
 
 def test_settling_drift_in_both_orders():
-    figures = system_post.measure(synthetic(NOMINAL, slopes=[0.0, 10.0, -25.0, 0.0]))
+    figures = system_post.measure(synthetic(NOMINAL, slopes=[0.0, 10.0, -25.0, 0.0, 0.0]))
     # a slope of 25 V/s moves the mean by 1 mV between two windows 40 us apart
     assert figures["settle_drift_mv"] == pytest.approx(1.0, abs=0.01)
-    figures = system_post.measure(synthetic(NOMINAL, slopes=[-25.0, 10.0, 0.0, 50.0]))
+    figures = system_post.measure(synthetic(NOMINAL, slopes=[-25.0, 10.0, 0.0, 50.0, 0.0]))
     assert figures["settle_drift_mv"] == pytest.approx(2.0, abs=0.01)
+    figures = system_post.measure(synthetic(NOMINAL, slopes=[0.0, 10.0, 0.0, -25.0, 75.0]))
+    assert figures["settle_drift_mv"] == pytest.approx(3.0, abs=0.01)
 
 
 def test_settled_readings_show_no_drift():
@@ -262,7 +329,7 @@ CLOCK = 40e-6
 EDGE = 5e-9
 
 
-def sequence_trace(table, shift=None, early=None, late=None, stop_edges=107):
+def sequence_trace(table, shift=None, early=None, late=None, stop_edges=122, stop=None):
     """Clock, reset and start as the system testbench drives them, with each output moving 2 ns
     after the clock crosses half the rail on the edge where the RTL moves it.
 
@@ -270,13 +337,19 @@ def sequence_trace(table, shift=None, early=None, late=None, stop_edges=107):
     shift: (name, edge, edges) moves that output's change at that edge by a number of edges.
     early: (name, edge) moves that change to 0.1 ns into the clock ramp.
     late: (name, edge, seconds) moves that change to that long after its edge.
+    stop: end of the trace, half a clock after the last edge unless given.
     """
     points = [0.0]
     for edge in range(1, stop_edges + 2):
         base = edge * CLOCK
         points += [base - 1e-6, base, base + EDGE / 2, base + EDGE, base + 10e-6,
                    base + CLOCK / 2, base + CLOCK / 2 + EDGE]
+    if late:
+        moved = late[1] * CLOCK + EDGE / 2 + late[2]
+        points += [moved - 1e-9, moved + 1e-9]
     time = np.unique(np.concatenate((np.array(points), np.arange(0.0, (stop_edges + 1.5) * CLOCK, 4e-6))))
+    if stop is not None:
+        time = np.append(time[time < stop], stop)
     trace = {name: np.zeros_like(time) for name in ["time", "rail", "clk", "rst_n", "start"]
              + system_post.SEQUENCER_OUTPUTS}
     trace["time"] = time
@@ -307,7 +380,7 @@ def sequence_trace(table, shift=None, early=None, late=None, stop_edges=107):
 
 @pytest.fixture(scope="module")
 def rtl_table(tmp_path_factory):
-    run = {"clock": [k * CLOCK + EDGE / 2 for k in range(1, 108)], "period": CLOCK,
+    run = {"clock": [k * CLOCK + EDGE / 2 for k in range(1, 123)], "period": CLOCK,
            "reset_fall": 50e-6, "reset_rise": 130e-6, "start_rise": 210e-6}
     return system_post.rtl_edges(run, tmp_path_factory.mktemp("edges"))
 
@@ -315,15 +388,68 @@ def rtl_table(tmp_path_factory):
 def test_rtl_strobes_where_the_sequence_puts_them(rtl_table):
     strobes = [edge for name, edge, level in system_post.rtl_events(rtl_table, 3)
                if name == "strobe" and level == 1]
-    assert strobes == [33, 55, 77, 99]
+    assert strobes == [33, 55, 77, 99, 121]
+
+
+def test_rtl_events_match_the_recorded_sequence(rtl_table):
+    recorded = []
+    for line in (CASES / "sequence_events.txt").read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            edge, name, change = line.split()
+            recorded.append((name, int(edge), 1 if change == "rise" else 0))
+    events = system_post.rtl_events(rtl_table, 3)
+    assert sorted(events, key=lambda event: (event[1], event[0])) == recorded
 
 
 def test_sequencer_on_its_edges_passes(rtl_table, tmp_path):
     figures = system_post.sequencer_edges(sequence_trace(rtl_table), tmp_path, tmp_path / "events.txt")
     assert figures["events_off_edge"] == 0
     assert figures["buf_en_edge"] == 8
-    assert figures["sequencer_events"] == 23
+    assert figures["sequencer_events"] == 27
     assert "off_edge 0" in (tmp_path / "events.txt").read_text()
+
+
+def deck_stop(path, pattern):
+    found = re.findall(pattern, (ROOT / path).read_text(), re.MULTILINE)
+    assert len(found) == 1, f"{path} gives {len(found)} stop times"
+    return float(found[0]) * 1e-3
+
+
+def test_both_decks_stop_together():
+    assert deck_stop("benches/system.sp", r"^\.tran \S+ (\S+)m ") == \
+        deck_stop("benches/sequencer_alone.sp", r"^\.param tstop=(\S+)m$")
+
+
+def test_deck_stop_time_holds_every_event(rtl_table, tmp_path):
+    stop = deck_stop("benches/system.sp", r"^\.tran \S+ (\S+)m ")
+    trace = sequence_trace(rtl_table, stop=stop)
+    figures = system_post.sequencer_edges(trace, tmp_path)
+    assert figures["events_off_edge"] == 0
+    assert figures["sequencer_events"] == 27
+    assert trace["done"][-1] > RAIL / 2
+
+
+def test_change_late_in_its_window_needs_the_stop_time(rtl_table, tmp_path):
+    # done rising 0.9 us after the last edge is on its edge, and the trace must still hold it
+    stop = deck_stop("benches/system.sp", r"^\.tran \S+ (\S+)m ")
+    trace = sequence_trace(rtl_table, late=("done", 122, 0.9e-6), stop=stop)
+    assert system_post.sequencer_edges(trace, tmp_path)["events_off_edge"] == 0
+
+
+def test_trace_ending_before_done_misses_the_last_events(rtl_table, tmp_path):
+    # the clock has crossed on the last edge and the outputs have not yet moved
+    trace = sequence_trace(rtl_table, stop=122 * CLOCK + EDGE / 2 + 1e-9)
+    assert system_post.sequencer_edges(trace, tmp_path)["events_off_edge"] == 4
+
+
+def test_open_reading_mux_closing_with_its_load_opening_is_caught(rtl_table, tmp_path):
+    figures = system_post.sequencer_edges(sequence_trace(rtl_table, shift=("sel_out", 103, -2)), tmp_path)
+    assert figures["events_off_edge"] == 2
+
+
+def test_fifth_strobe_a_clock_late_is_caught(rtl_table, tmp_path):
+    figures = system_post.sequencer_edges(sequence_trace(rtl_table, shift=("strobe", 121, 1)), tmp_path)
+    assert figures["events_off_edge"] == 2
 
 
 def test_strobe_a_clock_early_counts_both_ways(rtl_table, tmp_path):
@@ -337,7 +463,7 @@ def test_change_before_the_clock_crosses_is_off_its_edge(rtl_table, tmp_path):
 
 
 def test_change_between_edges_is_off_its_edge(rtl_table, tmp_path):
-    figures = system_post.sequencer_edges(sequence_trace(rtl_table, late=("done", 100, 5e-6)), tmp_path)
+    figures = system_post.sequencer_edges(sequence_trace(rtl_table, late=("done", 122, 5e-6)), tmp_path)
     assert figures["events_off_edge"] == 2
 
 

@@ -1,0 +1,2 @@
+.subckt kash_top rf_p rf_n vout vss
+C0 vout vss 1f

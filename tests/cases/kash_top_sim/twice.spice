@@ -1,0 +1,4 @@
+.subckt kash_top a b
+.ends
+.subckt kash_top a b
+.ends

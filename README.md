@@ -2,7 +2,7 @@
 
 Kash is the wireless-power front end of a battery-less sensor node, built on SKY130. A 100 kHz inductive link delivers 200 mV peak on each of two terminals, in antiphase, through about 1 kOhm per side. Two full-wave CMOS rectifier cells, stacked and AC-coupled to the link through MIM capacitors, turn it into a DC output that holds a 1.5 MOhm load with 40 pF. Every rectifier device runs in weak inversion. The PMOS pass devices sit in n-wells tied to their own gates, which lowers their threshold while they conduct and raises it while they block, and each cell's NMOS clamp pair sits in an isolated p-well on the cell's lower node.
 
-A production test path on a separate 1.8 V test rail lets a tester with a 100 kHz generator and DC meters screen the block. A sequencer clocked by the tester steps a resistor load bank through 0.75, 1.5 and 3.0 MOhm, routes vout (and then vmid) through a mux to a unity-gain buffer, and raises a strobe for each reading. In the field the test rail is at 0 V, and the test path neither loads nor leaks.
+A production test path on a separate 1.8 V test rail lets a tester with a 100 kHz generator and DC meters screen the block. A sequencer clocked by the tester steps a resistor load bank through 0.75, 1.5 and 3.0 MOhm, routes vout (and then vmid) through a mux to a unity-gain buffer, reads vout once more with every load open, and raises a strobe for each reading. In the field the test rail is at 0 V, and the test path neither loads nor leaks. The whole IP is drawn and checked as one hard block, with a LEF and the views that an integrator takes.
 
 ```
          C1p, C1n                       C2p, C2n
@@ -106,7 +106,7 @@ The system testbench runs kash_top with the sequencer as transistors and every d
 | load_bank | design/load_bank.spice, layout/load_bank.tcl | Four 0.75 MOhm res_xhigh_po segments with taps switched to vss by nfet_01v8 |
 | kash_sequencer | rtl/kash_sequencer.sv | The test sequence, synthesized once to sky130_fd_sc_hd cells. That one cell netlist is checked in Icarus by tb/, placed and routed unchanged by flow/, and simulated as transistors |
 | kash_rectifier | model/kash_rectifier.sv | Real-number model of the rectifier core, DC output against amplitude and load, with a parameter file fitted at each corner (doc/model.rst) |
-| kash_top | design/kash_top.spice | The whole IP |
+| kash_top | design/kash_top.spice, layout/kash_top.tcl, rtl/kash_top.bb.v | The whole IP as drawn: the six blocks and the routed sequencer joined by the script's straps. For simulation benches/kash_top_sim.py adds the core's wells and, on the schematic, the straps' capacitances (design/kash_top_wires.spice) |
 
 | kash_top port | Direction | Use |
 |---|---|---|
@@ -151,9 +151,28 @@ In the same run the planted short segment read 5.15% at ff_hot and failed the ba
 
 ![Test-path blocks as drawn](doc/test_path_layout.png)
 
+## The hard block
+
+`layout/kash_top.tcl` places the five drawn blocks as `make layout` writes them and the sequencer as its flow routed it, and joins them with straps that the script draws, with no router. `make layout-top` runs the flow first and writes `build/layout/kash_top.gds` and its LEF. The core sits along the bottom edge, and above it, from left to right, the buffer, the mux with the reference over it, the bank lying flat, and the sequencer in the top-right corner, as far as it can be from the link inputs, vout and vmid. vout leaves the core on metal2 and passes the mux and the bank on its way to its port on the bottom edge. vmid runs straight up the core's axis to the mux, and ibias is about 20 um of metal2 from the reference to the buffer. The select straps run on their own tracks and cross none of vout, vmid or the link straps. vdd_test is a metal4 trunk with a drop to every block, the sequencer's n-wells sit on it, and one substrate ring on vss surrounds the tile and joins every block's ring.
+
+| Port | Edge | Layer |
+|---|---|---|
+| rf_p | left | metal3 |
+| rf_n | right | metal3 |
+| vout | bottom | metal2 |
+| vss | outer ring | li and metal1 |
+| vdd_test | top | metal4 |
+| test_clk, test_rst_n, test_strobe, test_done | top | metal2 |
+| test_start | right | metal3 |
+| test_out | left | metal3 |
+
+`signoff/kash_top.toml` holds the assembled IP alone: DRC in the kit's KLayout deck and in Magic, LVS of the whole IP against design/kash_top.spice with the sequencer as its cell netlist, the LEF, metal density over the tile, and one row, the IP's DC output in the field (test rail and every tester input at 0 V) into 1.5 MOhm and 40 pF on the extracted tile at every corner, with the core's well junctions added inside it by benches/field_run.py. The tile is 375.16 by 278.875 um (104,620 um²). Every metal meets the kit's density rule over the tile: metal3 and metal4, which the core's MIM arrays fill, sit at 53.4% and 50.9% against 60% (`make layout-density`). `make views` writes the integrator's views into `build/views/`: the GDS, the LEF, the extracted netlist and a copy with the wells added, the black-box Verilog (rtl/kash_top.bb.v), the model with its parameter files, and the datasheet.
+
+![Kash as one hard block](doc/kash_top_layout.png)
+
 ## Test procedure
 
-The tester drives the link, raises the test rail and pulses test_rst_n low. Three clocks or more after reset is released, it raises test_start and holds it high until test_done. The nominal tester clock is 25 kHz, four link periods a clock. test_start passes a two-flop synchronizer, and on the third rising clock edge after it rises the sequencer enables the buffer, selects vout on the mux and applies the 0.75 MOhm code for a bias wait of 4 clocks, so test_out follows vout from the start. It then takes four readings: vout at 0.75, 1.5 and 3.0 MOhm, and vmid at 1.5 MOhm. Before each reading every switch that leaves the code opens for a clock before the new one closes, and the new code settles for 18 clocks (720 us). test_strobe is then high for one clock. After the fourth reading every switch opens and test_done goes high.
+The tester drives the link, raises the test rail and pulses test_rst_n low. Three clocks or more after reset is released, it raises test_start and holds it high until test_done. The nominal tester clock is 25 kHz, four link periods a clock. test_start passes a two-flop synchronizer, and on the third rising clock edge after it rises the sequencer enables the buffer, selects vout on the mux and applies the 0.75 MOhm code for a bias wait of 4 clocks, so test_out follows vout from the start. It then takes five readings: vout at 0.75, 1.5 and 3.0 MOhm, vmid at 1.5 MOhm, and vout with every load open. Before each reading every switch that leaves the code opens for a clock before the new one closes, and the new code settles for 18 clocks (720 us). test_strobe is then high for one clock. After the fifth reading every switch opens and test_done goes high.
 
 The tester stops test_clk while test_strobe is high, for as long as its DC meter needs (1 to 20 ms is typical), and reads test_out in that time. The sequencer is fully synchronous, so every select and the strobe hold while the clock is stopped. The meter's aperture must be at least 150 us or a whole number of 10 us link periods, because test_out carries a few mV of 200 kHz ripple.
 
@@ -163,6 +182,9 @@ The tester stops test_clk while test_strobe is high, for as long as its DC meter
 | 2 | sel_150, sel_out | vout at 1.5 MOhm |
 | 3 | sel_300, sel_out | vout at 3.0 MOhm |
 | 4 | sel_150, sel_mid | vmid at 1.5 MOhm |
+| 5 | sel_out | vout with every load open |
+
+The fifth reading is the open-circuit output, where only the mux and the buffer's input load vout. The datasheet gives the discharge screen that follows it: the tester keeps the clock stopped in the fifth strobe, switches the link to 0 V and reads test_out again after a set time.
 
 ## Building and checking
 
@@ -175,6 +197,10 @@ The project needs the SKY130 PDK (sky130A) under `PDK_ROOT`, ngspice, Yosys with
 | `make test` | The test command: builds, runs the short tests, runs `signoff run` on every configuration in `signoff/` and prints the open items |
 | `make unit` | The short tests alone |
 | `make layout` | Draws the core and the four test-path blocks with Magic's sky130 device generators into `build/layout/` |
+| `make layout-top` | Routes the sequencer with the flow and assembles the whole IP into `build/layout/kash_top.gds` and its LEF |
+| `make layout-density` | Each metal's density over the assembled tile against the kit's density rule |
+| `make views` | The integrator's views of the hard block in `build/views/` |
+| `make strap-caps` | Extracts the assembled IP and each drawn block, and writes the straps' capacitances into `design/kash_top_wires.spice` |
 | `make layout-plot` | Redraws `doc/rectifier_core_layout.png` and `doc/test_path_layout.png` from the built layouts |
 | `make sequencer-tb` | The sequencer testbench and reset test in Icarus, on the RTL and the cell netlist |
 | `make flow` | Places and routes the synthesized sequencer netlist unchanged with the stock OpenROAD flow on sky130hd, in `build/flow/`, with its netlist changes, violations, listed violators and slack |
@@ -185,7 +211,9 @@ The project needs the SKY130 PDK (sky130A) under `PDK_ROOT`, ngspice, Yosys with
 | `make drain-corners` | Recorded run: the drain_model bench at tt, ss_cold and ff_hot, into `runs/drain_corners.txt`, about 7 CPU minutes |
 | `make model-sweep` | The model alone over load and amplitude, into `runs/model_sweep.txt` |
 | `make datasheet-plots` | Redraws the datasheet's curves from the two model records |
-| `make isolation-field` | Recorded run: isolation at ff_hot with vout at 0.6 V and vmid at 0.3 V, into `runs/isolation_field.txt` |
+| `make isolation-field` | Recorded run: isolation at ff_hot with vout at 0.75 V and vmid at 0.375 V, into `runs/isolation_field.txt` |
+| `make open-settle` | Recorded run: vout's settling from the vmid reading to every load open, at every corner, into `runs/open_settle.txt`, about 3 minutes on 3 cores |
+| `make discharge-screen` | Recorded run: the system testbench to the fifth strobe, the clock held there and the link switched to 0 V, test_out and vout over 2 ms at tt and ff_hot, into `runs/discharge_screen.txt` |
 | `make buffer-sweep` | Recorded run: buffer error from 40 to 720 mV at every corner, into `runs/buffer_dc_wide.txt` |
 | `make crossings` | Recorded run: each block's shortest bench at five crossings of process, rail, temperature and passives (`benches/crossings.toml`), into `runs/crossings.txt`, about 7 minutes on one core |
 | `make startup-planted` | Recorded run: the startup bench on three planted copies, into `runs/startup_planted_runs.txt`, about 1 minute |
@@ -203,13 +231,13 @@ While designing, one bench runs at one corner with `signoff sim signoff/kash.tom
 | Folder | Holds |
 |---|---|
 | design/ | One hand-written SPICE subcircuit a block |
-| rtl/ | The sequencer, its synthesis script and the script that writes its cell netlist as SPICE |
+| rtl/ | The sequencer, its synthesis script, the script that writes its cell netlist as SPICE, and the black-box Verilog of kash_top |
 | tb/ | The sequencer's self-checking testbench, its reset test, the real-valued test path around the model, and the edges testbench that gives the system bench each output's clock edge from the RTL |
 | model/ | The real-number model, its parameter files for tt, ss_cold and ff_hot, the drain-current expressions (drain_current.py, shared by the drain_model bench and the fit), the parameter fit and the sweep |
 | flow/ | The sequencer's OpenROAD configuration, constraints and flow script |
-| layout/ | One script a drawn block, the procedures they share (draw.tcl), and the script that plots them |
+| layout/ | One script a drawn block, the script that assembles the IP (kash_top.tcl), the procedures they share (draw.tcl), the density and strap-capacitance scripts, and the script that plots them |
 | benches/ | ngspice decks, the command benches (drain_model, model_fit, sequencer_tb, and reference_run, which runs the start-up and restart decks on any netlist), the system testbench's measurement script, the scripts behind the amplitude and model-error records, and records.toml with the decks of the bipolar, bank and sequencer-alone records |
-| signoff/ | kash.toml, the locked limits it includes, one configuration for each drawn block, and pending |
+| signoff/ | kash.toml, the locked limits it includes, one configuration for each drawn block and one for the assembled IP (kash_top.toml), and pending |
 | tests/ | Short tests, with the inputs we write in tests/cases/, planted faults in tests/faults/ and the patches of the recorded planted runs in tests/planted/ |
 | runs/ | Recorded results of runs too long for CI |
 | doc/ | Datasheet, model, drain-current expressions, design review table, design notes, and the plots with their script |
