@@ -332,7 +332,7 @@ views: layout-top
 	rm -rf $(VIEWS); mkdir -p $(VIEWS)/model
 	$(SIGNOFF) extract signoff/kash_top.toml kash_top
 	cp build/layout/kash_top.gds build/layout/kash_top.lef build/extracted/kash_top.spice design/rectifier_wells.spice $(VIEWS)/
-	$(PYTHON) benches/kash_top_sim.py build/extracted/kash_top.spice $(VIEWS)/kash_top_wells.spice
+	$(PYTHON) benches/kash_top_sim.py build/extracted/kash_top.spice $(VIEWS)/kash_top_wells.spice --wells-path rectifier_wells.spice
 	cp rtl/kash_top.bb.v $(VIEWS)/
 	cp model/kash_rectifier.sv model/kash_params_*.txt $(VIEWS)/model/
 	cp doc/datasheet.rst doc/datasheet_*.png doc/kash_top_layout.png $(VIEWS)/
@@ -370,3 +370,11 @@ strap-caps: layout layout-top
 	done
 	$(PYTHON) layout/strap_caps.py build/extracted --write design/kash_top_wires.spice \
 	  --source "signoff extract of the assembled layout and of each drawn block, as committed with this file"
+
+# Discharge against vout at ff_hot, behind the discharge screen's limit, outside CI
+.PHONY: discharge-law
+discharge-law: layout
+	@mkdir -p runs
+	{ echo "# make discharge-law: the discharge bench (link at 0 V, vout held, no load) on the extracted core at ff_hot, vout from 160 to 550 mV"; \
+	  $(SIGNOFF) sim -j 2 signoff/kash.toml discharge --corner ff_hot --samples 0 --at vhold=0.16,0.2,0.25,0.3,0.35,0.45,0.55 \
+	    --out $(RECORDS_ROOT)/discharge_law 2>&1 || echo "## exit status $$?"; } | tee runs/discharge_law.txt

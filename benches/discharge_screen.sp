@@ -59,7 +59,7 @@ cload vout 0 40p
 ctester test_out 0 100p
 rtester test_out 0 1meg
 
-.tran 0.1u {toff + twait} 0 0.2u
+.tran 0.1u {toff + twait + 10u} 0 0.2u
 
 .control
 set num_threads=1
@@ -71,24 +71,37 @@ meas tran strobe5 when v(test_strobe)=0.9 rise=5
 let strobe5_us = 1e6*strobe5
 print strobe5_us
 
-* vout and test_out at the link's switch-off and every 0.5 ms after it
-meas tran vout_0 find v(vout) at=$&toff
-meas tran pin_0 find v(test_out) at=$&toff
-let t1 = toff + 0.5m
-let t2 = toff + 1m
-let t3 = toff + 1.5m
-let t4 = toff + 2m
+* vout and test_out at the link's switch-off and every 0.25 ms after it
+let t0 = toff
+meas tran vout_0 find v(vout) at=$&t0
+meas tran pin_0 find v(test_out) at=$&t0
+let t1 = toff + 0.25m
 meas tran vout_1 find v(vout) at=$&t1
 meas tran pin_1 find v(test_out) at=$&t1
+let t2 = toff + 0.5m
 meas tran vout_2 find v(vout) at=$&t2
 meas tran pin_2 find v(test_out) at=$&t2
+let t3 = toff + 0.75m
 meas tran vout_3 find v(vout) at=$&t3
 meas tran pin_3 find v(test_out) at=$&t3
+let t4 = toff + 1m
 meas tran vout_4 find v(vout) at=$&t4
 meas tran pin_4 find v(test_out) at=$&t4
-meas tran strobe_end find v(test_strobe) at=$&t4
-meas tran sel_out_end find v(xtop.sel_out) at=$&t4
-meas tran rail_i avg i(vrail) from=$&t1 to=$&t4
+let t5 = toff + 1.25m
+meas tran vout_5 find v(vout) at=$&t5
+meas tran pin_5 find v(test_out) at=$&t5
+let t6 = toff + 1.5m
+meas tran vout_6 find v(vout) at=$&t6
+meas tran pin_6 find v(test_out) at=$&t6
+let t7 = toff + 1.75m
+meas tran vout_7 find v(vout) at=$&t7
+meas tran pin_7 find v(test_out) at=$&t7
+let t8 = toff + 2m
+meas tran vout_8 find v(vout) at=$&t8
+meas tran pin_8 find v(test_out) at=$&t8
+meas tran strobe_end find v(test_strobe) at=$&t8
+meas tran sel_out_end find v(xtop.sel_out) at=$&t8
+meas tran rail_i avg i(vrail) from=$&t2 to=$&t8
 let rail_ua = -1e6*rail_i
 
 let vout_mv_0 = 1e3*vout_0
@@ -96,18 +109,26 @@ let vout_mv_1 = 1e3*vout_1
 let vout_mv_2 = 1e3*vout_2
 let vout_mv_3 = 1e3*vout_3
 let vout_mv_4 = 1e3*vout_4
+let vout_mv_5 = 1e3*vout_5
+let vout_mv_6 = 1e3*vout_6
+let vout_mv_7 = 1e3*vout_7
+let vout_mv_8 = 1e3*vout_8
 let pin_mv_0 = 1e3*pin_0
 let pin_mv_1 = 1e3*pin_1
 let pin_mv_2 = 1e3*pin_2
 let pin_mv_3 = 1e3*pin_3
 let pin_mv_4 = 1e3*pin_4
-let droop_1ms_mv = 1e3*(pin_0 - pin_2)
-let droop_2ms_mv = 1e3*(pin_0 - pin_4)
-let pin_error_end_mv = 1e3*(pin_4 - vout_4)
+let pin_mv_5 = 1e3*pin_5
+let pin_mv_6 = 1e3*pin_6
+let pin_mv_7 = 1e3*pin_7
+let pin_mv_8 = 1e3*pin_8
+let droop_1ms_mv = 1e3*(pin_0 - pin_4)
+let droop_2ms_mv = 1e3*(pin_0 - pin_8)
+let pin_error_end_mv = 1e3*(pin_8 - vout_8)
 let strobe_high_end = strobe_end gt 0.9
 let vout_selected_end = sel_out_end gt 0.9
-print vout_mv_0 vout_mv_1 vout_mv_2 vout_mv_3 vout_mv_4
-print pin_mv_0 pin_mv_1 pin_mv_2 pin_mv_3 pin_mv_4
+print vout_mv_0 vout_mv_1 vout_mv_2 vout_mv_3 vout_mv_4 vout_mv_5 vout_mv_6 vout_mv_7 vout_mv_8
+print pin_mv_0 pin_mv_1 pin_mv_2 pin_mv_3 pin_mv_4 pin_mv_5 pin_mv_6 pin_mv_7 pin_mv_8
 print droop_1ms_mv droop_2ms_mv pin_error_end_mv strobe_high_end vout_selected_end rail_ua
 
 set wr_singlescale

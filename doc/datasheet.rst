@@ -145,10 +145,47 @@ The bank's codes carry the res_xhigh_po sheet spread and its temperature coeffic
 
 Of the ff_hot shift on reading 2, -19.2 mV comes from the coefficient alone and the rest from the low sheet, which the simulated corner already holds. With the shift, reading 2 still sits far above the 100 mV limit at every corner.
 
+Discharge screen
+~~~~~~~~~~~~~~~~
+
+Reading 5 alone screens gross leaks only, so the tester also measures how fast vout falls once the link stops. It keeps test_clk stopped in the fifth strobe, where every switch holds with vout selected and every load open, switches both link terminals to 0 V at a zero crossing, waits and reads test_out again. vout then falls at the discharge current over the capacitance on vout, and the buffer follows it within 0.3 mV from 0.75 ms on.
+
+Discharge rises steeply with vout, about e-fold for each 75 mV at ff_hot (``make discharge-law``, runs/discharge_law.txt: 4.30 nA at 160 mV, 27.5 nA at 300 mV and 144 nA at 450 mV, link at 0 V and vout held), so vout first drops fast from the open-circuit level and then slows. A limit of 10 nA times the wait over 40 pF would reject good parts. The limit is set instead from the whole circuit's own curve at ff_hot (``make discharge-screen``, runs/discharge_screen.txt), where the part draws 4.30 nA at 160 mV. A part at the specification's 10 nA draws 2.33 times as much at every voltage, so it reaches in time T the level that this part reaches in 2.33 T.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time after the link stops
+     - test_out at ff_hot (70 C)
+     - test_out at tt (27 C)
+   * - 0
+     - 525.9 mV
+     - 639.6 mV
+   * - 0.25 ms
+     - 290.9 mV
+     - 547.6 mV
+   * - 0.5 ms
+     - 240.2 mV
+     - 537.5 mV
+   * - 0.75 ms
+     - 210.3 mV
+     - 527.7 mV
+   * - 1 ms
+     - 189.1 mV
+     - 518.0 mV
+   * - 1.75 ms
+     - 148.4 mV
+     - 490.2 mV
+   * - 2 ms
+     - 139.2 mV
+     - 481.6 mV
+
+The screen, with 40 pF on vout at 70 C: 0.75 ms after the link stops, test_out must read at least 149 mV. A part at the discharge limit reads there what the ff_hot part reads at 1.745 ms (148.7 mV, between the table's last two rows), and the ff_hot part reads 210.3 mV, 61 mV above the limit. For another capacitance C on vout the wait scales with C (0.75 ms × C / 40 pF). The limit holds at 70 C, where the specification sets the discharge limit. At 27 C a part discharges far more slowly (527.7 mV at 0.75 ms at tt), so a screen at room temperature passes every part that meets the limit and does not by itself show the 70 C figure. The curve includes what the test path draws with the rail up (the bank's open switches, the mux's open vmid leg and the buffer's input), which the discharge row leaves out.
+
 Electrical characteristics
 --------------------------
 
-The figures come from ``signoff run signoff/kash.toml`` in the CI run of commit bf2a82a, except for the efficiency at ss_cold and ff_hot, which rectifier_dc prints in the same run without a row, and the 100-sample buffer figures, which come from ``make buffer-mismatch`` (runs/buffer_mismatch.txt). "Extracted" means that every drawn block in the bench was its Magic extraction (capacitance only): the rectifier core, with the schematic of its well junctions beside it, the buffer, the reference, the load bank and the mux. In the system testbench ("extracted, wiring estimated") the sequencer is its cell netlist as transistors, and kash_top's estimated wire loads between the blocks stay until the IP is assembled. Mismatch rows give the worst of 30 fixed-seed samples.
+The figures come from ``signoff run signoff/kash.toml`` in the CI run of commit de26103, except for the efficiency at ss_cold and ff_hot, which rectifier_dc prints in the same run without a row, and the 100-sample buffer figures, which come from ``make buffer-mismatch`` (runs/buffer_mismatch.txt). "Extracted" means that every drawn block in the bench was its Magic extraction (capacitance only): the rectifier core, with the schematic of its well junctions beside it, the buffer, the reference, the load bank and the mux. In the system testbench ("extracted, straps extracted") the sequencer is its cell netlist as transistors, and the straps between the blocks are the capacitances extracted from the assembled layout (design/kash_top_wires.spice, ``make strap-caps``). Mismatch rows give the worst of 30 fixed-seed samples.
 
 Each device of the drawn buffer is its own instance in the extraction, so each draws its own mismatch. ``make buffer-sigma`` (runs/buffer_sigma.txt) runs the buffer over 0.3 to 0.6 V at tt with 100 samples: the largest level error of each sample has a sigma of 0.90 mV with every drawn block extracted and 0.92 mV with every block its schematic.
 
@@ -218,6 +255,13 @@ Each device of the drawn buffer is its own instance in the extraction, so each d
      - 1.62
      - mV
      - extracted
+   * - Buffer error from vout over 0.5 to 0.75 V (the open-load reading), worst of 30 mismatch samples
+     - within 5
+     - 1.64
+     - 2.06
+     - 1.61
+     - mV
+     - extracted
    * - Buffer error, worst of 100 samples over 50 to 300 mV and 0.3 to 0.6 V
      -
      -
@@ -269,53 +313,67 @@ Each device of the drawn buffer is its own instance in the extraction, so each d
      - extracted
    * - Test-rail current, largest mean over any reading
      - at most 15 at tt
-     - 4.05
+     - 4.06
      -
      -
      - uA
-     - extracted, wiring estimated
+     - extracted, straps extracted
    * - Test pin, reading 1 (vout at 0.75 MOhm)
      -
-     - 242.5
+     - 242.6
      - 215.8
-     - 220.4
+     - 220.5
      - mV
-     - extracted, wiring estimated
+     - extracted, straps extracted
    * - Test pin, reading 2 (vout at 1.5 MOhm)
      - at least 160 at tt, 100 at every corner
-     - 380.6
+     - 380.7
      - 351.7
      - 346.7
      - mV
-     - extracted, wiring estimated
+     - extracted, straps extracted
    * - Test pin, reading 3 (vout at 3.0 MOhm)
      -
-     - 519.8
+     - 519.7
      - 509.1
      - 444.7
      - mV
-     - extracted, wiring estimated
+     - extracted, straps extracted
    * - Test pin, reading 4 (vmid at 1.5 MOhm)
      - 0.35 to 0.65 of reading 2
      - 200.6
      - 178.7
-     - 199.6
+     - 199.7
      - mV
-     - extracted, wiring estimated
+     - extracted, straps extracted
+   * - Test pin, reading 5 (vout with every load open)
+     - at least 1 above reading 3
+     - 638.7
+     - 716.8
+     - 522.7
+     - mV
+     - extracted, straps extracted
    * - Each reading against its own node
      - within 5
-     - 0.022
-     - 0.043
-     - 0.152
+     - 0.038
+     - 0.268
+     - 0.145
      - mV
-     - extracted, wiring estimated
+     - extracted, straps extracted
    * - test_out against vout over the last clock of the bias wait
      - within 5
-     - 2.52
-     - 4.77
+     - 2.53
+     - 4.78
      - 0.86
      - mV
-     - extracted, wiring estimated
+     - extracted, straps extracted
+   * - DC output of the assembled IP in the field (rail and tester pins at 0 V), 1.5 MOhm and 40 pF
+     - at least 100
+     - 380.3
+     - 321.1
+     - 375.2
+     - mV
+     - extracted tile (signoff/kash_top.toml)
 
 Least link amplitude
 ~~~~~~~~~~~~~~~~~~~~
@@ -412,7 +470,7 @@ Logic
 
 The sequencer's figures come from the same CI run (sequencer_tb and sequencer_flow). The start latency is three rising edges of test_clk from test_start to the bias wait. The testbench runs in Icarus on the RTL and on the synthesized cell netlist, around the model. The flow is the stock OpenROAD flow on sky130hd at a 10 MHz clock, and the slack is taken from its extracted parasitics with one corner loaded at a time and a 5% derate.
 
-The system testbench runs the same cell netlist as transistors. In that run every one of its 23 output events from the rise of buf_en on (buf_en on clock edge 8, the strobes on edges 33, 55, 77 and 99, done on edge 100) fell on the clock edge that the RTL gives, at tt, ss_cold and ff_hot (row sequencer_edges, 0 events off).
+The system testbench runs the same cell netlist as transistors. In that run every one of its 27 output events from the rise of buf_en on (buf_en on clock edge 8, the strobes on edges 33, 55, 77, 99 and 121, done on edge 122) fell on the clock edge that the RTL gives, at tt, ss_cold and ff_hot (row sequencer_edges, 0 events off).
 
 .. list-table::
    :header-rows: 1
@@ -425,7 +483,7 @@ The system testbench runs the same cell netlist as transistors. In that run ever
      - 0
    * - Testbench checks, each run
      - at least 20
-     - 352
+     - 638
    * - Flop inputs that test_start reaches in the cell netlist
      - 1
      - 1
@@ -446,16 +504,16 @@ The system testbench runs the same cell netlist as transistors. In that run ever
      - 0
    * - Setup slack at ss_100C_1v60, 100 ns clock
      - at least 0
-     - 39.49 ns
+     - 39.51 ns
    * - Hold slack at ss_100C_1v60
      - at least 0
-     - 0.32 ns
+     - 0.36 ns
    * - Setup slack at ff_n40C_1v95
      - at least 0
-     - 38.80 ns
+     - 38.81 ns
    * - Hold slack at ff_n40C_1v95
      - at least 0
-     - 0.17 ns
+     - 0.18 ns
 
 The flow places and routes the synthesized netlist that Icarus checks and the system testbench simulates, and it reports any change to it. The tester's 5 ns edges are beyond the 1.5 ns input slope of the cells' tables, so the four pins on test_clk, test_start and test_rst_n are listed in the flow with that reason, and any other design-rule violator fails. The transistor-level system testbench runs with the real edges.
 
@@ -483,7 +541,7 @@ The curves are drawn by doc/plot_datasheet.py (``make datasheet-plots``) from ru
 Area
 ----
 
-Every analog block is drawn. Each area below is the drawn bounding box that ``signoff run`` reports for the block's own configuration (signoff/rectifier_core.toml, signoff/test_buffer.toml, signoff/bias_reference.toml, signoff/load_bank.toml and signoff/test_mux.toml) in the CI run of commit bf2a82a. The sequencer's figure is the die of its own OpenROAD run (``make flow``) in the same CI run. The blocks are not assembled yet, so the whole IP's figure adds the blocks and leaves out the wiring between them.
+Kash is one hard block of 375.16 by 278.875 um (104,622 um²), the bounding box that ``signoff run signoff/kash_top.toml`` reports for the assembled tile (layout/kash_top.tcl, ``make layout-top``). Each block's area below is the drawn bounding box that ``signoff run`` reports for its own configuration (signoff/rectifier_core.toml, signoff/test_buffer.toml, signoff/bias_reference.toml, signoff/load_bank.toml and signoff/test_mux.toml) in the CI run of commit bf2a82a, whose blocks this layout holds unchanged. The sequencer's figure is the die of its OpenROAD run (``make flow``) on the five-reading netlist. The straps, the substrate ring and the space between the blocks take the remaining 21,531 um².
 
 .. list-table::
    :header-rows: 1
@@ -513,17 +571,118 @@ Every analog block is drawn. Each area below is the drawn bounding box that ``si
      - 27.6 by 14.6
      - 403
    * - kash_sequencer
-     - 103 sky130_fd_sc_hd cells, 22 of them flops
-     - die of the OpenROAD flow
-     - 4,122
+     - 122 sky130_fd_sc_hd cells, 23 of them flops
+     - 67.175 by 67.175, die of the OpenROAD flow
+     - 4,512
    * - Sum of the blocks
      -
      -
-     - 82,701
+     - 83,091
+   * - kash_top
+     - the blocks, their straps and the vss ring
+     - 375.16 by 278.875
+     - 104,622
 
 .. figure:: test_path_layout.png
 
    The four drawn blocks of the test path, side by side at one scale: test_buffer, bias_reference, load_bank and test_mux.
+
+.. figure:: kash_top_layout.png
+
+   Kash as one hard block. The core fills the bottom. Above it, from left to right, are the buffer, the mux with the reference over it, the load bank lying flat, and the sequencer in the top-right corner.
+
+Pin placement
+~~~~~~~~~~~~~
+
+Every port is labelled on metal at the tile's edge, and the LEF (``make layout-top``, build/layout/kash_top.lef) gives each pin's shape. The tester's pins follow the sides on which the flow placed the sequencer's pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Edge
+     - Layer
+   * - rf_p
+     - left
+     - metal3
+   * - rf_n
+     - right
+     - metal3
+   * - vout
+     - bottom
+     - metal2
+   * - vss
+     - outer ring, left and bottom
+     - li and metal1
+   * - vdd_test
+     - top
+     - metal4
+   * - test_clk, test_rst_n, test_strobe, test_done
+     - top
+     - metal2
+   * - test_start
+     - right
+     - metal3
+   * - test_out
+     - left
+     - metal3
+
+Metal density
+~~~~~~~~~~~~~
+
+The kit's density deck asks for at least 40% clear area of each metal over a tile, so no layer may exceed 60% (76% on metal5). layout/density.py (``make layout-density``) measures each layer over the assembled tile's boundary, and ``signoff run signoff/kash_top.toml`` runs the kit's deck on it with density set. Every layer meets the rule. Metal3 and metal4 come almost entirely from the core's MIM arrays, which cover about 80% of the core itself, so an integrator who abuts other dense blocks to Kash's bottom half has about 6 points of metal3 in hand over a window that holds the core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Density
+     - Limit
+   * - li
+     - 3.1%
+     - 60%
+   * - metal1
+     - 3.5%
+     - 60%
+   * - metal2
+     - 1.2%
+     - 60%
+   * - metal3
+     - 53.4%
+     - 60%
+   * - metal4
+     - 50.9%
+     - 60%
+   * - metal5
+     - 0.4%
+     - 76%
+
+Integration
+-----------
+
+Kash is delivered as one hard block. ``make views`` writes its views into build/views/:
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - File
+   * - Layout
+     - kash_top.gds, from layout/kash_top.tcl
+   * - Abstract
+     - kash_top.lef, with every metal under a pin or an obstruction
+   * - Extracted netlist
+     - kash_top.spice, the whole tile as Magic extracts it (capacitance only)
+   * - Netlist for simulation
+     - kash_top_wells.spice, the extraction with the core's well junctions (rectifier_wells.spice) added inside it
+   * - Black box
+     - kash_top.bb.v, the eleven ports in the netlist's order
+   * - Model
+     - model/kash_rectifier.sv with its parameter files for tt, ss_cold and ff_hot
+   * - Datasheet
+     - this document and its figures
+
+Magic extracts neither the p-well to deep n-well junctions nor the PMOS n-well junctions of the core, so a simulation of the tile must use kash_top_wells.spice, never the bare extraction. In the field, with the test rail and every tester pin at 0 V, the extracted tile with its wells gives 380.32 mV at tt, 321.13 mV at ss_cold and 375.15 mV at ff_hot into 1.5 MOhm and 40 pF (row field_output of ``signoff run signoff/kash_top.toml`` in the CI run of commit de26103), within 0.4 mV of the core alone. In the field the tester's inputs are tied to vss and its outputs need no connection. With the rail at 0 V, test_out sits within 0.41 mV of vss in the same runs.
 
 Caveats
 -------

@@ -196,7 +196,7 @@ The core's well junctions inside the netlist that LVS compares
    design/kash_top.spice held rectifier_wells and five estimated wire capacitors, none of which Magic extracts, so LVS of the whole IP could not match. The IP's netlist now holds only what is drawn. benches/kash_top_sim.py adds the wells inside kash_top for simulation, and for the schematic also the straps, whose capacitances layout/strap_caps.py takes from the assembled extraction (``make strap-caps``, design/kash_top_wires.spice). The field-output bench adds the wells inside the extracted IP in the same way. The straps came out larger than the estimates on the selects and on vout (15 to 26 fF against 5 fF, 23.9 fF against 15 fF) and smaller on vmid and ibias.
 
 The area is above the plan's estimate
-   The assembled tile is 375 by 279 um (104,620 um²) against the plan's 0.08 to 0.1 mm². The strip above the core is as tall as the load bank, the select straps and the sequencer stacked, which leaves about 50 um unused beside the buffer and 40 um between the reference and the sequencer. A different bank position would win some of it back.
+   The assembled tile is 375 by 279 um (104,622 um²) against the plan's 0.08 to 0.1 mm². The strip above the core is as tall as the load bank, the select straps and the sequencer stacked, which leaves about 50 um unused beside the buffer and 40 um between the reference and the sequencer. A different bank position would win some of it back.
 
 Sequencer flow
 --------------
@@ -233,7 +233,7 @@ The start-up bench took nearly a third of CI's CPU time on the extracted referen
    In the CI run of commit 34ffe5b the start-up bench's 97 runs took 6,848 s summed over their own wall times (70 to 130 s each, one thread a run), against 21,571 s of CPU time for the whole of CI. Its step cap was a two-hundredth of the ramp, 5 ns for the 1 us ramp, so each such run took 40,211 time points through the 200 us wait after the ramp, and the extracted reference has 119 devices (68 of them dummies, and each real device split into fingers) where the schematic has 17. The cap in benches/startup.sp and benches/reference_startup.sp is now a two-hundredth of the ramp or a two-thousandth of the run, whichever is longer, which changes the 1 us ramp alone: its tt run takes 2,048 points and 3.6 s. ``signoff sim signoff/kash.toml startup --corner tt,ss_cold,ff_hot`` on the changed deck gave, for each of the CI run's 97 runs, the same reference current and ratio to the last digit and a start-up branch current within 0.8% (a few pA against the 1 nA limit).
 
 The fifth reading made the longest run longer
-   The open-load reading adds 22 clocks (880 us) to the 4.3 ms system testbench, about a fifth, on the run that sets CI's wall time (69 min at ff_hot in the CI run of commit bf2a82a). Three changes win it back, and none touches a tolerance, the step limit or a count. Device bypass is off: on the drawn IP it made ngspice reject about twice as many steps, and the whole four-reading run took 49 to 50 min at each corner without it, against 50 to 69 min with it, with the same events on the same clock edges and readings within 0.5 mV (runs/system_solver_options.txt). The run ends 2 us after test_done rather than 300 us. The settle count stays at 18 clocks, which the open-load reading needs only 9 of at ss_cold (``make open-settle``, runs/open_settle.txt).
+   The open-load reading adds 22 clocks (880 us) to the 4.3 ms system testbench, about a fifth, on the run that sets CI's wall time (61, 50 and 69 min at tt, ss_cold and ff_hot in the CI run of commit bf2a82a). Two changes win time back, and neither touches a tolerance, the step limit or a count. Device bypass is off: on the drawn IP it made ngspice reject about twice as many steps. Without it the four-reading runs of that commit took 50, 50 and 49 min, with the same events on the same clock edges and readings within 0.5 mV, and in a 0.6 ms window at ff_hot run side by side the run took 450 s against 678 s (runs/system_solver_options.txt). The run also ends 2 us after test_done rather than 300 us. The settle count stays at 18 clocks, of which the open-load reading needs 9 at ss_cold (``make open-settle``, runs/open_settle.txt). In the CI run of commit de26103 the five-reading bench took 72, 76 and 71 min. It took 22% fewer time points than the four-reading bench with bypass (102,332 trace rows at tt against 131,338), but each cost about half as much again: a time point without bypass costs more, the sequencer grew from 103 to 122 cells (23 flops) for the fifth reading, and two recorded discharge-screen runs of the same size ran beside that CI run. So the time the reading added is not won back in full, and the system testbench is still CI's critical path. A leaner sequencer netlist is the next lever, because its transistors set the cost of every time point.
 
 ``>`` in a control section
    ngspice reads it as output redirection, so ``let flag = x > 0.9`` wrote a file named 0.9 and left the flag unset. The decks compare with ``gt``.

@@ -277,7 +277,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - In the CI system traces buf_en rose on clock edge 8 at every corner, but at tt the strobes came on edges 32, 54, 76 and 98 against the RTL's 33, 55, 77 and 99. A counter flop of the transistor sequencer changed in the first time step of a clock ramp, before the buffered clock had moved, and the count skipped states. The rows that counted strobes and judged the readings still passed.
      - Serious
      - benches/system_post.py runs the RTL in Icarus (tb/kash_edges_tb.sv) with the trace's own clock, reset and start, and holds every output event of the transistor sequencer from the rise of buf_en on to the edge that the RTL gives. A change that lies on no clock edge counts from reset release on. The system deck sets a time point 100 ns before every clock edge from a source that drives nothing, so ngspice restarts its integration ahead of each ramp. Tolerances, Gear, Sparse, damping and shorter step limits that were tried each failed at some corner.
-     - Project row ``sequencer_edges`` (system's events_off_edge, 0 of 23 events off at tt, ss_cold and ff_hot in the CI run of commit bf2a82a and in runs/sequencer_edges.txt, 40 on the deck without the source at tt), short tests in ``tests/test_system_post.py`` (a strobe a clock early, a change before the clock crosses, a change between edges, a late buf_en), the recorded study ``runs/sequencer_edges.txt``, and ``make sequencer-alone`` (``runs/sequencer_alone.txt``).
+     - Project row ``sequencer_edges`` (system's events_off_edge, 0 of 27 events off at tt, ss_cold and ff_hot in the CI run of commit de26103, with the fifth reading and in runs/sequencer_edges.txt, 40 on the deck without the source at tt), short tests in ``tests/test_system_post.py`` (a strobe a clock early, a change before the clock crosses, a change between edges, a late buf_en), the recorded study ``runs/sequencer_edges.txt``, and ``make sequencer-alone`` (``runs/sequencer_alone.txt``).
    * - R54
      - The row start_synchronizer counted only the flop inputs that test_start reaches, so a copy whose state machine read the first flop, or whose first flop also fed the state machine, still read 1.
      - Minor
@@ -317,12 +317,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - At zero load vout nears its open level at a rate set by leakage alone, so an 18-clock settle might leave the fifth reading short of it at ss_cold. A reduced rectifier deck of the review's own was still rising 11.8 mV/ms after 150 clocks.
      - Serious
      - Measured on the drawn IP, the fifth reading keeps the 18-clock count. With every drawn block extracted, vout's mean over each clock stays within 1 mV of its final value from 9 clocks after the mux closes at ss_cold (716.5 mV), 4 at tt (638.8 mV) and 2 at ff_hot (522.9 mV), because the drawn IP leaks far more at 0.7 V than the review's deck.
-     - ``make open-settle`` (``runs/open_settle.txt``), and the project row ``settle_drift`` on the fifth reading at every corner in the system testbench.
+     - ``make open-settle`` (``runs/open_settle.txt``), and the project row ``settle_drift`` at every corner in the system testbench, which holds the fifth reading too (0.076 mV worst, at ss_cold, in the CI run of commit de26103).
    * - R62
      - The PMOS input pair might lose its tail current with its input at the open level, 0.72 V at ss_cold on a 1.62 V rail, where the buffer was shown only to 0.6 V.
      - Serious
      - Measured, the drawn buffer follows it. A project row holds the buffer error over 0.5 to 0.75 V at every corner over 30 mismatch samples, and the system testbench holds the fifth reading within 5 mV of vout.
-     - Project row ``buffer_error_open`` (2.06 mV worst at ss_cold in a run with ``signoff sim``), ``pin_error`` on the fifth reading, and ``runs/open_settle.txt`` (0.27 mV at ss_cold without mismatch).
+     - Project row ``buffer_error_open`` (2.06 mV worst, ss_cold sample 15, in the CI run of commit de26103), ``pin_error`` with the fifth reading (0.27 mV at ss_cold in the same run), and ``runs/open_settle.txt``.
    * - R63
      - Discharge rises steeply with vout (4.3 nA at 160 mV, 14.6 nA at 250 mV and 144 nA at 450 mV at ff_hot, an e-fold per about 77 mV), so vout falls fast from the open level once the link stops. A limit taken as 10 nA times the wait over 40 pF (250 mV in 1 ms) rejects good parts.
      - Serious
@@ -336,8 +336,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R65
      - The MIM arrays put metal3 and metal4 at about 80% over the core, which is more than the 60% that the kit's 40% clear-area rule allows over the tile.
      - Minor
-     - Density is measured over the assembled tile and stated in the datasheet for each metal, with its margin against the kit's rule, so that an integrator can plan the area around it.
-     - ``layout/density.py`` on the assembled GDS, and the datasheet's density table.
+     - Not borne out on the assembled tile, where the core is a smaller share than the review assumed: metal3 is 53.4% and metal4 50.9% over the tile, against 60%. Density is set on the tile's configuration, and the datasheet gives each metal's density and margin so that an integrator can plan the area around it.
+     - The kit's density deck in ``signoff run signoff/kash_top.toml`` (density set), ``layout/density.py`` (``make layout-density``), and the datasheet's density table.
    * - R66
      - With no load in the field vout rises to its open level, up to 0.72 V at ss_cold, above the 0.6 V at which field isolation was recorded.
      - Minor

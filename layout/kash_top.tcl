@@ -325,12 +325,8 @@ foreach name $signals {
     if {$name eq "buf_en"} {
         set row [channel $name top]
         switch $side {
-            left {
-                set column [channel $name left]
-                lappend points [list $column $y] [list $column $row]
-            }
-            right {
-                set column [channel $name right]
+            left - right {
+                set column [channel $name $side]
                 lappend points [list $column $y] [list $column $row]
             }
             top {
@@ -352,12 +348,8 @@ foreach name $signals {
     # Selects run along the bus below the sequencer
     set row [channel $name bus]
     switch $side {
-        left {
-            set column [channel $name left]
-            lappend points [list $column $y] [list $column $row]
-        }
-        right {
-            set column [channel $name right]
+        left - right {
+            set column [channel $name $side]
             lappend points [list $column $y] [list $column $row]
         }
         top {

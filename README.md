@@ -20,7 +20,7 @@ The datasheet, with the test procedure, every figure at each corner with its sou
 
 ## Results
 
-The table is `spec/table.md` of the whole `signoff run signoff/kash.toml` in the CI run of commit bf2a82a (`bash .ci/run` on a fresh clone with ../shared beside it and an empty HOME, 8 cores, 72 minutes of wall time and 220 CPU minutes, on a host slower than that of earlier runs: there the system bench of commit e205b8a, run with `signoff sim` beside other work, took 54 minutes at tt and 63 at ff_hot, against 31 and 40 in that commit's own CI run). The verdict was SIGNOFF PASS: every row is met. Every drawn block is its Magic extraction (capacitance only) in every bench that holds it: the core, with the schematic of its well junctions beside it, the buffer, the reference, the load bank and the mux. A status of "met on the schematic" marks the benches that also hold the sequencer, whose cells signoff simulates from the kit's SPICE netlists with no layout (isolation and the system bench), and kash_top's estimated wire loads between the blocks stay until the IP is assembled. A plain "met" means every block of the bench was extracted, or the bench had no analog netlist (the sequencer's testbench and flow). The same run gave SIGNOFF PASS for each drawn block's own configuration, and every planted fault of every configuration was caught. `signoff/pending` lists only the IP not yet assembled, which gates no row.
+The table is `spec/table.md` of the whole `signoff run signoff/kash.toml` in the CI run of commit de26103 (`bash .ci/run` on a fresh clone with ../shared beside it and an empty HOME, 8 cores, 80 minutes of wall time and 295 CPU minutes, on a host slower than that of earlier runs, with two recorded runs of the discharge screen beside it: there the system bench of commit e205b8a, run with `signoff sim` beside other work, took 54 minutes at tt and 63 at ff_hot, against 31 and 40 in that commit's own CI run). The verdict was SIGNOFF PASS: every row is met. Every drawn block is its Magic extraction (capacitance only) in every bench that holds it: the core, with the schematic of its well junctions beside it, the buffer, the reference, the load bank and the mux. A status of "met on the schematic" marks the benches that also hold the sequencer, whose cells signoff simulates from the kit's SPICE netlists with no layout (isolation and the system bench), with the straps between the blocks as the capacitances extracted from the assembled layout (design/kash_top_wires.spice). A plain "met" means every block of the bench was extracted, or the bench had no analog netlist (the sequencer's testbench and flow). The same run gave SIGNOFF PASS for each drawn block's own configuration and for the assembled IP's (signoff/kash_top.toml), and every planted fault of every configuration was caught. `signoff/pending` is empty.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -34,28 +34,29 @@ The table is `spec/table.md` of the whole `signoff run signoff/kash.toml` in the
 | Untrimmed buffer error from VOUT over 50 to 300 mV, every corner and mismatch sample | at most 5 | 1.7366 | mV | ss_cold sample 12 | 0.041713 | 1.7366 | met |
 | Buffer phase margin into 100 pF and 1 MOhm | at least 55 | 68.869 | deg | ff_hot vin=0.3 | 68.869 | 79.106 | met |
 | Reference current after a test-rail ramp from 0 V | at least 10 | 77.787 | nA | ss_cold ramp_us=1 | 77.787 | 138.31 | met |
-| Test-rail current, the largest mean over any reading of the test sequence, typical | at most 15 | 4.0537 | uA | tt | 4.0537 | 4.0537 | met on the schematic |
-| Test pin reading of VOUT at the 1.5 MOhm code, whole circuit, typical | at least 160 | 380.64 | mV | tt | 380.64 | 380.64 | met on the schematic |
-| Test pin reading of VOUT at the 1.5 MOhm code, whole circuit, every corner | at least 100 | 346.73 | mV | ff_hot | 346.73 | 380.64 | met on the schematic |
+| Test-rail current, the largest mean over any reading of the test sequence, typical | at most 15 | 4.0554 | uA | tt | 4.0554 | 4.0554 | met on the schematic |
+| Test pin reading of VOUT at the 1.5 MOhm code, whole circuit, typical | at least 160 | 380.67 | mV | tt | 380.67 | 380.67 | met on the schematic |
+| Test pin reading of VOUT at the 1.5 MOhm code, whole circuit, every corner | at least 100 | 346.7 | mV | ff_hot | 346.7 | 380.67 | met on the schematic |
 | Model against extracted rectifier, DC output at the three load codes | at most 10 | 4.956 | % | tt | 4.956 | 4.956 | met |
 | Sequencer testbench failures around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Checks made by the sequencer testbench | at least 20 | 352 |  | tt | 352 | 352 | met |
+| Checks made by the sequencer testbench | at least 20 | 638 |  | tt | 638 | 638 | met |
 | Sequencer outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing and antenna violations after the OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Setup slack at the slow corner with a 5% derate | at least 0 | 39.487 | ns | tt | 39.487 | 39.487 | met |
-| Hold slack at the slow corner with a 5% derate | at least 0 | 0.3233 | ns | tt | 0.3233 | 0.3233 | met |
-| Setup slack at the fast corner with a 5% derate | at least 0 | 38.802 | ns | tt | 38.802 | 38.802 | met |
-| Hold slack at the fast corner with a 5% derate | at least 0 | 0.1708 | ns | tt | 0.1708 | 0.1708 | met |
-| Each pin reading against its own node, the largest magnitude | at most 5 | 0.15206 | mV | ff_hot | 0.022119 | 0.15206 | met on the schematic |
-| Each pin reading against the mean over the clock before its strobe, the largest magnitude; 0.3 mV of drift leaves about 1 mV of settling | at most 0.3 | 0.074199 | mV | ss_cold | 0.014821 | 0.074199 | met on the schematic |
-| Voltage on the selected tap of the load bank, the largest over the readings | at most 2 | 0.75256 | mV | ff_hot | 0.59649 | 0.75256 | met on the schematic |
-| Readings rise with the load, the smaller of the two steps | at least 1 | 97.993 | mV | ff_hot | 97.993 | 138.1 | met on the schematic |
-| vmid reading over the 1.5 MOhm reading | at least 0.35, at most 0.65 | 0.57578 |  | ff_hot | 0.50809 | 0.57578 | met on the schematic |
+| Setup slack at the slow corner with a 5% derate | at least 0 | 39.508 | ns | tt | 39.508 | 39.508 | met |
+| Hold slack at the slow corner with a 5% derate | at least 0 | 0.3583 | ns | tt | 0.3583 | 0.3583 | met |
+| Setup slack at the fast corner with a 5% derate | at least 0 | 38.81 | ns | tt | 38.81 | 38.81 | met |
+| Hold slack at the fast corner with a 5% derate | at least 0 | 0.1844 | ns | tt | 0.1844 | 0.1844 | met |
+| Each pin reading against its own node, the largest magnitude | at most 5 | 0.26805 | mV | ss_cold | 0.038233 | 0.26805 | met on the schematic |
+| Each pin reading against the mean over the clock before its strobe, the largest magnitude; 0.3 mV of drift leaves about 1 mV of settling | at most 0.3 | 0.076412 | mV | ss_cold | 0.0048733 | 0.076412 | met on the schematic |
+| Voltage on the selected tap of the load bank, the largest over the readings | at most 2 | 0.75267 | mV | ff_hot | 0.59658 | 0.75267 | met on the schematic |
+| Readings rise with the load, the smaller of the two steps | at least 1 | 97.989 | mV | ff_hot | 97.989 | 138.1 | met on the schematic |
+| Open-load reading above the 3.0 MOhm reading | at least 1 | 78.044 | mV | ff_hot | 78.044 | 207.64 | met on the schematic |
+| vmid reading over the 1.5 MOhm reading | at least 0.35, at most 0.65 | 0.57586 |  | ff_hot | 0.50807 | 0.57586 | met on the schematic |
 | Time with vout and vmid selected together, from an unreset power-up on | at most 0 | 0 | us | tt | 0 | 0 | met on the schematic |
-| Strobes in one test sequence | at least 4, at most 4 | 4 |  | tt | 4 | 4 | met on the schematic |
+| Strobes in one test sequence, one for each reading (vout at 0.75, 1.5 and 3.0 MOhm, vmid at 1.5 MOhm, and vout with every load open) | at least 5, at most 5 | 5 |  | tt | 5 | 5 | met on the schematic |
 | test_done high with every switch open at the end of the sequence | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Output events of the transistor sequencer (buf_en, each select, strobe and done) missing, extra or off the clock edge that the RTL gives for the run's own tester inputs, from the rise of buf_en on, and any output change after reset release that lies on no clock edge | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| test_out against vout over the last clock of the bias wait, the largest magnitude of a mean over one link period; the buffer's own 5 mV, so the first reading starts from vout and not from a rail | at most 5 | 4.7665 | mV | ss_cold | 0.85591 | 4.7665 | met on the schematic |
+| test_out against vout over the last clock of the bias wait, the largest magnitude of a mean over one link period; the buffer's own 5 mV, so the first reading starts from vout and not from a rail | at most 5 | 4.7779 | mV | ss_cold | 0.85939 | 4.7779 | met on the schematic |
 | Flop inputs that test_start reaches in the cell netlist | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met |
 | Flops in line from test_start in the cell netlist, each the only load on the net before it (buffers followed as wire), so that nothing but the second flop reads the first | at least 2 | 2 |  | tt | 2 | 2 | met |
 | Flops with an asynchronous reset behind sel_out and sel_mid, so that a reset moves one input of the mux decode | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met |
@@ -71,6 +72,7 @@ The table is `spec/table.md` of the whole `signoff run signoff/kash.toml` in the
 | Start-up branch current after the restart | at most 1 | 0.024857 | nA | ff_hot | 0.0016219 | 0.024857 | met |
 | Buffer phase margin into 100 pF and 1 MOhm with the input at the 3.0 MOhm reading and in the open gap | at least 55 | 67.099 | deg | ff_hot vin=0.72 | 67.099 | 80.341 | met |
 | Untrimmed buffer error over 0.3 to 0.6 V, where the 1.5 and 3.0 MOhm readings sit, every corner and mismatch sample | at most 5 | 1.6961 | mV | ss_cold vhi=0.6 vlo=0.3 sample 12 | 0.017616 | 1.6961 | met |
+| Untrimmed buffer error over 0.5 to 0.75 V, where the open-load reading sits (523 mV at ff_hot to 716 mV at ss_cold), every corner and mismatch sample | at most 5 | 2.0644 | mV | ss_cold vhi=0.75 vlo=0.5 sample 15 | 0.026121 | 2.0644 | met |
 | Reference current after a test-rail ramp from 0 V, every mismatch sample | at least 10 | 73.696 | nA | ss_cold ramp_us=1 sample 4 | 73.696 | 142.32 | met |
 | Start-up branch current 200 us after the rail ramp, every mismatch sample | at most 1 | 0.067136 | nA | ff_hot ramp_us=1 sample 20 | 0.0016197 | 0.067136 | met |
 | DC output into 1.5 MOhm and 40 pF, every mismatch sample | at least 100 | 316.06 | mV | ss_cold sample 25 | 316.06 | 385.54 | met |
@@ -85,13 +87,13 @@ The DC output into 1.5 MOhm and 40 pF at each corner, from rectifier_dc on the e
 | ss_cold | 320.75 | 163.25 | 44.42 |
 | ff_hot | 375.15 | 209.96 | 37.24 |
 
-The system testbench runs kash_top with the sequencer as transistors and every drawn block extracted through one whole test sequence. Its four readings in the same CI run, with test_out against vout over the last clock of the bias wait and the time each corner took:
+The system testbench runs kash_top with the sequencer as transistors and every drawn block extracted through one whole test sequence. Its five readings in the same CI run, with test_out against vout over the last clock of the bias wait and the time each corner took:
 
-| Corner | vpin_075_mv | vpin_150_mv | vpin_300_mv | vpin_mid_mv | rail_ua | bias_error_mv | Run time |
-|---|---|---|---|---|---|---|---|
-| tt | 242.54 | 380.64 | 519.78 | 200.65 | 4.05 | 2.52 | 61 min |
-| ss_cold | 215.77 | 351.73 | 509.13 | 178.71 | 3.00 | 4.77 | 50 min |
-| ff_hot | 220.43 | 346.73 | 444.72 | 199.64 | 5.80 | 0.86 | 69 min |
+| Corner | vpin_075_mv | vpin_150_mv | vpin_300_mv | vpin_mid_mv | vpin_open_mv | rail_ua | bias_error_mv | Run time |
+|---|---|---|---|---|---|---|---|---|
+| tt | 242.57 | 380.67 | 519.74 | 200.65 | 638.70 | 4.06 | 2.53 | 72 min |
+| ss_cold | 215.80 | 351.74 | 509.14 | 178.71 | 716.78 | 3.00 | 4.78 | 76 min |
+| ff_hot | 220.46 | 346.70 | 444.69 | 199.65 | 522.73 | 5.80 | 0.86 | 71 min |
 
 ## Blocks
 
@@ -122,7 +124,7 @@ The system testbench runs kash_top with the sequencer as transistors and every d
 
 The rectifier core is drawn by `layout/rectifier_core.tcl` with Magic's sky130 device generators, and `make layout` writes `build/layout/rectifier_core.gds`. Each cell is mirror-symmetric about its own axis, with MN1 against MN2 and MP1 against MP2, and the two cells mirror each other about the middle row. The four 11-unit coupling arrays mirror each other across the core, and the 6-unit reservoir sits in the middle row with its metal3 bottom plate on vss. Each PMOS has its own n-well tapped to its gate. Each NMOS pair sits in a p-well tapped to lo, inside a deep n-well ringed by n-well and tapped to hi. One substrate ring carries vss.
 
-The core measures 367 by 174 um (63,722 um², from `signoff run signoff/rectifier_core.toml` in the CI run of commit bf2a82a), almost all of it MIM capacitors. `signoff/rectifier_core.toml` holds the core alone: DRC in the kit's KLayout deck and in Magic, LVS with Netgen, and its DC output on the extracted netlist at the three corners. In `signoff/kash.toml` the core is its extraction (capacitance only) in every bench that holds it. The well junctions, which Magic does not extract, stay beside it in `design/rectifier_wells.spice` with the drawn areas. The four cell inputs are ports of the core, labelled on their metal4 buses, so that the PMOS n-well junctions can reach them.
+The core measures 367 by 174 um (63,722 um², from `signoff run signoff/rectifier_core.toml` in the CI run of commit de26103), almost all of it MIM capacitors. `signoff/rectifier_core.toml` holds the core alone: DRC in the kit's KLayout deck and in Magic, LVS with Netgen, and its DC output on the extracted netlist at the three corners. In `signoff/kash.toml` the core is its extraction (capacitance only) in every bench that holds it. The well junctions, which Magic does not extract, stay beside it in `design/rectifier_wells.spice` with the drawn areas. The four cell inputs are ports of the core, labelled on their metal4 buses, so that the PMOS n-well junctions can reach them.
 
 ![Rectifier core layout](doc/rectifier_core_layout.png)
 
@@ -137,7 +139,7 @@ The four blocks of the test path are drawn the same way, each by its own script 
 
 Each block has its own configuration in `signoff/` (test_buffer.toml, bias_reference.toml, load_bank.toml, test_mux.toml) with DRC in both decks, LVS and one row on the block alone at every corner: the buffer's phase margin (benches/buffer_margin.sp, with an ideal 100 nA bias), the reference's start-up, its current after a rail ramp (benches/reference_startup.sp), the codes' ratios through their switches (benches/bank_ratio.sp) and the mux's leakage with the rail at 0 V (benches/mux_leakage.sp). The bank's ratio bench measures each code's resistance through its switch and holds the 1.5 and 3.0 MOhm codes within 1% of 2 and 4 times the 0.75 MOhm code. A planted layout fault, one segment drawn 10% short, must fail it, and LVS reports that fault too.
 
-Each block's row in the CI run of commit bf2a82a, on its extraction at tt, ss_cold and ff_hot, with the drawn area that the same run reports:
+Each block's row in the CI run of commit de26103, on its extraction at tt, ss_cold and ff_hot, with the drawn area that the same run reports:
 
 | Configuration | Row | Limit | Worst | Where | Area, um² |
 |---|---|---|---|---|---|
@@ -166,7 +168,7 @@ In the same run the planted short segment read 5.15% at ff_hot and failed the ba
 | test_start | right | metal3 |
 | test_out | left | metal3 |
 
-`signoff/kash_top.toml` holds the assembled IP alone: DRC in the kit's KLayout deck and in Magic, LVS of the whole IP against design/kash_top.spice with the sequencer as its cell netlist, the LEF, metal density over the tile, and one row, the IP's DC output in the field (test rail and every tester input at 0 V) into 1.5 MOhm and 40 pF on the extracted tile at every corner, with the core's well junctions added inside it by benches/field_run.py. The tile is 375.16 by 278.875 um (104,620 um²). Every metal meets the kit's density rule over the tile: metal3 and metal4, which the core's MIM arrays fill, sit at 53.4% and 50.9% against 60% (`make layout-density`). `make views` writes the integrator's views into `build/views/`: the GDS, the LEF, the extracted netlist and a copy with the wells added, the black-box Verilog (rtl/kash_top.bb.v), the model with its parameter files, and the datasheet.
+`signoff/kash_top.toml` holds the assembled IP alone: DRC in the kit's KLayout deck and in Magic, LVS of the whole IP against design/kash_top.spice with the sequencer as its cell netlist, the LEF, metal density over the tile, and one row, the IP's DC output in the field (test rail and every tester input at 0 V) into 1.5 MOhm and 40 pF on the extracted tile at every corner, with the core's well junctions added inside it by benches/field_run.py. The tile is 375.16 by 278.875 um (104,622 um²). Every metal meets the kit's density rule over the tile: metal3 and metal4, which the core's MIM arrays fill, sit at 53.4% and 50.9% against 60% (`make layout-density`). `make views` writes the integrator's views into `build/views/`: the GDS, the LEF, the extracted netlist and a copy with the wells added, the black-box Verilog (rtl/kash_top.bb.v), the model with its parameter files, and the datasheet.
 
 ![Kash as one hard block](doc/kash_top_layout.png)
 
@@ -193,7 +195,7 @@ The project needs the SKY130 PDK (sky130A) under `PDK_ROOT`, ngspice, Yosys with
 | Command | What it does |
 |---|---|
 | `make` | Draws every block and prints the IP's main figure, the DC output and efficiency of the extracted core into 1.5 MOhm and 40 pF at tt, ss_cold and ff_hot, in under a minute |
-| `make system` | Synthesizes the sequencer and runs the whole IP through one test sequence at tt (system testbench), printing its readings, about 35 to 60 minutes by host |
+| `make system` | Synthesizes the sequencer and runs the whole IP through one test sequence at tt (system testbench), printing its readings, about 45 to 75 minutes by host |
 | `make test` | The test command: builds, runs the short tests, runs `signoff run` on every configuration in `signoff/` and prints the open items |
 | `make unit` | The short tests alone |
 | `make layout` | Draws the core and the four test-path blocks with Magic's sky130 device generators into `build/layout/` |
