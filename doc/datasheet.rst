@@ -150,7 +150,7 @@ Discharge screen
 
 Reading 5 alone screens gross leaks only, so the tester also measures how fast vout falls once the link stops. It keeps test_clk stopped in the fifth strobe, where every switch holds with vout selected and every load open, switches both link terminals to 0 V at a zero crossing, waits and reads test_out again. vout then falls at the discharge current over the capacitance on vout, and the buffer follows it within 0.4 mV from 0.75 ms on.
 
-Discharge rises steeply with vout, about e-fold for each 75 mV at ff_hot (``make discharge-law``, runs/discharge_law.txt: 4.30 nA at 160 mV, 27.5 nA at 300 mV and 144 nA at 450 mV, link at 0 V and vout held), so vout first drops fast from the open-circuit level and then slows. A limit of 10 nA times the wait over 40 pF would reject good parts. The limit is set instead from the whole circuit's own curve at ff_hot (``make discharge-screen``, runs/discharge_screen.txt), where the part draws 4.30 nA at 160 mV. A part at the specification's 10 nA draws 2.33 times as much at every voltage, so it reaches in time T the level that this part reaches in 2.33 T.
+Discharge rises steeply with vout, about e-fold for each 75 mV at ff_hot (``make discharge-law``, runs/discharge_law.txt: 4.30 nA at 160 mV, 27.5 nA at 300 mV and 144 nA at 450 mV, link at 0 V and vout held), so vout first drops fast from the open-circuit level and then slows. A limit of 10 nA times the wait over 40 pF would reject good parts. The limit is set instead from the whole circuit's own curve at ff_hot (``make discharge-screen``, runs/discharge_screen.txt), where the part draws 4.30 nA at 160 mV. The limit assumes that a part at the specification's 10 nA draws 2.33 times as much at every voltage, through the same paths, so that it reaches in time T the level that this part reaches in 2.33 T. No leakier part was simulated.
 
 .. list-table::
    :header-rows: 1

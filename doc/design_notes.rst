@@ -238,6 +238,15 @@ The fifth reading made the longest run longer
 ``>`` in a control section
    ngspice reads it as output redirection, so ``let flag = x > 0.9`` wrote a file named 0.9 and left the flag unset. The decks compare with ``gt``.
 
+The field-output bench took 17 minutes a corner
+   On the extracted tile, with the unpowered sequencer's transistors in every step, the deck with rectifier_dc's 50 ns step limit took 17 min at each corner. At the system testbench's 0.2 us limit and reltol=1e-4 it takes 4 min, and at tt the output moves from 379.95 to 380.32 mV.
+
+Measures at the last time point of a run
+   The discharge-screen deck measured vout and test_out ``at`` its stop time, and ngspice reported each as out of interval, which voided the first recorded run at both corners. The deck now runs 10 us past its last measure.
+
+A test's copy of the isolation deck lost a subcircuit
+   tests/test_current_signs.py strips the deck's includes and test-path instances before it puts in its own resistors, and the new instance of the straps' subcircuit was left without its definition. The test now strips that instance too.
+
 A subcircuit parameter named ``ln``
    ngspice reads it as the logarithm function and the netlist breaks. We use other names.
 
