@@ -123,7 +123,7 @@ The tester stops test_clk while test_strobe is high, either high or low, for as 
 Test limits
 ~~~~~~~~~~~
 
-A part passes when reading 2 is at least 100 mV, each of readings 1, 2, 3 and 5 lies above the one before it in that order, and reading 4 lies between 0.35 and 0.65 of reading 2. Reading 5 is the open-circuit output. It moves only about 0.5 mV for each nA drawn from vout, so on its own it screens gross leaks only, and the discharge screen below gives the discharge limit.
+A part passes when reading 2 is at least 100 mV, each of readings 1, 2, 3 and 5 lies above the one before it in that order, and reading 4 lies between 0.35 and 0.65 of reading 2. Reading 5 is the open-circuit output. It moves only about 0.5 mV for each nA drawn from vout, so on its own it screens gross leaks only, and the discharge screen below catches larger leaks that grow with vout as the part's own discharge does.
 
 The bank's codes carry the res_xhigh_po sheet spread and its temperature coefficient, which ngspice drops. ``make bank-tempco`` (runs/bank_tempco.txt) measures each code through its switch at the corner and applies the kit's body coefficient by hand, then runs the extracted core into the corrected code and into the exact code. The shift is the reading into the corrected code less the reading into the exact one.
 
@@ -150,7 +150,7 @@ Discharge screen
 
 Reading 5 alone screens gross leaks only, so the tester also measures how fast vout falls once the link stops. It keeps test_clk stopped in the fifth strobe, where every switch holds with vout selected and every load open, switches both link terminals to 0 V at a zero crossing, waits and reads test_out again. vout then falls at the discharge current over the capacitance on vout, and the buffer follows it within 0.4 mV from 0.75 ms on.
 
-Discharge rises steeply with vout, about e-fold for each 75 mV at ff_hot (``make discharge-law``, runs/discharge_law.txt: 4.30 nA at 160 mV, 27.5 nA at 300 mV and 144 nA at 450 mV, link at 0 V and vout held), so vout first drops fast from the open-circuit level and then slows. A limit of 10 nA times the wait over 40 pF would reject good parts. The limit is set instead from the whole circuit's own curve at ff_hot (``make discharge-screen``, runs/discharge_screen.txt), where the part draws 4.30 nA at 160 mV. The limit assumes that a part at the specification's 10 nA draws 2.33 times as much at every voltage, through the same paths, so that it reaches in time T the level that this part reaches in 2.33 T. No leakier part was simulated.
+Discharge rises steeply with vout, about e-fold for each 75 mV at ff_hot (``make discharge-law``, runs/discharge_law.txt: 4.30 nA at 160 mV, 27.5 nA at 300 mV and 144 nA at 450 mV, link at 0 V and vout held), so vout first drops fast from the open-circuit level and then slows. A limit of 10 nA times the wait over 40 pF would reject good parts. The limit is set instead from the whole circuit's own curve at ff_hot (``make discharge-screen``, runs/discharge_screen.txt), where the part draws 4.30 nA at 160 mV. The limit assumes that a part at the specification's 10 nA draws 2.33 times as much at every voltage, through the same paths, so that it reaches in time T the level that this part reaches in 2.33 T. A leak that grows less steeply with vout, such as a resistance from vout to vss, can take a part over the 10 nA limit and still pass the screen.
 
 .. list-table::
    :header-rows: 1
@@ -180,7 +180,7 @@ Discharge rises steeply with vout, about e-fold for each 75 mV at ff_hot (``make
      - 138.8 mV
      - 481.3 mV
 
-The screen, with 40 pF on vout at 70 C: 0.75 ms after the link stops, test_out must read at least 149 mV. A part at the discharge limit reads there what the ff_hot part reads at 1.745 ms (148.7 mV, between the table's last two rows), and the ff_hot part reads 210.3 mV, 61 mV above the limit. For another capacitance C on vout the wait scales with C (0.75 ms × C / 40 pF). The limit holds at 70 C, where the specification sets the discharge limit. At 27 C a part discharges far more slowly (527.7 mV at 0.75 ms at tt), so a screen at room temperature passes every part that meets the limit and does not by itself show the 70 C figure. The curve includes what the test path draws with the rail up (the bank's open switches, the mux's open vmid leg and the buffer's input), which the discharge row leaves out.
+The screen, with 40 pF on vout at 70 C: 0.75 ms after the link stops, test_out must read at least 149 mV. A part at the discharge limit whose leak scales with its own discharge reads there what the ff_hot part reads at 1.745 ms (148.7 mV, between the table's last two rows), and the ff_hot part reads 210.3 mV, 61 mV above the limit. For another capacitance C on vout the wait scales with C (0.75 ms × C / 40 pF). The limit holds at 70 C, where the specification sets the discharge limit. At 27 C a part discharges far more slowly (527.7 mV at 0.75 ms at tt), so a screen at room temperature passes every part that meets the limit and does not by itself show the 70 C figure. The curve includes what the test path draws with the rail up (the bank's open switches, the mux's open vmid leg and the buffer's input), which the discharge row leaves out.
 
 Electrical characteristics
 --------------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each case below was worked by hand, the plan was changed, and no limit was eased. A second reading of the plan added R16 and R17. Moving each cell's NMOS pair into an isolated p-well changed the plan, and that change was reviewed in the same way, which added R18 to R23. Slowing the nominal tester clock from 100 kHz to 25 kHz was reviewed too, which added R24 to R28. A reading of the first landed circuit, its benches and its CI run added R29 to R34. A review of the built specification, with its own runs, added R35 to R48. Exposing the cell inputs as ports of the core for their n-well junctions changed the plan, and the review of that change added R49 to R52. A review of the repairs, with its own runs and a CI run read clock by clock, added R53 to R60. Adding the open-load reading and assembling the IP as one block changed the plan, and the review of that change, with hand calculations and small decks of its own, added R61 to R66. R1's exclusion of small drops was itself a fault of the plan, which R35 mends. The last column names the test or run that covers each case.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each case below was worked by hand, the plan was changed, and no limit was eased. A second reading of the plan added R16 and R17. Moving each cell's NMOS pair into an isolated p-well changed the plan, and that change was reviewed in the same way, which added R18 to R23. Slowing the nominal tester clock from 100 kHz to 25 kHz was reviewed too, which added R24 to R28. A reading of the first landed circuit, its benches and its CI run added R29 to R34. A review of the built specification, with its own runs, added R35 to R48. Exposing the cell inputs as ports of the core for their n-well junctions changed the plan, and the review of that change added R49 to R52. A review of the repairs, with its own runs and a CI run read clock by clock, added R53 to R60. Adding the open-load reading and assembling the IP as one block changed the plan, and the review of that change, with hand calculations and small decks of its own, added R61 to R66. A check of the discharge screen with a resistive leak, in runs the project does not keep, added R67. R1's exclusion of small drops was itself a fault of the plan, which R35 mends. The last column names the test or run that covers each case.
 
 .. list-table::
    :header-rows: 1
@@ -343,3 +343,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Minor
      - Field isolation is recorded at 0.75 V on vout and 0.375 V on vmid.
      - ``make isolation-field`` (``runs/isolation_field.txt``: 0.0104 nA into vout and 0.00065 nA into vmid at ff_hot).
+   * - R67
+     - A resistance from vout to vss can take a part over the 10 nA discharge limit and still pass the discharge screen.
+     - Minor
+     - The datasheet claims the screen only for leaks that scale with the part's own discharge.
+     - None; not simulated.
